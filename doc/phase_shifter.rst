@@ -1,0 +1,77 @@
+Phase shifter
+=============
+
+The phase shifter delays the receiver's sampling clock by one of eight steps set by a static 3-bit code. The clock enters on the VDD domain through an input buffer, is delayed in the VDDA domain and leaves through an output buffer on VDD again. In the VDDA domain a sizing inverter drives node x1, which is AC-coupled through Cde into x2, the input of a gain inverter. A feedback resistor Rf from y back to x2 biases the gain inverter at its own trip point. The Miller bank hangs across the gain inverter from x2 to y, one MIM unit and one transmission gate per unit, with 1, 2 and 4 units on code0, code1 and code2. Switching units in stalls x2 near the trip point while y slews, and that stall is the phase step (the Miller-capacitance phase shifter paper, Sections 2.2 and 2.3).
+
+Every NMOS sits in deep n-well. The core (sizing inverter, gain inverter, Rf, switches) is one island on VDDA and the buffers are another on VDD, so that supply noise on the buffers does not reach the stall.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - domain
+     - notes
+   * - clk_in
+     - input
+     - VDD
+     - rail-to-rail CMOS clock, 1.25 GHz
+   * - clk_out
+     - output
+     - VDD
+     - delayed clock into a 10 fF load; the receiver samples on its rising edge
+   * - code0, code1, code2
+     - input
+     - VDDA
+     - static trim code, code0 is the LSB
+   * - VDDA
+     - supply
+     -
+     - sizing and gain inverters, Rf, switches and their inverters
+   * - VDD
+     - supply
+     -
+     - input and output buffers
+   * - VSS
+     - ground
+     -
+     - one ground for both domains
+
+clk_out is a valid clock only while clk_in runs and after the bias at x2 has settled, which takes about five Rf(Cde + bank) time constants (7 to 17 ns over the corners for the first-cut sizes). While clk_in is stopped, every stage from x2 to clk_out rests near its trip point, so clk_out sits near mid-rail and follows supply ripple with false edges (``doc/stopped_clock.rst``). A clock gate must therefore be placed after this block, not before it.
+
+Sampling edge
+-------------
+
+The specification's phase rows take the mean of the rising and falling delays. The two edges are set by the gain stage's pull-up and pull-down separately, so they can move by different amounts, and a sampler on one edge sees only that edge's range. The phase bench will therefore also report the range and the smallest and largest step of the rising edge of clk_out, held to the same limits as the mean.
+
+Rows of our own
+---------------
+
+These rows will stand in ``signoff/phase_shifter.toml`` beside the locked specification, each added with the bench that measures it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - why
+   * - ``phase.range_rise_deg``
+     - at least 45 deg
+     - range of the sampling edge alone
+   * - ``phase.step_min_rise_lsb``, ``phase.step_max_rise_lsb``
+     - 0.5 to 1.5 LSB
+     - steps of the sampling edge alone
+   * - ``phase.y_min_v``, ``phase.y_max_v``
+     - within 0.3 V of the rails
+     - the Miller kick through Cde must not forward-bias the gain NMOS drain in deep n-well
+   * - ``bias.x2_frac_stopped``, ``bias.x2_frac_running``, ``gain.av``, ``gain.x2_ohm``
+     - from a settled run of the sized design
+     - catch an open Rf and a weak gain PMOS
+   * - ``mc_ss.shift111_deg``
+     - sigma at most 1.5 deg, 40 seeds at ss_hot
+     - signoff runs mismatch at the typical corner, but the stall and its spread are largest at ss_hot
+
+The supply bench runs all eight codes and reports the largest absolute sensitivity, because the worst code need not be an end code where the top steps compress.

@@ -1,0 +1,25 @@
+# Draws the leaf cells: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/leaf/draw.tcl
+# LEAF_OUT names the output folder and LEAF_CELLS the cells (default all)
+
+set here [file dirname [info script]]
+source [file join $here leaf.tcl]
+source [file join $here render.tcl]
+
+set folder [expr {[info exists env(LEAF_OUT)] ? $env(LEAF_OUT) : "build/layout/leaf"}]
+set cells [expr {[info exists env(LEAF_CELLS)] && $env(LEAF_CELLS) ne "" ? $env(LEAF_CELLS) : [leaf::names]}]
+file mkdir $folder
+set status 0
+if {[catch {
+    foreach name $cells {
+        set geometry [leaf::geometry $name]
+        set errors [leaf::draw $geometry $folder]
+        puts "leaf $name: [dict get $geometry width] x [dict get $geometry height] um, Magic DRC errors $errors"
+        if {$errors != 0} {
+            set status 1
+        }
+    }
+} message]} {
+    puts stderr "draw.tcl: $message\n$::errorInfo"
+    set status 1
+}
+exit $status

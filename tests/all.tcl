@@ -1,0 +1,32 @@
+#!/usr/bin/env tclsh
+# Runs every tests/*.test in one interpreter and ends with "N passed, N failed"
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set ::project [file normalize [file join [file dirname [info script]] ..]]
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] secant-skew-tests-[pid]]
+file mkdir $scratch
+configure -verbose {error} -tmpdir $scratch {*}$argv
+
+set files [lsort [glob -directory [file join $::project tests] *.test]]
+foreach file $files {
+    puts "== [file tail $file]"
+    if {[catch {source $file} message]} {
+        puts "ERROR in [file tail $file]: $message"
+        incr ::tcltest::numTests(Failed)
+        incr ::tcltest::numTests(Total)
+    }
+}
+
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+set skipped $::tcltest::numTests(Skipped)
+cleanupTests
+file delete -force $scratch
+if {$passed + $failed == 0} {
+    puts "no test ran"
+    set failed 1
+}
+puts "$passed passed, $failed failed, $skipped skipped"
+exit [expr {$failed == 0 ? 0 : 1}]

@@ -1,0 +1,55 @@
+# secant-skew
+
+secant-skew is a 3-bit clock trim for a wireline receiver and the Tcl sizing tool that designs it. The trim is a Miller-capacitance inverter phase shifter on SKY130 (sky130A): a sizing inverter drives an AC-coupled gain inverter, and a binary bank of MIM capacitors, switched in across the gain inverter, sets the delay of the sampling clock against the data. The tool turns the delay equations of that phase shifter into transistor counts, a netlist and a tile plan. The block is laid out from Magic leaf cells drawn in this repository and signed off with `signoff`.
+
+## Set-up
+
+Two commands set up a fresh machine of the project's kind:
+
+```
+bash .ci/setup            # checks the tools and installs the missing Debian packages
+export PDK_ROOT=/opt/pdk  # the folder that holds sky130A
+```
+
+Then `make` runs the main job (it draws the leaf cells and runs the whole sign-off), and `make test` runs the tests, ending with a line `N passed, N failed`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the specification's benches and the planted faults. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything which failed is a row of `signoff/pending`. |
+| Magic | drawing the leaf cells (`layout/leaf/`) and, later, the tiled block |
+| netgen, KLayout | LVS and DRC, run by `signoff` |
+| ngspice 45 | benches and characterisation |
+| tclsh 8.6 with tcllib and tcltest | the tool and its tests |
+| sky130A in `$PDK_ROOT` | device models, Magic technology and the DRC and LVS set-up |
+
+`signoff` is installed on the project's machines and cannot be had from a package registry, so `.ci/setup` only checks for it.
+
+## Make targets
+
+| target | what it does |
+|---|---|
+| `make` | `leaves`, then `signoff` |
+| `make leaves` | draws the leaf cells into `build/layout/leaf/` (`.mag` and `.gds`) |
+| `make signoff` | `signoff run signoff/phase_shifter.toml` |
+| `make test` | `tclsh tests/all.tcl` |
+| `make lock` | copies the locked specification into `signoff/` and runs `signoff lock` |
+| `make clean` | removes `build/` |
+
+Everything built goes into `build/`, which is never committed. `.ci/run` is what CI runs: it checks the tools, points `HOME` at an empty folder, runs the tests, draws every layout from source, runs `signoff run` whole and prints `signoff/pending`.
+
+## Where things are
+
+| path | contents |
+|---|---|
+| `layout/leaf/` | the leaf geometry (`leaf.tcl`, plain Tcl) and its Magic side (`render.tcl`, `draw.tcl`) |
+| `cells/` | the schematic of each leaf, written apart from its layout |
+| `signoff/` | the sign-off configuration, the locked specification and the pending list |
+| `benches/study/` | decks of the design studies in `doc/` |
+| `doc/` | the tile pitch, the block description, studies and the design review |
+| `tests/` | `all.tcl` and the `.test` files it runs |
+
+## Status
+
+The three inverter leaves (`sizing_inverter`, `gain_inverter`, `buffer_inverter`) pass DRC, LVS and extraction in `signoff run`. The rest of the block, the sizer and the benches are not built yet, so the verdict is `SIGNOFF OPEN`, and `signoff/pending` lists every open row.
