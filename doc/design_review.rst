@@ -1,0 +1,225 @@
+Design review
+=============
+
+This page tracks the findings against the plan for the phase shifter and its
+sizer, with the status of each in this repository. Findings R1 to R10 come from
+the first review of the plan, whose fixes are already in the plan, and S1 to S4
+come from a second reading of the plan and specification. Only the three
+inverter leaf cells exist so far, so the covering tests are named with the
+stage of the order of work that will carry them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 16 22 8 22 20 7
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - One minimum gate per bit makes the bank non-monotonic
+     - At tt the 011 to 100 step is -31 ps and the range 40 deg. The
+       0.42/0.84 um gate is 3.4 MOhm at mid-rail at ss, 1.62 V, -40 C.
+     - high
+     - One gate unit per MIM unit (1, 2, 4), sized to conduct at mid-rail at
+       ss, 1.62 V, -40 C. A 1.68/3.36 um unit gave 91, 133 and 55 deg at tt,
+       ss_hot and ff_cold.
+     - * step rows at every corner (planned, stage 3: ``skew size`` and
+         schematic benches, stage 4: block through ``signoff run``)
+       * mid-rail on-resistance in the transmission_gate doc (planned,
+         stage 1: leaf cells)
+       * crossing run at ss, 1.62 V, -40 C (planned, stage 7: corner
+         crossings)
+     - planned
+   * - R2
+     - The first cut is gain-limited, so the first model turned the wrong knob
+     - At ff_cold, 8 down to 2 sizing units gave 45 to 61 deg where a 4x
+       change was predicted. The prediction is about 4.6x low.
+     - high
+     - The predictor applies the delay equation to both stages and reports
+       which one limits. The sizer also varies the gain, Cde, MIM-per-LSB and
+       buffer counts, and picks the regime.
+     - * prediction study at tt for both topologies (planned, stage 5:
+         ``skew verify`` and prediction study)
+       * sizer test that the reported limiting stage is right and that the
+         slopes against its count agree in sign and within 25% (planned,
+         stages 3 and 5)
+     - planned
+   * - R3
+     - The steps shrink toward the top codes
+     - At ss_hot the seven steps fall from 1.45 to 0.48 LSB, so step_min
+       fails.
+     - high
+     - The sizer evaluates all eight codes at every corner. Linearity comes
+       from the regime, and the gain-limited cut gave 0.57 to 1.38 LSB at
+       ss_hot.
+     - * step_min and step_max at every corner (planned, stage 3: schematic,
+         stage 4: extracted)
+       * crossings (planned, stage 7: corner crossings)
+     - planned
+   * - R4
+     - Range at ff_cold and supply sensitivity at ss_hot pull against each
+       other
+     - The first cut gives 0.54 ps/mV at ss_hot (code 111) with 45.5 deg at
+       ff_cold. Scaled to 55 deg it is about 0.61 ps/mV.
+     - high
+     - One constraint in the sizer, a short buffer chain and switches with
+       real overdrive. Per-unit 1.68/3.36 um gates gave 0.435 ps/mV at ss_hot.
+     - * supply bench at every corner (planned, stage 3: ``skew size`` and
+         schematic benches)
+       * sizer test that refuses a predicted ss_hot sensitivity over
+         0.5 ps/mV (planned, stage 3)
+     - planned
+   * - R5
+     - The bench window reads the start-up and loses the last edges
+     - With 20 of 28 periods discarded, the ss_hot code-111 falling edge
+       (497 to 589 ps late) lands after the record ends and ngspice errors.
+       The x2 mean reads 0.65 to 0.72 V against 0.80 V settled.
+     - high
+     - Discard five Rf(Cde + bank) time constants at the slowest corner and
+       simulate one spare period. Pair edges within one period, and fail on a
+       late or missing edge and on x2 drift between windows.
+     - tests of the measurement code with a late edge, a missing edge and an
+       unsettled bias, each of which must fail (planned, stage 3: ``skew
+       size`` and schematic benches)
+     - planned
+   * - R6
+     - An open Rf is not caught by the rows first named
+     - The DC x2 bias reads 0.498 of VDDA, inside the nominal 0.458 to 0.504.
+       The range grows (tt 94 deg, ff_cold 60 deg), and at ss_hot code 111
+       stops toggling and ngspice errors.
+     - medium
+     - Catch it with the running x2 mean (0.19 to 0.21 of VDDA against 0.46)
+       and the x2 impedance at 1 kHz (about 4 kOhm, over 100 MOhm open). A
+       missing edge is a failed measure.
+     - feedback_resistor_open fault entries (planned, stage 4: block through
+       ``signoff run``)
+     - planned
+   * - R7
+     - A quarter-width gain PMOS raises the range, and Av catches it thinly
+     - The range rises (tt 72 to 120 deg, ff_cold 45 to 100 deg). Av falls at
+       tt (8.9 to 7.4) but rises at ff_cold (7.7 to 7.8).
+     - medium
+     - Catch it with the stopped x2 bias (0.435, 0.461 and 0.412 under the
+       fault, outside a 0.45 to 0.52 window at tt and ff_cold) and with Av.
+     - gain_pmos_quarter fault entries (planned, stage 4: block through
+       ``signoff run``)
+     - planned
+   * - R8
+     - The Miller kick drives y past the rails
+     - At ff_cold, code 111, y swings from -0.69 V to 2.27 V on a 1.98 V
+       VDDA. That forward-biases the gain NMOS drain in the deep n-well.
+     - medium
+     - Project rows hold y within 0.3 V of the rails at every corner, and the
+       sizing must meet them.
+     - ``phase.y_min_v`` and ``phase.y_max_v`` (planned, stage 3: ``skew
+       size`` and schematic benches)
+     - planned
+   * - R9
+     - The Monte Carlo budget was optimistic
+     - 12 tt_mm seeds gave 1.16 deg at a 72 deg range, which scales to about
+       1.4 deg at the range the ff target needs, against 1.5 deg.
+     - medium
+     - A wider gain stage, and a budget taken from a 40-seed run.
+     - mc row with 40 seeds and ``make mc`` with 200 (planned, stage 5:
+       ``skew verify`` and Monte Carlo)
+     - planned
+   * - R10
+     - The resistor segment value was low
+     - The model gives 10.9 kOhm at tt for a 0.35 x 10 um res_high_po
+       segment with its heads, not 9.5 kOhm, and about 13 kOhm at ss_hot.
+     - low
+     - Take segment values from the model at each corner.
+     - feedback_resistor figures per corner in doc (planned, stage 1: leaf
+       cells)
+     - planned
+   * - S1
+     - Phase rows average both edges, but only one edge samples
+     - At ff_cold the mean is 52 deg, while the rising edge moves 136 ps and
+       the falling edge 96 ps (43 deg).
+     - high
+     - The rising edge of clk_out samples, as named in the port table of
+       doc/phase_shifter.rst. The phase bench adds rising-edge range and step
+       rows from its crossings.
+     - ``phase.range_rise_deg`` (min 45 deg), ``phase.step_min_rise_lsb``
+       (min 0.5) and ``phase.step_max_rise_lsb`` (max 1.5) (planned, stage 3:
+       ``skew size`` and schematic benches)
+     - not built yet
+   * - S2
+     - The supply bench runs only codes 000 and 111
+     - The limit is the largest over codes. At ss_hot code 110 can be worst
+       (0.51 against 0.48 ps/mV).
+     - high
+     - The supply bench runs all eight codes and reports the largest absolute
+       sensitivity.
+     - supply bench (planned, stage 3: ``skew size`` and schematic benches)
+     - not built yet
+   * - S3
+     - The mismatch budget was taken at tt only
+     - 1.20 deg at tt on an 88 deg range (1.36% of the shift). At ss_hot the
+       same design shifts 131 deg, about 1.8 deg against 1.5 deg.
+     - high
+     - The sizer constrains predicted sigma at ss_hot, scaling the gain stage,
+       bank, Cde and sizing stage together. 40 ss_hot seeds are run on the
+       schematic before layout.
+     - sizer constraint and an ss_hot sigma row of 40 samples, max 1.5 deg
+       (planned, stages 3 and 5: ``skew size`` and Monte Carlo)
+     - not built yet
+   * - S4
+     - With clk_in stopped, supply ripple toggles clk_out
+     - 50 mVpp at 20 MHz on VDDA gives 1.59 to 1.80 V peak-to-peak on clk_out
+       and four crossings per 100 ns at every corner, clock level and code.
+     - medium
+     - The port table states that clk_out is not a valid clock while clk_in
+       is stopped and until the bias has settled, and the datasheet carries
+       the same line. No output hold is planned.
+     - * study deck benches/study/stopped_ripple.sp with
+         benches/study/stopped_ripple.sh (run)
+       * datasheet line (planned, stage 6: views and datasheet)
+     - open
+
+Second reading
+--------------
+
+S1 to S3 were judged by reading the plan and specification. Nothing was
+simulated for them because no block exists yet, and each is held for the plan
+as written.
+
+S1
+   The receiver samples on one edge of clk_out, but the phase rows take the
+   mean of the rising and falling delays. In the ff_cold example the mean of
+   52 deg passes, while the falling edge alone moves 96 ps, which is 43 deg at
+   1.25 GHz. We name the rising edge as the sampling edge and hold it to the
+   same range and step limits. The reason of the pending row
+   ``phase_shifter:spec:phase_range*`` carries this case.
+
+S2
+   The specification limits the largest absolute sensitivity over all codes,
+   and nothing in the plan makes an end code the worst. In the example, code
+   110 reaches 0.51 ps/mV at ss_hot while code 111 gives 0.48 ps/mV, so a bench
+   that runs only codes 000 and 111 would pass a design that fails.
+   The reason of ``phase_shifter:spec:supply_sensitivity*`` carries this case.
+
+S3
+   Sigma grows with the shift, so a budget set at tt is short at ss_hot.
+   Note that signoff runs a row's mismatch samples at the typical corner unless
+   the row names corners, so the locked mc_sigma row is judged at tt. We still
+   hold the design to 1.5 deg at ss_hot with a project row (corners =
+   ["ss_hot"], samples = 40, statistic sigma, max 1.5 deg). The reasons of
+   ``todo:tool:size_miller`` and ``phase_shifter:spec:mc_sigma*`` carry this
+   case.
+
+S4
+   This case was simulated on the schematic in the stopped-clock study
+   ("Stopped clock and supply ripple"), over twelve cases (three corners, clock
+   held low and high, codes 000 and 111). With clk_in stopped, Rf holds y at
+   the trip point of the gain inverter, and the first output buffer stage has
+   the same ratio, so clk_out rests at mid-rail (0.84 to 0.92 V) and the output
+   buffer draws 51 to 155 uA from VDD even with quiet supplies. The ripple runs
+   show that about 20 mV at y swings clk_out nearly rail to rail. We leave
+   gating to the user, after this block, rather than add an output hold. The
+   case stays open until the port table and the datasheet carry the line, and
+   the reason of ``todo:view:datasheet`` carries it.
