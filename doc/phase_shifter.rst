@@ -5,6 +5,30 @@ The phase shifter delays the receiver's sampling clock by one of eight steps set
 
 Every NMOS sits in deep n-well. The core (sizing inverter, gain inverter, Rf, switches) is one island on VDDA and the buffers are another on VDD, so that supply noise on the buffers does not reach the stall.
 
+Leaf cells
+----------
+
+The block is tiled from leaf cells drawn in ``layout/leaf/``, each with its own schematic in ``cells/`` and its own taps, on the tile pitch of ``doc/tile.rst``. The sizer picks how many of each are placed, and a count is always repeated instances.
+
+.. list-table::
+   :header-rows: 1
+
+   * - leaf
+     - devices (W/L in um)
+     - state
+   * - sizing_inverter
+     - NMOS 1.0/0.15, PMOS 2.0/0.15
+     - drawn, signed off on its own
+   * - gain_inverter
+     - NMOS 1.0/0.15, PMOS 2.0/0.15 (length chosen in ``doc/gain_length.rst``)
+     - drawn, signed off on its own
+   * - buffer_inverter
+     - NMOS 1.0/0.15, PMOS 2.0/0.15
+     - drawn, signed off on its own
+   * - transmission_gate, mim_unit, feedback_resistor
+     - see the plan
+     - not drawn yet
+
 Ports
 -----
 
