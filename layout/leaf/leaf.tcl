@@ -26,6 +26,7 @@ namespace eval leaf {
         pin_height 0.40 \
         tap_height 0.29 \
         tap_inset 0.18 \
+        diff_tap_spacing 0.27 \
         gate_gap 0.40]
 
     variable devices {
@@ -112,12 +113,11 @@ proc leaf::inverter {args} {
     set p_top [expr {$p_bottom + $wp}]
     set bottom_tap_top [expr {$tap_inset + $tap_height}]
     set top_tap_bottom [expr {$height - $tap_inset - $tap_height}]
-    set clearance 0.27
-    if {$n_bottom < $bottom_tap_top + $clearance} {
-        error "leaf::inverter: -wn $wn um does not fit under the pin row (at most [snap [expr {$n_top - $bottom_tap_top - $clearance}]] um)"
+    if {$n_bottom < $bottom_tap_top + $diff_tap_spacing} {
+        error "leaf::inverter: -wn $wn um does not fit under the pin row (at most [snap [expr {$n_top - $bottom_tap_top - $diff_tap_spacing}]] um)"
     }
-    if {$p_top > $top_tap_bottom - $clearance} {
-        error "leaf::inverter: -wp $wp um does not fit over the pin row (at most [snap [expr {$top_tap_bottom - $clearance - $p_bottom}]] um)"
+    if {$p_top > $top_tap_bottom - $diff_tap_spacing} {
+        error "leaf::inverter: -wp $wp um does not fit over the pin row (at most [snap [expr {$top_tap_bottom - $diff_tap_spacing - $p_bottom}]] um)"
     }
 
     # horizontal: source column and input pin share the first grid column

@@ -7,8 +7,8 @@ secant-skew is a 3-bit clock trim for a wireline receiver and the Tcl sizing too
 Two commands set up a fresh machine of the project's kind:
 
 ```
-bash .ci/setup            # checks the tools and installs the missing Debian packages
 export PDK_ROOT=/opt/pdk  # the folder that holds sky130A
+bash .ci/setup            # checks the tools and the kit, installs the missing Debian packages
 ```
 
 Then `make` runs the main job (it draws the leaf cells and runs the whole sign-off), and `make test` runs the tests, ending with a line `N passed, N failed`.
