@@ -9,6 +9,24 @@ set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/t
 file mkdir $scratch
 configure -verbose {error} -tmpdir $scratch {*}$argv
 
+# Runs a command with extra environment and stderr joined to stdout; returns
+# {exit-code output}. A command that cannot be started is an error, never a code.
+proc run_child {environment args} {
+    set assignments {}
+    foreach {key value} $environment {
+        lappend assignments $key=$value
+    }
+    set code [catch {exec env {*}$assignments {*}$args 2>@1} output options]
+    if {$code != 0} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] ne "CHILDSTATUS"} {
+            error "[lindex $args 0] did not run: $output"
+        }
+        set code [lindex $status 2]
+    }
+    return [list $code $output]
+}
+
 set files [lsort [glob -directory [file join $::project tests] *.test]]
 foreach file $files {
     puts "== [file tail $file]"

@@ -20,29 +20,7 @@ proc run_magic {script {environment {}}} {
     set handle [open $file w]
     puts $handle $script
     close $handle
-    set saved {}
-    foreach {key value} $environment {
-        if {[info exists ::env($key)]} {
-            dict set saved $key $::env($key)
-        }
-        set ::env($key) $value
-    }
-    set code [catch {exec magic -dnull -noconsole -rcfile [magic_rcfile] $file 2>@1} output options]
-    foreach {key value} $environment {
-        if {[dict exists $saved $key]} {
-            set ::env($key) [dict get $saved $key]
-        } else {
-            unset ::env($key)
-        }
-    }
-    if {$code != 0} {
-        set status [dict get $options -errorcode]
-        if {[lindex $status 0] ne "CHILDSTATUS"} {
-            error "magic did not run: $output"
-        }
-        set code [lindex $status 2]
-    }
-    return [list $code $output]
+    return [run_child $environment magic -dnull -noconsole -rcfile [magic_rcfile] $file]
 }
 
 proc drc_count_script {body} {

@@ -1,16 +1,7 @@
 # .ci/setup refuses to pass without its tools and kit
 
 proc run_setup {environment} {
-    set assignments {}
-    foreach {key value} $environment {
-        lappend assignments $key=$value
-    }
-    set code [catch {exec env {*}$assignments bash [file join $::project .ci setup] 2>@1} output options]
-    if {$code != 0} {
-        set status [dict get $options -errorcode]
-        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
-    }
-    return [list $code $output]
+    return [run_child $environment bash [file join $::project .ci setup]]
 }
 
 # a PATH with every tool but one, none of which needs a Debian package
