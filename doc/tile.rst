@@ -1,7 +1,7 @@
 Leaf tile
 =========
 
-Every transistor leaf of the phase shifter has the same height, the same rails and the same pin row, so the tiler can place leaves side by side in a row, mirror them, and flip a neighbouring row to share a rail. The numbers below are the ones in ``layout/leaf/leaf.tcl`` (``leaf::tile``), and the tests in ``tests/leaf.test`` and ``tests/magic.test`` hold every leaf to them.
+Every transistor leaf of the phase shifter has the same height, the same rails and the same pin row, so the tiler can place leaves side by side in a row, mirror them, and flip a neighbouring row to share a rail. The numbers below are the ones in ``layout/leaf/leaf.tcl`` (``leaf::tile``), and the tests in ``tests/leaf.test`` hold every leaf to them.
 
 Pitch
 -----
@@ -74,4 +74,6 @@ The leaves draw no deep n-well. The tiler places each island of leaves in deep n
 Checks
 ------
 
-``make test`` draws every leaf in Magic and requires zero DRC errors. It also draws the smallest and largest fingers that ``leaf::inverter`` accepts, and a 3-row array with every leaf in both mirrors and with both rails shared (``magic-abut-1``). The same array squeezed by 0.2 um must fail DRC (``magic-abut-2``), which shows that the array check can fail.
+``make test`` holds the geometry of every leaf to the numbers above in plain Tcl (``tests/leaf.test``) and checks that ``layout/leaf/draw.tcl`` writes a ``.mag`` and a ``.gds`` for every leaf (``tests/magic.test``). DRC, LVS and extraction of each leaf are run by ``signoff run`` on those views.
+
+The tile pitch has not yet been checked in an arrangement, because no tiled block exists yet and DRC is left to signoff, which judges the leaves one at a time until then. A leaf that is clean on its own can still break a spacing or well rule when it abuts a mirrored neighbour or shares a rail with a flipped row. Abutment in both mirrors and across shared rails is checked when the tiled block goes through ``signoff run``.

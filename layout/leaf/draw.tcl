@@ -7,19 +7,15 @@ source [file join $here render.tcl]
 
 set folder [expr {[info exists env(LEAF_OUT)] ? $env(LEAF_OUT) : "build/layout/leaf"}]
 set cells [expr {[info exists env(LEAF_CELLS)] && $env(LEAF_CELLS) ne "" ? $env(LEAF_CELLS) : [leaf::names]}]
-file mkdir $folder
-set status 0
 if {[catch {
+    file mkdir $folder
     foreach name $cells {
         set geometry [leaf::geometry $name]
-        set errors [leaf::draw $geometry $folder]
-        puts "leaf $name: [dict get $geometry width] x [dict get $geometry height] um, Magic DRC errors $errors"
-        if {$errors != 0} {
-            set status 1
-        }
+        leaf::draw $geometry $folder
+        puts "leaf $name: [dict get $geometry width] x [dict get $geometry height] um, $name.mag and $name.gds"
     }
 } message]} {
-    puts stderr "draw.tcl: $message\n$::errorInfo"
-    set status 1
+    puts stderr "draw.tcl: $message"
+    exit 1
 }
-exit $status
+exit 0

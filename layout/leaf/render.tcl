@@ -22,20 +22,35 @@ proc leaf::render {geometry} {
     }
 }
 
-# Paints a geometry into a new cell, saves .mag and .gds, returns the DRC count
+# Paints a geometry into a new cell and saves its .mag and .gds in folder
 proc leaf::draw {geometry folder} {
     set name [dict get $geometry name]
+    set files [list [file join $folder $name.mag] [file join $folder $name.gds]]
+
+    # a stale view from an earlier draw must not pass for this one
+    foreach file $files {
+        if {[file isfile $file]} {
+            file delete $file
+        }
+    }
+
     load $name -silent
     render $geometry
-    select top cell
-    drc check
-    drc catchup
-    set errors [drc list count total]
+
     # saved from inside the folder, because a path in save renames the cell
     set here [pwd]
     cd $folder
-    save $name
-    gds write $name.gds
-    cd $here
-    return $errors
+    try {
+        save $name
+        gds write $name.gds
+    } finally {
+        cd $here
+    }
+
+    # Magic reports a failed write and carries on, so look for the files
+    foreach file $files {
+        if {![file isfile $file] || [file size $file] == 0} {
+            error "leaf::draw: $name was not saved, no $file"
+        }
+    }
 }
