@@ -17,7 +17,8 @@ first cut. It contains the input buffer (1 unit, then 3), the sizing inverter
 (8 units), Cde, the gain inverter (2 units), Rf, the output buffer (1 unit,
 then 2) and 10 fF on clk_out. Every leaf comes from ``cells/``. The deck runs
 one case, and ``benches/study/stopped_ripple.sh`` rewrites its corner and case
-lines to run all twelve.
+lines to run all twelve. The plan has since cut each buffer to one inverter,
+and this study has not been run again with that chain.
 
 =============== ==========================================================
 Item            Setting

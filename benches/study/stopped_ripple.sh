@@ -2,6 +2,7 @@
 # Stopped clock with VDDA ripple at every corner, clock level and bank code
 set -euo pipefail
 
+: "${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}"
 here=$(cd "$(dirname "$0")" && pwd)
 cells=$(cd "$here/../../cells" && pwd)
 run=${RUN_DIR:-/tmp/stopripple}

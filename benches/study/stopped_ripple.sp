@@ -3,7 +3,7 @@
 * corner
 * stopped_ripple.sh finds the corner and case lines by their exact text, so
 * change their values only through the script.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vsup=1.8 rscale=1 cscale=1
 
