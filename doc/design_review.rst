@@ -4,7 +4,9 @@ Design review
 This page tracks the findings against the plan for the phase shifter and its
 sizer, with the status of each in this repository. Findings R1 to R10 come from
 the first review of the plan, whose fixes are already in the plan, and S1 to S4
-come from a second reading of the plan and specification. Only the three
+come from a second reading of the plan and specification. W1 to W4 come from the
+plan's schematic runs with a 10 fF wiring allowance on every node, and V1 to V5
+from the review of the plan as changed after those runs. Only the three
 inverter leaf cells exist so far, so the covering tests are named with the
 stage of the order of work that will carry them.
 
@@ -115,7 +117,8 @@ stage of the order of work that will carry them.
      - medium
      - Project rows hold y within 0.3 V of the rails at every corner, and the
        sizing must meet them.
-     - ``phase.y_min_v`` and ``phase.y_max_v`` (planned, stage 3: ``skew
+     - ``phase.y_over_rail_v`` and ``phase.y_under_rail_v``, each at most
+       0.3 V from its rail (named so after V4; planned, stage 3: ``skew
        size`` and schematic benches)
      - planned
    * - R9
@@ -180,6 +183,113 @@ stage of the order of work that will carry them.
          benches/study/stopped_ripple.sh (run)
        * datasheet line (planned, stage 6: views and datasheet)
      - open
+   * - W1
+     - The top steps compress at ss_hot once wiring is counted
+     - First cut with 10 fF on every node: steps 0.46 to 1.57 LSB at ss_hot.
+       The code-111 delay was about 670 ps of the 800 ps period, so y
+       reached only 1.36 V of 1.62 V before the next kick.
+     - high
+     - One inverter in each buffer, and a sizer that carries the wiring
+       allowance and requires y to finish its swing before the next edge.
+       The second cut gave 0.57 to 1.48 LSB.
+     - * step rows on the schematic, with the allowance in the sizer's model
+         (planned, stage 3: ``skew size`` and the phase deck)
+       * the same rows after extraction (planned, stage 4: block through
+         ``signoff run``)
+     - planned
+   * - W2
+     - The supply sensitivity fails once wiring is counted
+     - First cut with 10 fF on every node: 0.56 ps/mV for the mean edge and
+       0.64 ps/mV for the rising edge at ss_hot.
+     - high
+     - The same shorter chain, and a sizer constraint from the total delay at
+       ss_hot over all codes. The second cut gave 0.39 and 0.41 ps/mV.
+     - * supply bench over all codes and both edges (planned, stage 3:
+         ``skew size`` and schematic benches)
+       * sizer constraint on the predicted ss_hot sensitivity (planned,
+         stage 3)
+     - planned
+   * - W3
+     - The rising edge alone fails the Monte Carlo sigma
+     - First cut, 40 seeds: the rising-edge code-111 shift had a sigma of
+       1.53 deg at tt and 1.52 deg at ss_hot, against 1.16 and 1.08 deg for
+       the mean edge.
+     - medium
+     - The mc bench reports both edges, each held to 1.5 deg at tt and at
+       ss_hot. The shorter chain gave 0.96 and 1.12 deg.
+     - * ``mc_sigma_rise``, ``mc_sigma_ss`` and ``mc_sigma_ss_rise`` rows
+         (planned, stage 5: Monte Carlo)
+       * the sizer's predicted sigma for both edges at tt and ss_hot
+         (planned, stage 3)
+     - planned
+   * - W4
+     - The Miller kick drives y below ground at ff_cold
+     - Every point tried drives y 0.45 to 0.57 V below ground at ff_cold,
+       code 111. A 4-unit sizing inverter gets -0.34 V but pushes the first
+       ss_hot step to 1.6 LSB.
+     - medium
+     - None found yet. The sizer holds the y rows as a constraint and reports
+       the nearest candidate when nothing meets them.
+     - * ``y_over_rail`` and ``y_under_rail`` rows of the phase bench
+         (planned, stage 3: ``skew size`` and the phase deck)
+       * the sizer's y constraint and its report of the nearest candidate
+         (planned, stage 3)
+     - open
+   * - V1
+     - The y constraint had no way out
+     - Settled, the second cut drives y 0.49 V below VSS at tt and 0.56 V at
+       ff_cold. A sizer that refuses writes no netlist and stops CI.
+     - high
+     - The sizer writes the nearest candidate with its misses marked and
+       refuses only a range no candidate reaches. The y rows may stand on the
+       pending list while unmet. A neutralising capacitance from a to y, or
+       capacitance added at y, is tried with its ss_hot cost.
+     - * sizer test that a missed row still writes a marked netlist
+         (planned, stage 3: ``skew size``)
+       * y rows of the phase bench (planned, stage 3)
+     - planned
+   * - V2
+     - The analytic supply sensitivity over-predicts the top codes
+     - At ss_hot, code 111, eq. 7's supply term scaled by the whole delay
+       predicts 0.50 ps/mV where the rising edge measured 0.378 ps/mV.
+     - medium
+     - Model the stall apart from the plain stages, including the output
+       inverter's threshold on the slow ramp at y. Rank with the analytic
+       figure and choose from the simulated one.
+     - prediction against the supply bench at codes 000 and 111 at ss_hot,
+       within 25% (planned, stage 3: ``skew size`` confirmation)
+     - planned
+   * - V3
+     - The second cut's figures came from unsettled records
+     - With Cde at 40 units, Rf(Cde + bank) is about 23 ns at ss_hot. At
+       52 ns the x2 mean still moved 24 mV between 8 ns windows.
+     - medium
+     - The sizer holds the settling time within the benches' budget through
+       Rf and Cde. One extracted run is timed before the bench set is fixed.
+     - * the x2 drift check in every deck (planned, stage 3: the phase deck)
+       * CI wall time on a clean clone (planned, stage 4: block through
+         ``signoff run``)
+     - planned
+   * - V4
+     - One absolute voltage limit cannot hold y at three supplies
+     - A y_max limit of 1.92 V fails ff_cold's 2.24 V, which is only 0.26 V
+       over its 1.98 V rail.
+     - low
+     - Report the excursion relative to the rails (``y_over_rail_v``,
+       ``y_under_rail_v``), each at most 0.3 V.
+     - y rows of the phase bench (planned, stage 3)
+     - planned
+   * - V5
+     - Own rows with limits from a settled run would ease the specification
+     - A limit taken from a settled schematic run either eases the
+       specification or fails on margins that extraction is expected to eat.
+     - low
+     - The rising-edge and ss_hot Monte Carlo rows use the specification's
+       limits, and only the bias and gain rows take theirs from a run.
+     - the rows as written in ``signoff/phase_shifter.toml`` and
+       ``doc/phase_shifter.rst`` (planned, stages 3 and 5, as each bench
+       lands)
+     - planned
 
 Second reading
 --------------
@@ -223,3 +333,14 @@ S4
    gating to the user, after this block, rather than add an output hold. The
    case stays open until the port table and the datasheet carry the line, and
    the reason of ``todo:view:datasheet`` carries it.
+
+Wiring allowance
+----------------
+
+W1 to W4 and V1 to V5 rest on the plan's own schematic runs (kit device
+models, ideal capacitors for the allowance, no extraction). Nothing was
+simulated for them in this repository yet. Every figure in their rows is
+quoted from those runs, and each is replaced by a figure of our own benches
+as the stage that covers it lands. W4 stays open, because no point tried so
+far holds y within 0.3 V of VSS at ff_cold without failing the first ss_hot
+step.

@@ -1,9 +1,9 @@
 Phase shifter
 =============
 
-The phase shifter delays the receiver's sampling clock by one of eight steps set by a static 3-bit code. The clock enters on the VDD domain through an input buffer, is delayed in the VDDA domain and leaves through an output buffer on VDD again. In the VDDA domain a sizing inverter drives node x1, which is AC-coupled through Cde into x2, the input of a gain inverter. A feedback resistor Rf from y back to x2 biases the gain inverter at its own trip point. The Miller bank hangs across the gain inverter from x2 to y, one MIM unit and one transmission gate per unit, with 1, 2 and 4 units on code0, code1 and code2. Switching units in stalls x2 near the trip point while y slews, and that stall is the phase step (the Miller-capacitance phase shifter paper, Sections 2.2 and 2.3).
+The phase shifter delays the receiver's sampling clock by one of eight steps set by a static 3-bit code. The clock enters on the VDD domain through one input inverter, is delayed in the VDDA domain and leaves through one output inverter on VDD again. In the VDDA domain a sizing inverter drives node x1, which is AC-coupled through Cde into x2, the input of a gain inverter. A feedback resistor Rf from y back to x2 biases the gain inverter at its own trip point. The Miller bank hangs across the gain inverter from x2 to y, one MIM unit and one transmission gate per unit, with 1, 2 and 4 units on code0, code1 and code2. Switching units in stalls x2 near the trip point while y slews, and that stall is the phase step (the Miller-capacitance phase shifter paper, Sections 2.2 and 2.3).
 
-Every NMOS sits in deep n-well. The core (sizing inverter, gain inverter, Rf, switches) is one island on VDDA and the buffers are another on VDD, so that supply noise on the buffers does not reach the stall.
+Every NMOS sits in deep n-well. The core (sizing inverter, gain inverter, Rf, switches) is one island on VDDA and the two buffer inverters are another on VDD, so that supply noise on the buffers does not reach the stall. Each buffer is a single inverter, because every stage in the chain adds its own supply dependence and its own mismatch to the delay. In the plan's schematic runs with 10 fF of wiring on every node, two-stage buffers pushed the code-111 delay at ss_hot to about 670 ps of the 800 ps period, and that compressed the top steps and raised the supply sensitivity (design review, W1 and W2).
 
 Leaf cells
 ----------
@@ -23,7 +23,7 @@ The block is tiled from leaf cells drawn in ``layout/leaf/``, each with its own 
      - NMOS 1.0/0.15, PMOS 2.0/0.15 (length chosen in ``doc/gain_length.rst``)
      - drawn, signed off on its own
    * - buffer_inverter
-     - NMOS 1.0/0.15, PMOS 2.0/0.15
+     - NMOS 1.0/0.15, PMOS 2.0/0.15 (the input and output inverters, one stage each)
      - drawn, signed off on its own
    * - transmission_gate, mim_unit, feedback_resistor
      - see the plan
@@ -64,38 +64,48 @@ Ports
      -
      - one ground for both domains
 
-clk_out is a valid clock only while clk_in runs and after the bias at x2 has settled, which takes about five Rf(Cde + bank) time constants (7 to 17 ns over the corners for the first-cut sizes). While clk_in is stopped, every stage from x2 to clk_out rests near its trip point, so clk_out sits near mid-rail and follows supply ripple with false edges (``doc/stopped_clock.rst``). A clock gate must therefore be placed after this block, not before it.
+clk_out is a valid clock only while clk_in runs and after the bias at x2 has settled, which takes about five Rf(Cde + bank) time constants. For the plan's second cut (Cde 40 units, Rf 40 um) one time constant at ss_hot is 21 to 25 ns over the codes, by hand from 52.3 kOhm for Rf and 9.2 fF per unit scaled by 1.115 (the ss_hot values of ``doc/stopped_clock.rst``), so the bias settles in 107 to 126 ns. The sizer must shorten that through Rf and Cde to fit the benches' settling budget. While clk_in is stopped, every stage from x2 to clk_out rests near its trip point, so clk_out sits near mid-rail and follows supply ripple with false edges (``doc/stopped_clock.rst``). A clock gate must therefore be placed after this block, not before it.
 
 Sampling edge
 -------------
 
-The specification's phase rows take the mean of the rising and falling delays. The two edges are set by the gain stage's pull-up and pull-down separately, so they can move by different amounts, and a sampler on one edge sees only that edge's range. The phase bench will therefore also report the range and the smallest and largest step of the rising edge of clk_out, held to the same limits as the mean.
+The specification's phase rows take the mean of the rising and falling delays. The two edges are set by the gain stage's pull-up and pull-down separately, so they can move by different amounts, and a sampler on one edge sees only that edge's range. The phase bench will therefore also report the range and the smallest and largest step of the rising edge of clk_out, held to the same limits as the mean. The Monte Carlo bench reports the code-111 shift of both edges, and the supply bench takes the largest absolute sensitivity over all eight codes and both edges, because the worst code need not be an end code where the top steps compress.
 
 Rows of our own
 ---------------
 
-These rows will stand in ``signoff/phase_shifter.toml`` beside the locked specification, each added with the bench that measures it.
+These rows will stand in ``signoff/phase_shifter.toml`` beside the locked specification, each added with the bench that measures it. The rising-edge and ss_hot Monte Carlo rows use the specification's own limits.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
+   * - row
+     - figure
      - limit
      - why
-   * - ``phase.range_rise_deg``
+   * - ``range_rise``
+     - ``phase.range_rise_deg``
      - at least 45 deg
      - range of the sampling edge alone
-   * - ``phase.step_min_rise_lsb``, ``phase.step_max_rise_lsb``
+   * - ``step_min_rise``, ``step_max_rise``
+     - ``phase.step_min_rise_lsb``, ``phase.step_max_rise_lsb``
      - 0.5 to 1.5 LSB
      - steps of the sampling edge alone
-   * - ``phase.y_min_v``, ``phase.y_max_v``
-     - within 0.3 V of the rails
-     - the Miller kick through Cde must not forward-bias the gain NMOS drain in deep n-well
-   * - ``bias.x2_frac_stopped``, ``bias.x2_frac_running``, ``gain.av``, ``gain.x2_ohm``
-     - from a settled run of the sized design
-     - catch an open Rf and a weak gain PMOS
-   * - ``mc_ss.shift111_deg``
+   * - ``mc_sigma_rise``
+     - ``mc.shift111_rise_deg``
+     - sigma at most 1.5 deg, 40 seeds at tt
+     - the rising edge alone spread about 1.3 times as much as the mean edge in the plan's 40-seed runs (design review, W3)
+   * - ``mc_sigma_ss``, ``mc_sigma_ss_rise``
+     - ``mc.shift111_deg``, ``mc.shift111_rise_deg``
      - sigma at most 1.5 deg, 40 seeds at ss_hot
      - signoff runs mismatch at the typical corner, but the stall and its spread are largest at ss_hot
+   * - ``y_over_rail``, ``y_under_rail``
+     - ``phase.y_over_rail_v`` (highest y less VDDA), ``phase.y_under_rail_v`` (lowest y below VSS, as a positive number)
+     - at most 0.3 V
+     - the Miller kick through the bank must not forward-bias the gain NMOS drain in deep n-well or overstress the output inverter's gate oxide
+   * - bias and gain rows
+     - ``bias.x2_frac_stopped``, ``bias.x2_frac_running``, ``gain.av``, ``gain.x2_ohm``
+     - from a settled run of the sized design, with the reason
+     - catch an open Rf and a weak gain PMOS
 
-The supply bench runs all eight codes and reports the largest absolute sensitivity, because the worst code need not be an end code where the top steps compress.
+The y rows are relative to the rails, because one absolute limit cannot serve three supplies. Every point tried in the plan's runs drove y about 0.5 V below VSS at ff_cold, so those two rows are expected to stand open on the pending list until a circuit fix is found (design review, W4 and V1).
