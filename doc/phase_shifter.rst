@@ -64,7 +64,7 @@ Ports
      -
      - one ground for both domains
 
-clk_out is a valid clock only while clk_in runs and after the bias at x2 has settled, which takes about five Rf(Cde + bank) time constants. For the plan's second cut (Cde 40 units, Rf 40 um) one time constant at ss_hot is 21 to 25 ns over the codes, by hand from 52.3 kOhm for Rf and 9.2 fF per unit scaled by 1.115 (the ss_hot values of ``doc/stopped_clock.rst``), so the bias settles in 107 to 126 ns. The sizer must shorten that through Rf and Cde to fit the benches' settling budget. While clk_in is stopped, every stage from x2 to clk_out rests near its trip point, so clk_out sits near mid-rail and follows supply ripple with false edges (``doc/stopped_clock.rst``). A clock gate must therefore be placed after this block, not before it.
+clk_out is a valid clock only while clk_in runs and after the bias at x2 has settled, which takes about five Rf(Cde + bank) time constants. For the plan's second cut (Cde 40 units, Rf 40 um) one time constant at ss_hot is 21 to 25 ns over the codes, calculated from 52.3 kOhm for Rf and 9.2 fF per unit scaled by 1.115 (the ss_hot values of ``doc/stopped_clock.rst``), so the bias settles in 107 to 126 ns. The sizer must shorten that through Rf and Cde to fit the benches' settling budget. While clk_in is stopped, every stage from x2 to clk_out rests near its trip point, so clk_out sits near mid-rail and follows supply ripple with false edges (``doc/stopped_clock.rst``). A clock gate must therefore be placed after this block, not before it.
 
 Sampling edge
 -------------

@@ -25,15 +25,6 @@ proc leaf::render {geometry} {
 # Paints a geometry into a new cell and saves its .mag and .gds in folder
 proc leaf::draw {geometry folder} {
     set name [dict get $geometry name]
-    set files [list [file join $folder $name.mag] [file join $folder $name.gds]]
-
-    # a stale view from an earlier draw must not pass for this one
-    foreach file $files {
-        if {[file isfile $file]} {
-            file delete $file
-        }
-    }
-
     load $name -silent
     render $geometry
 
@@ -48,7 +39,7 @@ proc leaf::draw {geometry folder} {
     }
 
     # Magic reports a failed write and carries on, so look for the files
-    foreach file $files {
+    foreach file [list [file join $folder $name.mag] [file join $folder $name.gds]] {
         if {![file isfile $file] || [file size $file] == 0} {
             error "leaf::draw: $name was not saved, no $file"
         }
