@@ -8,7 +8,7 @@ Every NMOS sits in deep n-well. The core (sizing inverter, gain inverter, Rf, sw
 Leaf cells
 ----------
 
-The block is tiled from leaf cells drawn in ``layout/leaf/``, each with its own schematic in ``cells/`` and its own taps, on the tile pitch of ``doc/tile.rst``. The sizer picks how many of each are placed, and a count is always repeated instances.
+The block is tiled from leaf cells drawn in ``layout/leaf/``, each with its own schematic in ``cells/`` and its own taps. The transistor leaves share the tile pitch of ``doc/tile.rst``, and the capacitor and resistor leaves have pitches of their own, given there too. The sizer picks how many of each are placed, and a count is always repeated instances.
 
 .. list-table::
    :header-rows: 1
@@ -25,9 +25,15 @@ The block is tiled from leaf cells drawn in ``layout/leaf/``, each with its own 
    * - buffer_inverter
      - NMOS 1.0/0.15, PMOS 2.0/0.15 (the input and output inverters, one stage each)
      - drawn, signed off on its own
-   * - transmission_gate, mim_unit, feedback_resistor
-     - see the plan
-     - not drawn yet
+   * - transmission_gate
+     - pass NMOS 2 x 0.84/0.15, pass PMOS 2 x 1.68/0.15, complement inverter NMOS 0.42/0.15 and PMOS 0.84/0.15 (``doc/transmission_gate.rst``)
+     - drawn, signed off on its own
+   * - mim_unit
+     - one cap_mim_m3_1 of 2 x 2 um (``doc/passive_units.rst``)
+     - drawn, signed off on its own
+   * - feedback_resistor
+     - one res_high_po_0p35 segment, l 5 um (``doc/passive_units.rst``)
+     - drawn, signed off on its own
 
 Ports
 -----

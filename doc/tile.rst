@@ -48,23 +48,49 @@ Ports
 .. list-table::
    :header-rows: 1
 
-   * - port
-     - direction
-     - layer
-   * - A
-     - input
-     - met1, gate contact
-   * - Y
-     - output
-     - met1, on the joined drains
-   * - VDD
-     - supply
-     - met1 rail, n-well tap
-   * - VSS
-     - ground
-     - met1 rail, p+ tap
+   * - leaf
+     - ports, in the schematic's order
+     - notes
+   * - sizing_inverter, gain_inverter, buffer_inverter
+     - A, Y, VDD, VSS
+     - A on the gate contact, Y on the joined drains
+   * - transmission_gate
+     - A, B, EN, VDD, VSS
+     - A is the x2 side, B the MIM unit side, EN the code bit
 
-The port order of each schematic in ``cells/`` is A, Y, VDD, VSS, and the Magic port indices follow it.
+Every signal pin is a met1 pad of 0.23 x 0.40 um on the pin row and on a grid column, and VDD and VSS are the met1 rails. The Magic port indices follow the schematic's order.
+
+Transmission gate
+-----------------
+
+The switch is 3.22 um wide (seven columns). The pass pair has two NMOS and two PMOS fingers on a 0.46 um pitch, with A on the shared middle diffusion at x = 0.92 um and B on the two outer diffusions at x = 0.46 and 1.38 um. We put A in the middle because A is x2, which every bank switch loads in every code, so it gets one diffusion instead of two. The two B columns are joined by met1 straps across the NMOS and across the PMOS. The inverter that makes ENB stands to the right, with its output at x = 2.30 um and its source and the EN pin at x = 2.76 um.
+
+The NMOS and PMOS pass gates take opposite signals, so they cannot share poly as the inverters do. A poly bar under the NMOS diffusions joins the two NMOS gates to the inverter's gate (EN), and a poly bar over the PMOS diffusions joins the two PMOS gates to a contact on the inverter output (ENB). These bars set the widest fingers the tile holds: 1.31 um for the NMOS and 1.94 um for the PMOS, and the inverter PMOS must stay 0.24 um narrower than the pass PMOS so that its gate clears the upper bar. ``leaf::transmission_gate`` refuses sizes past these limits.
+
+MIM unit and resistor segment
+-----------------------------
+
+These leaves hold no transistors, so they do not follow the row pitch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - leaf
+     - size
+     - ports
+     - arrangement
+   * - mim_unit
+     - 3.00 x 3.60 um
+     - TOP (met4 strap, full height), BOT (met3 plate, full width), VSS (met1, bottom edge)
+     - units in a row share the bottom plate and units in a column share the top plate
+   * - feedback_resistor
+     - 10.46 x 1.65 um
+     - A and B (met1 on the two heads), VSS (met1 on the ring)
+     - segments lie along x, each in its own p+ ring, and are joined in series by the tiler
+
+The MIM unit is a 2 x 2 um cap_mim_m3_1 with the surrounds of Magic's own generator (met3 0.2 um around the MIM, the top-plate contact 0.2 um inside it). The rows are 3.6 um apart because each row of bank units has a bottom plate of its own, and a MIM must stay 1.34 um from unrelated met3. Along a row the units are 1.0 um apart, and their plates merge. A p+ tap under a met1 strap runs along the bottom edge, as in the transistor rows.
+
+The resistor segment is a res_high_po_0p35 body with the generator's heads (2.16 um each), in a ring of p+ diffusion that ties its body terminal to VSS. The body is drawn 0.16 um shorter than the model's length, because Magic's extraction adds that back. Its electrical figures are in ``doc/passive_units.rst``.
 
 Wells
 -----
@@ -74,6 +100,6 @@ The leaves draw no deep n-well. The tiler places each island of leaves in deep n
 Checks
 ------
 
-``make test`` holds the geometry of every leaf to the numbers above in plain Tcl (``tests/leaf.test``) and checks that ``layout/leaf/draw.tcl`` writes a ``.mag`` and a ``.gds`` for every leaf (``tests/magic.test``). DRC, LVS and extraction of each leaf are run by ``signoff run`` on those views.
+``make test`` holds the geometry of every leaf to the numbers above in plain Tcl (``tests/leaf.test``), including the option limits of each leaf procedure and the separation of the switch's two gate nets, and checks that ``layout/leaf/draw.tcl`` writes a ``.mag`` and a ``.gds`` for every leaf (``tests/magic.test``). DRC, LVS and extraction of each leaf are run by ``signoff run`` on those views.
 
-The tile pitch has not yet been checked in an arrangement, because no tiled block exists yet and DRC is left to signoff, which judges the leaves one at a time until then. A leaf that is clean on its own can still break a spacing or well rule when it abuts a mirrored neighbour or shares a rail with a flipped row. Abutment in both mirrors and across shared rails is checked when the tiled block goes through ``signoff run``.
+The tile pitch has not yet been checked in an arrangement, because no tiled block exists yet and DRC is left to signoff, which judges the leaves one at a time until then. A leaf that is clean on its own can still break a spacing or well rule when it abuts a mirrored neighbour or shares a rail with a flipped row. The same holds for the MIM unit's row and column pitch and for resistor segments placed side by side. Abutment in both mirrors and across shared rails is checked when the tiled block goes through ``signoff run``.

@@ -41,7 +41,7 @@ test magic-draw-1 {draw.tcl writes a .mag and a .gds for every leaf} -body {
         }
     }
     list $code [llength [regexp -all -inline -line {^leaf \S+: .*$} $output]] $drawn
-} -result {0 3 {sizing_inverter.mag sizing_inverter.gds gain_inverter.mag gain_inverter.gds buffer_inverter.mag buffer_inverter.gds}}
+} -result {0 6 {sizing_inverter.mag sizing_inverter.gds gain_inverter.mag gain_inverter.gds buffer_inverter.mag buffer_inverter.gds transmission_gate.mag transmission_gate.gds mim_unit.mag mim_unit.gds feedback_resistor.mag feedback_resistor.gds}}
 
 test magic-draw-2 {an unknown leaf name fails the draw} -body {
     lassign [draw_leaves [list LEAF_OUT [tcltest::makeDirectory unknown] LEAF_CELLS nokit_inverter]] code output

@@ -27,12 +27,48 @@ namespace eval leaf {
         tap_height 0.29 \
         tap_inset 0.18 \
         diff_tap_spacing 0.27 \
+        diff_spacing 0.27 \
+        poly_spacing 0.21 \
+        li_spacing 0.17 \
         gate_gap 0.40]
 
-    variable devices {
-        sizing_inverter {wn 1.0 wp 2.0 l 0.15}
-        gain_inverter   {wn 1.0 wp 2.0 l 0.15}
-        buffer_inverter {wn 1.0 wp 2.0 l 0.15}
+    # switch leaf: the poly bars that join each gate pair run this far from
+    # the diffusion, and are this wide
+    variable switch_rules [dict create \
+        bar_gap 0.10 \
+        bar_width 0.17]
+
+    # cap_mim_m3_1 unit, with the surrounds of Magic's own generator
+    variable mim_rules [dict create \
+        w_min 2.0 w_max 30.0 \
+        contact_inset 0.20 \
+        top_surround 0.005 \
+        bottom_surround 0.20 \
+        spacing_x 1.0 \
+        unrelated_metal3 1.34 \
+        margin_y 0.06]
+
+    # res_high_po_0p35 segment, laid out as Magic's generator lays it out;
+    # extraction reports the body length plus 0.16 um
+    variable resistor_rules [dict create \
+        w 0.35 \
+        l_min 0.5 l_max 50.0 \
+        length_delta 0.16 \
+        head 2.16 \
+        head_via_end 0.09 head_via_body 0.085 head_via_inset 0.08 \
+        ring 0.17 \
+        ring_space 0.48 \
+        ring_contact_end 0.48 \
+        pin_length 0.50]
+
+    # every leaf, its kind and its sizes in um
+    variable leaves {
+        sizing_inverter   {kind inverter -wn 1.0 -wp 2.0 -l 0.15}
+        gain_inverter     {kind inverter -wn 1.0 -wp 2.0 -l 0.15}
+        buffer_inverter   {kind inverter -wn 1.0 -wp 2.0 -l 0.15}
+        transmission_gate {kind switch -wn 0.84 -wp 1.68 -l 0.15 -inverter_wn 0.42 -inverter_wp 0.84}
+        mim_unit          {kind mim -w 2.0 -l 2.0}
+        feedback_resistor {kind resistor -l 5.0}
     }
 }
 
@@ -50,52 +86,127 @@ proc leaf::rect {layer x1 y1 x2 y2} {
     return [list $layer [snap $x1] [snap $y1] [snap $x2] [snap $y2]]
 }
 
-# Options of a one-finger inverter, checked before any geometry is made
-proc leaf::inverter_options {arguments} {
+# Named options of a leaf procedure, all of them required; the sizes must be
+# positive and on the manufacturing grid
+proc leaf::options {caller known sizes arguments} {
     variable rules
-    set known {-name -wn -wp -l}
     if {[llength $arguments] % 2 != 0} {
-        error "leaf::inverter: option [lindex $arguments end] has no value"
+        error "$caller: option [lindex $arguments end] has no value"
     }
     set options [dict create]
     foreach {key value} $arguments {
         if {$key ni $known} {
-            error "leaf::inverter: unknown option $key"
+            error "$caller: unknown option $key"
         }
         dict set options $key $value
     }
     foreach key $known {
         if {![dict exists $options $key]} {
-            error "leaf::inverter: missing option $key"
+            error "$caller: missing option $key"
         }
     }
-    foreach key {-wn -wp -l} {
+    foreach key $sizes {
         set value [dict get $options $key]
         if {![string is double -strict $value] || $value <= 0} {
-            error "leaf::inverter: $key must be a positive number in um, got \"$value\""
+            error "$caller: $key must be a positive number in um, got \"$value\""
         }
         if {![on_grid $value [dict get $rules grid]]} {
-            error "leaf::inverter: $key $value um is off the 0.005 um grid"
+            error "$caller: $key $value um is off the 0.005 um grid"
         }
     }
-    if {[dict get $options -wn] < [dict get $rules nfet_w_min]} {
-        error "leaf::inverter: -wn [dict get $options -wn] um is under the nfet_01v8 minimum of [dict get $rules nfet_w_min] um"
-    }
-    if {[dict get $options -wp] < [dict get $rules pfet_w_min]} {
-        error "leaf::inverter: -wp [dict get $options -wp] um is under the pfet_01v8 minimum of [dict get $rules pfet_w_min] um"
-    }
-    set length [dict get $options -l]
-    if {$length < [dict get $rules l_min] || $length > [dict get $rules l_max]} {
-        error "leaf::inverter: -l $length um is outside [dict get $rules l_min] to [dict get $rules l_max] um"
-    }
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $options -name]]} {
-        error "leaf::inverter: -name \"[dict get $options -name]\" is not a cell name"
+        error "$caller: -name \"[dict get $options -name]\" is not a cell name"
     }
     return $options
 }
 
+proc leaf::transistor_limits {caller options nfets pfets} {
+    variable rules
+    foreach {keys kind minimum} [list $nfets nfet_01v8 [dict get $rules nfet_w_min] $pfets pfet_01v8 [dict get $rules pfet_w_min]] {
+        foreach key $keys {
+            if {[dict get $options $key] < $minimum} {
+                error "$caller: $key [dict get $options $key] um is under the $kind minimum of $minimum um"
+            }
+        }
+    }
+    set length [dict get $options -l]
+    if {$length < [dict get $rules l_min] || $length > [dict get $rules l_max]} {
+        error "$caller: -l $length um is outside [dict get $rules l_min] to [dict get $rules l_max] um"
+    }
+}
+
+# Options of a one-finger inverter, checked before any geometry is made
+proc leaf::inverter_options {arguments} {
+    set options [options leaf::inverter {-name -wn -wp -l} {-wn -wp -l} $arguments]
+    transistor_limits leaf::inverter $options -wn -wp
+    return $options
+}
+
+# Taps, rails and the vias between them, shared by every transistor leaf
+proc leaf::rails {width} {
+    variable rules
+    variable tile
+    dict with rules {}
+    dict with tile {}
+    set bottom_tap_top [expr {$tap_inset + $tap_height}]
+    set top_tap_bottom [expr {$height - $tap_inset - $tap_height}]
+    set tap_left $tap_inset
+    set tap_right [expr {$width - $tap_inset}]
+    set contact_left [expr {$tap_left + $tap_contact_enclosure}]
+    set contact_right [expr {$tap_right - $tap_contact_enclosure}]
+    set bottom_contact [expr {$tap_inset + ($tap_height - $contact) / 2.0}]
+    set top_contact [expr {$top_tap_bottom + ($tap_height - $contact) / 2.0}]
+    set li_bottom [expr {$bottom_contact + $contact + $li_contact_end}]
+    set li_top [expr {$top_contact - $li_contact_end}]
+
+    set rects {}
+    lappend rects [rect psd $tap_left $tap_inset $tap_right $bottom_tap_top]
+    lappend rects [rect psc $contact_left $bottom_contact $contact_right [expr {$bottom_contact + $contact}]]
+    lappend rects [rect nsd $tap_left $top_tap_bottom $tap_right [expr {$height - $tap_inset}]]
+    lappend rects [rect nsc $contact_left $top_contact $contact_right [expr {$top_contact + $contact}]]
+    lappend rects [rect li $contact_left [expr {$bottom_contact - $li_contact_end}] $contact_right $li_bottom]
+    lappend rects [rect li $contact_left $li_top $contact_right [expr {$top_contact + $contact + $li_contact_end}]]
+    lappend rects [rect m1 0 0 $width $rail]
+    lappend rects [rect m1 0 [expr {$height - $rail}] $width $height]
+    lappend rects [rect mcon $contact_left $bottom_contact $contact_right [expr {$bottom_contact + $contact}]]
+    lappend rects [rect mcon $contact_left $top_contact $contact_right [expr {$top_contact + $contact}]]
+
+    set ports [list [list VDD m1 0 [snap [expr {$height - $rail}]] [snap $width] [snap $height]] \
+        [list VSS m1 0 0 [snap $width] [snap $rail]]]
+    return [dict create rects $rects ports $ports li_bottom $li_bottom li_top $li_top]
+}
+
+# An m1 pin on the pin row over a via at x; returns {rects port}
+proc leaf::pin {name x} {
+    variable rules
+    variable tile
+    set half [expr {[dict get $rules contact] / 2.0}]
+    set row [dict get $tile pin_row]
+    set half_width [expr {$half + [dict get $rules metal1_via_enclosure]}]
+    set half_height [expr {[dict get $rules pin_height] / 2.0}]
+    set pad [rect m1 [expr {$x - $half_width}] [expr {$row - $half_height}] [expr {$x + $half_width}] [expr {$row + $half_height}]]
+    set via [rect mcon [expr {$x - $half}] [expr {$row - $half}] [expr {$x + $half}] [expr {$row + $half}]]
+    return [list [list $via $pad] [linsert $pad 0 $name]]
+}
+
+# A diffusion contact column from bottom to top of a finger at x
+proc leaf::contact_column {type x bottom top} {
+    variable rules
+    set half [expr {[dict get $rules contact] / 2.0}]
+    set end [dict get $rules diff_contact_end]
+    return [rect $type [expr {$x - $half}] [expr {$bottom + $end}] [expr {$x + $half}] [expr {$top - $end}]]
+}
+
+# li over a contact column, stretched from bottom to top
+proc leaf::li_column {x bottom top} {
+    variable rules
+    set half [expr {[dict get $rules contact] / 2.0}]
+    return [rect li [expr {$x - $half}] $bottom [expr {$x + $half}] $top]
+}
+
 # One NMOS finger below one PMOS finger, gate contact between them.
-# Returns a dict: name, width, height, rects {layer x1 y1 x2 y2}, ports {name layer x1 y1 x2 y2}.
+# Returns a dict: name, width, height, rects {layer x1 y1 x2 y2}, ports
+# {name layer x1 y1 x2 y2}, classes {port {class use}} and devices {kind w l ...}.
 proc leaf::inverter {args} {
     variable rules
     variable tile
@@ -136,7 +247,8 @@ proc leaf::inverter {args} {
         set diff_right [expr {$gate_right + $gate_extension}]
     }
 
-    set rects {}
+    set rails [rails $width]
+    set rects [dict get $rails rects]
 
     # wells and diffusion
     lappend rects [rect nwell 0 $pin_row $width $height]
@@ -147,8 +259,7 @@ proc leaf::inverter {args} {
     foreach {x bottom top type} [list \
             $source_x $n_bottom $n_top ndc $drain_x $n_bottom $n_top ndc \
             $source_x $p_bottom $p_top pdc $drain_x $p_bottom $p_top pdc] {
-        lappend rects [rect $type [expr {$x - $half}] [expr {$bottom + $diff_contact_end}] \
-            [expr {$x + $half}] [expr {$top - $diff_contact_end}]]
+        lappend rects [contact_column $type $x $bottom $top]
     }
 
     # gate and its contact
@@ -157,68 +268,332 @@ proc leaf::inverter {args} {
         $gate_right [expr {$pin_row + $half + $poly_contact_end}]]
     lappend rects [rect pc [expr {$source_x - $half}] [expr {$pin_row - $half}] [expr {$source_x + $half}] [expr {$pin_row + $half}]]
 
-    # taps under the rails
-    set tap_left $tap_inset
-    set tap_right [expr {$width - $tap_inset}]
-    set contact_left [expr {$tap_left + $tap_contact_enclosure}]
-    set contact_right [expr {$tap_right - $tap_contact_enclosure}]
-    set bottom_contact [expr {$tap_inset + ($tap_height - $contact) / 2.0}]
-    set top_contact [expr {$top_tap_bottom + ($tap_height - $contact) / 2.0}]
-    lappend rects [rect psd $tap_left $tap_inset $tap_right $bottom_tap_top]
-    lappend rects [rect psc $contact_left $bottom_contact $contact_right [expr {$bottom_contact + $contact}]]
-    lappend rects [rect nsd $tap_left $top_tap_bottom $tap_right [expr {$height - $tap_inset}]]
-    lappend rects [rect nsc $contact_left $top_contact $contact_right [expr {$top_contact + $contact}]]
-
-    # local interconnect
-    set li_bottom_rail_top [expr {$bottom_contact + $contact + $li_contact_end}]
-    set li_top_rail_bottom [expr {$top_contact - $li_contact_end}]
-    lappend rects [rect li $contact_left [expr {$bottom_contact - $li_contact_end}] $contact_right $li_bottom_rail_top]
-    lappend rects [rect li $contact_left $li_top_rail_bottom $contact_right [expr {$top_contact + $contact + $li_contact_end}]]
-    lappend rects [rect li [expr {$source_x - $half}] $li_bottom_rail_top [expr {$source_x + $half}] \
-        [expr {$n_top - $diff_contact_end + $li_contact_end}]]
-    lappend rects [rect li [expr {$source_x - $half}] [expr {$p_bottom + $diff_contact_end - $li_contact_end}] \
-        [expr {$source_x + $half}] $li_top_rail_bottom]
-    lappend rects [rect li [expr {$drain_x - $half}] [expr {$n_bottom + $diff_contact_end - $li_contact_end}] \
-        [expr {$drain_x + $half}] [expr {$p_top - $diff_contact_end + $li_contact_end}]]
-    lappend rects [rect li [expr {$source_x - $half}] [expr {$pin_row - $half - $li_contact_end}] \
-        [expr {$source_x + $half}] [expr {$pin_row + $half + $li_contact_end}]]
-
-    # rails and vias to them
-    lappend rects [rect m1 0 0 $width $rail]
-    lappend rects [rect m1 0 [expr {$height - $rail}] $width $height]
-    lappend rects [rect mcon $contact_left $bottom_contact $contact_right [expr {$bottom_contact + $contact}]]
-    lappend rects [rect mcon $contact_left $top_contact $contact_right [expr {$top_contact + $contact}]]
+    # local interconnect: sources to the rails, the joined drains, the gate contact
+    set n_li_top [expr {$n_top - $diff_contact_end + $li_contact_end}]
+    set p_li_bottom [expr {$p_bottom + $diff_contact_end - $li_contact_end}]
+    lappend rects [li_column $source_x [dict get $rails li_bottom] $n_li_top]
+    lappend rects [li_column $source_x $p_li_bottom [dict get $rails li_top]]
+    lappend rects [li_column $drain_x [expr {$n_bottom + $diff_contact_end - $li_contact_end}] \
+        [expr {$p_top - $diff_contact_end + $li_contact_end}]]
+    lappend rects [li_column $source_x [expr {$pin_row - $half - $li_contact_end}] [expr {$pin_row + $half + $li_contact_end}]]
 
     # pins on the grid, one column each
     set ports {}
-    set pin_half_width [expr {$half + $metal1_via_enclosure}]
-    set pin_half_height [expr {$pin_height / 2.0}]
     foreach {port x} [list A $source_x Y $drain_x] {
-        lappend rects [rect mcon [expr {$x - $half}] [expr {$pin_row - $half}] [expr {$x + $half}] [expr {$pin_row + $half}]]
-        set pin [rect m1 [expr {$x - $pin_half_width}] [expr {$pin_row - $pin_half_height}] \
-            [expr {$x + $pin_half_width}] [expr {$pin_row + $pin_half_height}]]
-        lappend rects $pin
-        lappend ports [linsert $pin 0 $port]
+        lassign [pin $port $x] shapes entry
+        lappend rects {*}$shapes
+        lappend ports $entry
     }
-    lappend ports [list VDD m1 0 [snap [expr {$height - $rail}]] [snap $width] [snap $height]]
-    lappend ports [list VSS m1 0 0 [snap $width] [snap $rail]]
+    lappend ports {*}[dict get $rails ports]
 
     return [dict create name [dict get $options -name] width [snap $width] height [snap $height] \
-        rects $rects ports $ports devices [list nfet $wn $length pfet $wp $length]]
+        rects $rects ports $ports \
+        classes {A {input signal} Y {output signal} VDD {inout power} VSS {inout ground}} \
+        devices [list nfet $wn $length pfet $wp $length]]
+}
+
+proc leaf::switch_options {arguments} {
+    set sizes {-wn -wp -l -inverter_wn -inverter_wp}
+    set options [options leaf::transmission_gate [linsert $sizes 0 -name] $sizes $arguments]
+    transistor_limits leaf::transmission_gate $options {-wn -inverter_wn} {-wp -inverter_wp}
+    return $options
+}
+
+# Transmission gate with the inverter that makes its complement gate. The
+# pass pair is two NMOS and two PMOS fingers with A on the shared middle
+# diffusion and B on the outer ones; the inverter (EN in, ENB out) stands to
+# the right. The NMOS gates and the inverter gate are one poly net joined by a
+# bar under the diffusions, and the PMOS gates join over theirs to a contact
+# on the inverter output.
+proc leaf::transmission_gate {args} {
+    variable rules
+    variable tile
+    variable switch_rules
+    set options [switch_options $args]
+    set wn [dict get $options -wn]
+    set wp [dict get $options -wp]
+    set length [dict get $options -l]
+    set inverter_wn [dict get $options -inverter_wn]
+    set inverter_wp [dict get $options -inverter_wp]
+    dict with rules {}
+    dict with tile {}
+    dict with switch_rules {}
+    set caller leaf::transmission_gate
+    set half [expr {$contact / 2.0}]
+
+    # vertical: the gate bars under the lowest NMOS and over the highest PMOS
+    set n_top [expr {$pin_row - $gate_gap}]
+    set p_bottom [expr {$pin_row + $gate_gap}]
+    set n_bar_top [expr {$n_top - max($wn, $inverter_wn) - $bar_gap}]
+    set n_bar_bottom [expr {$n_bar_top - $bar_width}]
+    set p_bar_bottom [expr {$p_bottom + max($wp, $inverter_wp) + $bar_gap}]
+    set p_bar_top [expr {$p_bar_bottom + $bar_width}]
+    set bottom_limit [expr {$tap_inset + $tap_height + $diff_tap_spacing}]
+    if {$n_bar_bottom < $bottom_limit - 1e-9} {
+        set most [snap [expr {$n_top - $bar_gap - $bar_width - $bottom_limit}]]
+        error "$caller: -wn $wn and -inverter_wn $inverter_wn um leave no room for the gate bar (at most $most um)"
+    }
+
+    # the PMOS bar contact sits on the inverter output, above everything else
+    set p_contact_bottom [expr {$p_bar_bottom + $poly_contact_enclosure}]
+    set p_contact_top [expr {$p_contact_bottom + $contact}]
+    set top_li_limit [expr {$height - $tap_inset - $tap_height + ($tap_height - $contact) / 2.0 - $li_contact_end - $li_spacing}]
+    if {$p_contact_top + $li_contact_end > $top_li_limit + 1e-9} {
+        set most [snap [expr {$top_li_limit - $li_contact_end - $contact - $poly_contact_enclosure - $bar_gap - $p_bottom}]]
+        error "$caller: -wp $wp and -inverter_wp $inverter_wp um leave no room for the gate bar (at most $most um)"
+    }
+    if {$p_bottom + $inverter_wp + $poly_endcap + $poly_spacing > $p_bar_bottom + 1e-9} {
+        error "$caller: -inverter_wp $inverter_wp um must be at least [snap [expr {$poly_endcap + $poly_spacing - $bar_gap}]] um narrower than -wp $wp um, so that its gate clears the PMOS gate bar"
+    }
+
+    # horizontal: B, A, B of the pass pair on the grid, then ENB and the inverter source
+    set pitch [expr {$column * ceil(($contact + 2 * $contact_to_gate + $length) / $column - 1e-9)}]
+    set b_left $column
+    set a_x [expr {$b_left + $pitch}]
+    set b_right [expr {$a_x + $pitch}]
+    set pass_left [expr {min($b_left - $half - $diff_contact_enclosure, $b_left + ($pitch - $length) / 2.0 - $gate_extension)}]
+    set pass_right [expr {2 * $a_x - $pass_left}]
+    set enclosure [expr {$b_left - $pass_left}]
+    set enb_x [expr {$column * ceil(($pass_right + $diff_spacing + $enclosure) / $column - 1e-9)}]
+    set source_x [expr {$enb_x + $pitch}]
+    set width [expr {$source_x + $column}]
+    set inverter_left [expr {$enb_x - $enclosure}]
+    set inverter_right [expr {$source_x + $enclosure}]
+    set gates {}
+    foreach x [list $b_left $a_x $enb_x] {
+        set left [expr {$x + ($pitch - $length) / 2.0}]
+        lappend gates [list $left [expr {$left + $length}]]
+    }
+    lassign $gates first second inverter_gate
+
+    set rails [rails $width]
+    set rects [dict get $rails rects]
+
+    # wells and diffusion
+    lappend rects [rect nwell 0 $pin_row $width $height]
+    lappend rects [rect ndiff $pass_left [expr {$n_top - $wn}] $pass_right $n_top]
+    lappend rects [rect pdiff $pass_left $p_bottom $pass_right [expr {$p_bottom + $wp}]]
+    lappend rects [rect ndiff $inverter_left [expr {$n_top - $inverter_wn}] $inverter_right $n_top]
+    lappend rects [rect pdiff $inverter_left $p_bottom $inverter_right [expr {$p_bottom + $inverter_wp}]]
+
+    # contacts and the li over them
+    set n_li_top [expr {$n_top - $diff_contact_end + $li_contact_end}]
+    set p_li_bottom [expr {$p_bottom + $diff_contact_end - $li_contact_end}]
+    foreach x [list $b_left $a_x $b_right] {
+        lappend rects [contact_column ndc $x [expr {$n_top - $wn}] $n_top]
+        lappend rects [contact_column pdc $x $p_bottom [expr {$p_bottom + $wp}]]
+        lappend rects [li_column $x [expr {$n_top - $wn + $diff_contact_end - $li_contact_end}] \
+            [expr {$p_bottom + $wp - $diff_contact_end + $li_contact_end}]]
+    }
+    foreach x [list $enb_x $source_x] {
+        lappend rects [contact_column ndc $x [expr {$n_top - $inverter_wn}] $n_top]
+        lappend rects [contact_column pdc $x $p_bottom [expr {$p_bottom + $inverter_wp}]]
+    }
+    lappend rects [li_column $enb_x [expr {$n_top - $inverter_wn + $diff_contact_end - $li_contact_end}] \
+        [expr {$p_contact_top + $li_contact_end}]]
+    lappend rects [li_column $source_x [dict get $rails li_bottom] $n_li_top]
+    lappend rects [li_column $source_x $p_li_bottom [dict get $rails li_top]]
+
+    # EN: NMOS gates, the bar under them, the inverter gate and its contact
+    foreach gate [list $first $second] {
+        lassign $gate left right
+        lappend rects [rect poly $left $n_bar_bottom $right [expr {$n_top + $poly_endcap}]]
+    }
+    lassign $inverter_gate left right
+    lappend rects [rect poly $left $n_bar_bottom $right [expr {$p_bottom + $inverter_wp + $poly_endcap}]]
+    lappend rects [rect poly [lindex $first 0] $n_bar_bottom $right $n_bar_top]
+    lappend rects [rect poly $left [expr {$pin_row - $half - $poly_contact_end}] \
+        [expr {$source_x + $half + $poly_contact_enclosure}] [expr {$pin_row + $half + $poly_contact_end}]]
+    lappend rects [rect pc [expr {$source_x - $half}] [expr {$pin_row - $half}] [expr {$source_x + $half}] [expr {$pin_row + $half}]]
+    lappend rects [li_column $source_x [expr {$pin_row - $half - $li_contact_end}] [expr {$pin_row + $half + $li_contact_end}]]
+
+    # ENB: PMOS gates, the bar over them and its contact on the inverter output
+    foreach gate [list $first $second] {
+        lassign $gate left right
+        lappend rects [rect poly $left [expr {$p_bottom - $poly_endcap}] $right $p_bar_top]
+    }
+    set pad_right [expr {$enb_x + $half + $poly_contact_end}]
+    lappend rects [rect poly [lindex $first 0] $p_bar_bottom $pad_right $p_bar_top]
+    lappend rects [rect poly [expr {$enb_x - $half - $poly_contact_end}] $p_bar_bottom $pad_right \
+        [expr {$p_contact_top + $poly_contact_enclosure}]]
+    lappend rects [rect pc [expr {$enb_x - $half}] $p_contact_bottom [expr {$enb_x + $half}] $p_contact_top]
+
+    # B: the outer columns joined in m1 across the NMOS and across the PMOS
+    set strap_end [expr {$half + $metal1_via_end}]
+    foreach centre [list [expr {$n_top - $wn / 2.0}] [expr {$p_bottom + $wp / 2.0}]] {
+        foreach x [list $b_left $b_right] {
+            lappend rects [rect mcon [expr {$x - $half}] [expr {$centre - $half}] [expr {$x + $half}] [expr {$centre + $half}]]
+        }
+        lappend rects [rect m1 [expr {$b_left - $strap_end}] [expr {$centre - $half - $metal1_via_enclosure}] \
+            [expr {$b_right + $strap_end}] [expr {$centre + $half + $metal1_via_enclosure}]]
+    }
+
+    # pins on the grid
+    set ports {}
+    foreach {port x} [list A $a_x B $b_left EN $source_x] {
+        lassign [pin $port $x] shapes entry
+        lappend rects {*}$shapes
+        lappend ports $entry
+    }
+    lappend ports {*}[dict get $rails ports]
+
+    return [dict create name [dict get $options -name] width [snap $width] height [snap $height] \
+        rects $rects ports $ports \
+        classes {A {inout signal} B {inout signal} EN {input signal} VDD {inout power} VSS {inout ground}} \
+        devices [list nfet $wn $length nfet $wn $length pfet $wp $length pfet $wp $length \
+            nfet $inverter_wn $length pfet $inverter_wp $length]]
+}
+
+# One cap_mim_m3_1 unit. The met3 bottom plate runs the full width, so units
+# in a row share it; the met4 strap over the top plate runs the full height,
+# so units in a column share the top plate. Rows are spaced for the rule that
+# keeps a MIM clear of unrelated met3, because each row's plate is its own.
+proc leaf::mim {args} {
+    variable rules
+    variable tile
+    variable mim_rules
+    set options [options leaf::mim {-name -w -l} {-w -l} $args]
+    set w [dict get $options -w]
+    set l [dict get $options -l]
+    dict with rules {}
+    dict with mim_rules {}
+    foreach key {-w -l} {
+        set value [dict get $options $key]
+        if {$value < $w_min || $value > $w_max} {
+            error "leaf::mim: $key $value um is outside $w_min to $w_max um"
+        }
+    }
+
+    set width [expr {$w + $spacing_x}]
+    set height [expr {$l + $unrelated_metal3 + $bottom_surround + $margin_y}]
+    set cap_left [expr {($width - $w) / 2.0}]
+    set cap_bottom [expr {($height - $l) / 2.0}]
+    set cap_right [expr {$cap_left + $w}]
+    set cap_top [expr {$cap_bottom + $l}]
+
+    set rects {}
+    lappend rects [rect m3 0 [expr {$cap_bottom - $bottom_surround}] $width [expr {$cap_top + $bottom_surround}]]
+    lappend rects [rect mimcap $cap_left $cap_bottom $cap_right $cap_top]
+    lappend rects [rect mimcc [expr {$cap_left + $contact_inset}] [expr {$cap_bottom + $contact_inset}] \
+        [expr {$cap_right - $contact_inset}] [expr {$cap_top - $contact_inset}]]
+    set strap_left [expr {$cap_left + $contact_inset - $top_surround}]
+    set strap_right [expr {$cap_right - $contact_inset + $top_surround}]
+    lappend rects [rect m4 $strap_left 0 $strap_right $height]
+
+    # substrate tap along the bottom edge, as in the transistor rows
+    set tap_top [expr {$tap_height + $tap_inset}]
+    set contact_bottom [expr {$tap_inset + ($tap_height - $contact) / 2.0}]
+    set contact_top [expr {$contact_bottom + $contact}]
+    set contact_left [expr {$tap_inset + $tap_contact_enclosure}]
+    set contact_right [expr {$width - $tap_inset - $tap_contact_enclosure}]
+    set rail [dict get $tile rail]
+    lappend rects [rect psd $tap_inset $tap_inset [expr {$width - $tap_inset}] $tap_top]
+    lappend rects [rect psc $contact_left $contact_bottom $contact_right $contact_top]
+    lappend rects [rect li $contact_left [expr {$contact_bottom - $li_contact_end}] $contact_right [expr {$contact_top + $li_contact_end}]]
+    lappend rects [rect mcon $contact_left $contact_bottom $contact_right $contact_top]
+    lappend rects [rect m1 0 0 $width $rail]
+
+    set ports [list \
+        [list TOP m4 [snap $strap_left] 0 [snap $strap_right] [snap $height]] \
+        [list BOT m3 0 [snap [expr {$cap_bottom - $bottom_surround}]] [snap $width] [snap [expr {$cap_top + $bottom_surround}]]] \
+        [list VSS m1 0 0 [snap $width] [snap $rail]]]
+    return [dict create name [dict get $options -name] width [snap $width] height [snap $height] \
+        rects $rects ports $ports \
+        classes {TOP {inout signal} BOT {inout signal} VSS {inout ground}} \
+        devices [list mim $w $l]]
+}
+
+# One res_high_po_0p35 segment lying along x, in a p+ ring that ties its body
+# to VSS. The heads are drawn as Magic's generator draws them.
+proc leaf::resistor {args} {
+    variable rules
+    variable resistor_rules
+    set options [options leaf::resistor {-name -l} {-l} $args]
+    set l [dict get $options -l]
+    dict with rules {}
+    dict with resistor_rules {}
+    if {$l < $l_min || $l > $l_max} {
+        error "leaf::resistor: -l $l um is outside $l_min to $l_max um"
+    }
+
+    set inner [expr {$ring + $ring_space}]
+    set body [expr {$l - $length_delta}]
+    set height [expr {2 * $inner + $w}]
+    set width [expr {2 * $inner + 2 * $head + $body}]
+    set bottom $inner
+    set top [expr {$inner + $w}]
+    set centre [expr {$height / 2.0}]
+    set left_head [list $inner [expr {$inner + $head}]]
+    set right_head [list [expr {$width - $inner - $head}] [expr {$width - $inner}]]
+
+    set rects {}
+
+    # ring: diffusion at the corners, contacts along the sides
+    foreach {x1 y1 x2 y2} [list 0 0 $width $ring 0 [expr {$height - $ring}] $width $height \
+            0 0 $ring $height [expr {$width - $ring}] 0 $width $height] {
+        lappend rects [rect psd $x1 $y1 $x2 $y2]
+        lappend rects [rect li $x1 $y1 $x2 $y2]
+    }
+    foreach {x1 y1 x2 y2} [list $ring_contact_end 0 [expr {$width - $ring_contact_end}] $ring \
+            $ring_contact_end [expr {$height - $ring}] [expr {$width - $ring_contact_end}] $height \
+            0 $ring_contact_end $ring [expr {$height - $ring_contact_end}] \
+            [expr {$width - $ring}] $ring_contact_end $width [expr {$height - $ring_contact_end}]] {
+        lappend rects [rect psc $x1 $y1 $x2 $y2]
+    }
+
+    # body and heads
+    lappend rects [rect ppolyres [lindex $left_head 1] $bottom [lindex $right_head 0] $top]
+    set ports {}
+    foreach {port span outer_end body_end} [list A $left_head 0 1 B $right_head 1 0] {
+        lassign $span x1 x2
+        lappend rects [rect xpc $x1 $bottom $x2 $top]
+        set via_left [expr {$x1 + ($outer_end == 0 ? $head_via_end : $head_via_body)}]
+        set via_right [expr {$x2 - ($outer_end == 1 ? $head_via_end : $head_via_body)}]
+        set via_half [expr {$w / 2.0 - $head_via_inset}]
+        lappend rects [rect mcon $via_left [expr {$centre - $via_half}] $via_right [expr {$centre + $via_half}]]
+        set pad [rect m1 [expr {$via_left - $metal1_via_end}] [expr {$centre - $via_half - $metal1_via_enclosure}] \
+            [expr {$via_right + $metal1_via_end}] [expr {$centre + $via_half + $metal1_via_enclosure}]]
+        lappend rects $pad
+        lappend ports [linsert $pad 0 $port]
+    }
+
+    # VSS pin on the middle of the lower side, long enough for the met1 minimum area
+    set half [expr {$pin_length / 2.0}]
+    set middle [expr {$width / 2.0}]
+    set via_bottom $metal1_via_enclosure
+    set via_top [expr {$via_bottom + $contact}]
+    set pin_top [expr {$via_top + $metal1_via_enclosure}]
+    lappend rects [rect li [expr {$middle - $half}] 0 [expr {$middle + $half}] $pin_top]
+    lappend rects [rect mcon [expr {$middle - $half + $metal1_via_end}] $via_bottom [expr {$middle + $half - $metal1_via_end}] $via_top]
+    set pad [rect m1 [expr {$middle - $half}] 0 [expr {$middle + $half}] $pin_top]
+    lappend rects $pad
+    lappend ports [linsert $pad 0 VSS]
+
+    return [dict create name [dict get $options -name] width [snap $width] height [snap $height] \
+        rects $rects ports $ports \
+        classes {A {inout signal} B {inout signal} VSS {inout ground}} \
+        devices [list res $w $l]]
 }
 
 proc leaf::names {} {
-    variable devices
-    return [dict keys $devices]
+    variable leaves
+    return [dict keys $leaves]
+}
+
+proc leaf::kind {name} {
+    variable leaves
+    if {![dict exists $leaves $name]} {
+        error "leaf::geometry: no leaf named \"$name\" (known: [join [dict keys $leaves] {, }])"
+    }
+    return [dict get $leaves $name kind]
 }
 
 proc leaf::geometry {name} {
-    variable devices
-    if {![dict exists $devices $name]} {
-        error "leaf::geometry: no leaf named \"$name\" (known: [join [dict keys $devices] {, }])"
-    }
-    set sizes [dict get $devices $name]
-    return [inverter -name $name -wn [dict get $sizes wn] -wp [dict get $sizes wp] -l [dict get $sizes l]]
+    variable leaves
+    set kind [kind $name]
+    set sizes [dict remove [dict get $leaves $name] kind]
+    set maker [dict get {inverter inverter switch transmission_gate mim mim resistor resistor} $kind]
+    return [$maker -name $name {*}$sizes]
 }
 
 package provide leaf 1.0

@@ -6,19 +6,16 @@ proc leaf::render {geometry} {
         box values ${x1}um ${y1}um ${x2}um ${y2}um
         magic::paint $layer
     }
-    # port order follows the schematic: A Y VDD VSS
+    # port order follows the schematic
     set index 0
     foreach port [dict get $geometry ports] {
         lassign $port name layer x1 y1 x2 y2
+        lassign [dict get $geometry classes $name] class use
         box values ${x1}um ${y1}um ${x2}um ${y2}um
         label $name c $layer
         port make [incr index]
-        switch $name {
-            A { port class input; port use signal }
-            Y { port class output; port use signal }
-            VDD { port class inout; port use power }
-            VSS { port class inout; port use ground }
-        }
+        port class $class
+        port use $use
     }
 }
 

@@ -52,4 +52,4 @@ Everything built goes into `build/`, which is never committed. `.ci/run` is what
 
 ## Status
 
-The three inverter leaves (`sizing_inverter`, `gain_inverter`, `buffer_inverter`) pass DRC, LVS and extraction in `signoff run`. The rest of the block, the sizer and the benches are not built yet, so the verdict is `SIGNOFF OPEN`, and `signoff/pending` lists every open row.
+All six leaf cells (`sizing_inverter`, `gain_inverter`, `buffer_inverter`, `transmission_gate`, `mim_unit`, `feedback_resistor`) pass DRC, LVS and extraction in `signoff run`. The rest of the block, the sizer and the benches are not built yet, so the verdict is `SIGNOFF OPEN`, and `signoff/pending` lists every open row.
