@@ -6,9 +6,9 @@ sizer, with the status of each in this repository. Findings R1 to R10 come from
 the first review of the plan, whose fixes are already in the plan, and S1 to S4
 come from a second reading of the plan and specification. W1 to W4 come from the
 plan's schematic runs with a 10 fF wiring allowance on every node, and V1 to V5
-from the review of the plan as changed after those runs. Only the three
-inverter leaf cells exist so far, so the covering tests are named with the
-stage of the order of work that will carry them.
+from the review of the plan as changed after those runs. Only the six leaf
+cells exist so far, so most covering tests are named with the stage of the
+order of work that will carry them.
 
 .. list-table::
    :header-rows: 1
@@ -31,11 +31,13 @@ stage of the order of work that will carry them.
        ss_hot and ff_cold.
      - * step rows at every corner (planned, stage 3: ``skew size`` and
          schematic benches, stage 4: block through ``signoff run``)
-       * mid-rail on-resistance in the transmission_gate doc (planned,
-         stage 1: leaf cells)
+       * mid-rail on-resistance of the drawn unit (2 x 0.84/0.15 um NMOS,
+         2 x 1.68/0.15 um PMOS) at ss, 1.62 V, 125 C and -40 C in
+         ``doc/transmission_gate.rst``, from ``switch_resistance.sh``
+         (``RUN_DIR=/tmp/swres2``): 8.75 and 195 kOhm
        * crossing run at ss, 1.62 V, -40 C (planned, stage 7: corner
          crossings)
-     - planned
+     - partly covered
    * - R2
      - The first cut is gain-limited, so the first model turned the wrong knob
      - At ff_cold, 8 down to 2 sizing units gave 45 to 61 deg where a 4x
@@ -136,9 +138,10 @@ stage of the order of work that will carry them.
        segment with its heads, not 9.5 kOhm, and about 13 kOhm at ss_hot.
      - low
      - Take segment values from the model at each corner.
-     - feedback_resistor figures per corner in doc (planned, stage 1: leaf
-       cells)
-     - planned
+     - segment resistance at the three corners in ``doc/passive_units.rst``,
+       from ``passive_units.sh`` (``RUN_DIR=/tmp/passive``): 5.94, 6.89 and
+       5.12 kOhm for the 5 um segment at tt, ss_hot and ff_cold
+     - covered
    * - S1
      - Phase rows average both edges, but only one edge samples
      - At ff_cold the mean is 52 deg, while the rising edge moves 136 ps and

@@ -210,6 +210,10 @@ proc schematic_devices {name} {
                 set model $word
             }
         }
+        # a fixed-width resistor carries its width in its name
+        if {![dict exists $sizes w] && [regexp {_(\d)p(\d+)$} $model -> units fraction]} {
+            dict set sizes w [expr {double("$units.$fraction")}]
+        }
         set kind [lindex [dict keys [dict filter $::kit_models value $model]] 0]
         lappend found $kind [dict get $sizes w] [dict get $sizes l]
     }
