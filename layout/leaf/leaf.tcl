@@ -176,17 +176,22 @@ proc leaf::rails {width} {
     return [dict create rects $rects ports $ports li_bottom $li_bottom li_top $li_top]
 }
 
-# An m1 pin on the pin row over a via at x; returns {rects port}
-proc leaf::pin {name x} {
+# m1 pins on the pin row over vias, one per {name x}; returns {rects ports}
+proc leaf::pins {placements} {
     variable rules
     variable tile
     set half [expr {[dict get $rules contact] / 2.0}]
     set row [dict get $tile pin_row]
     set half_width [expr {$half + [dict get $rules metal1_via_enclosure]}]
     set half_height [expr {[dict get $rules pin_height] / 2.0}]
-    set pad [rect m1 [expr {$x - $half_width}] [expr {$row - $half_height}] [expr {$x + $half_width}] [expr {$row + $half_height}]]
-    set via [rect mcon [expr {$x - $half}] [expr {$row - $half}] [expr {$x + $half}] [expr {$row + $half}]]
-    return [list [list $via $pad] [linsert $pad 0 $name]]
+    set shapes {}
+    set ports {}
+    foreach {name x} $placements {
+        set pad [rect m1 [expr {$x - $half_width}] [expr {$row - $half_height}] [expr {$x + $half_width}] [expr {$row + $half_height}]]
+        lappend shapes [rect mcon [expr {$x - $half}] [expr {$row - $half}] [expr {$x + $half}] [expr {$row + $half}]] $pad
+        lappend ports [linsert $pad 0 $name]
+    }
+    return [list $shapes $ports]
 }
 
 # A diffusion contact column from bottom to top of a finger at x
@@ -278,12 +283,8 @@ proc leaf::inverter {args} {
     lappend rects [li_column $source_x [expr {$pin_row - $half - $li_contact_end}] [expr {$pin_row + $half + $li_contact_end}]]
 
     # pins on the grid, one column each
-    set ports {}
-    foreach {port x} [list A $source_x Y $drain_x] {
-        lassign [pin $port $x] shapes entry
-        lappend rects {*}$shapes
-        lappend ports $entry
-    }
+    lassign [pins [list A $source_x Y $drain_x]] shapes ports
+    lappend rects {*}$shapes
     lappend ports {*}[dict get $rails ports]
 
     return [dict create name [dict get $options -name] width [snap $width] height [snap $height] \
@@ -429,12 +430,8 @@ proc leaf::transmission_gate {args} {
     }
 
     # pins on the grid
-    set ports {}
-    foreach {port x} [list A $a_x B $b_left EN $source_x] {
-        lassign [pin $port $x] shapes entry
-        lappend rects {*}$shapes
-        lappend ports $entry
-    }
+    lassign [pins [list A $a_x B $b_left EN $source_x]] shapes ports
+    lappend rects {*}$shapes
     lappend ports {*}[dict get $rails ports]
 
     return [dict create name [dict get $options -name] width [snap $width] height [snap $height] \
