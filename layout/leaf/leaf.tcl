@@ -142,38 +142,48 @@ proc leaf::inverter_options {arguments} {
     return $options
 }
 
-# Taps, rails and the vias between them, shared by every transistor leaf
-proc leaf::rails {width} {
+# One tap under one met1 rail across the width: p+ and VSS at the bottom edge,
+# n+ and VDD at the top. Returns rects, the port and the inner edge of its li.
+proc leaf::tap_rail {width side height} {
     variable rules
     variable tile
     dict with rules {}
-    dict with tile {}
-    set bottom_tap_top [expr {$tap_inset + $tap_height}]
-    set top_tap_bottom [expr {$height - $tap_inset - $tap_height}]
-    set tap_left $tap_inset
-    set tap_right [expr {$width - $tap_inset}]
-    set contact_left [expr {$tap_left + $tap_contact_enclosure}]
-    set contact_right [expr {$tap_right - $tap_contact_enclosure}]
-    set bottom_contact [expr {$tap_inset + ($tap_height - $contact) / 2.0}]
-    set top_contact [expr {$top_tap_bottom + ($tap_height - $contact) / 2.0}]
-    set li_bottom [expr {$bottom_contact + $contact + $li_contact_end}]
-    set li_top [expr {$top_contact - $li_contact_end}]
+    set rail [dict get $tile rail]
+    if {$side eq "bottom"} {
+        lassign {psd psc VSS} diffusion tap_contact port
+        set tap_bottom $tap_inset
+        set rail_bottom 0
+    } else {
+        lassign {nsd nsc VDD} diffusion tap_contact port
+        set tap_bottom [expr {$height - $tap_inset - $tap_height}]
+        set rail_bottom [expr {$height - $rail}]
+    }
+    set contact_left [expr {$tap_inset + $tap_contact_enclosure}]
+    set contact_right [expr {$width - $tap_inset - $tap_contact_enclosure}]
+    set contact_bottom [expr {$tap_bottom + ($tap_height - $contact) / 2.0}]
+    set contact_top [expr {$contact_bottom + $contact}]
+    set li_bottom [expr {$contact_bottom - $li_contact_end}]
+    set li_top [expr {$contact_top + $li_contact_end}]
 
     set rects {}
-    lappend rects [rect psd $tap_left $tap_inset $tap_right $bottom_tap_top]
-    lappend rects [rect psc $contact_left $bottom_contact $contact_right [expr {$bottom_contact + $contact}]]
-    lappend rects [rect nsd $tap_left $top_tap_bottom $tap_right [expr {$height - $tap_inset}]]
-    lappend rects [rect nsc $contact_left $top_contact $contact_right [expr {$top_contact + $contact}]]
-    lappend rects [rect li $contact_left [expr {$bottom_contact - $li_contact_end}] $contact_right $li_bottom]
-    lappend rects [rect li $contact_left $li_top $contact_right [expr {$top_contact + $contact + $li_contact_end}]]
-    lappend rects [rect m1 0 0 $width $rail]
-    lappend rects [rect m1 0 [expr {$height - $rail}] $width $height]
-    lappend rects [rect mcon $contact_left $bottom_contact $contact_right [expr {$bottom_contact + $contact}]]
-    lappend rects [rect mcon $contact_left $top_contact $contact_right [expr {$top_contact + $contact}]]
+    lappend rects [rect $diffusion $tap_inset $tap_bottom [expr {$width - $tap_inset}] [expr {$tap_bottom + $tap_height}]]
+    lappend rects [rect $tap_contact $contact_left $contact_bottom $contact_right $contact_top]
+    lappend rects [rect li $contact_left $li_bottom $contact_right $li_top]
+    lappend rects [rect m1 0 $rail_bottom $width [expr {$rail_bottom + $rail}]]
+    lappend rects [rect mcon $contact_left $contact_bottom $contact_right $contact_top]
+    set entry [list $port m1 0 [snap $rail_bottom] [snap $width] [snap [expr {$rail_bottom + $rail}]]]
+    return [dict create rects $rects port $entry li_edge [expr {$side eq "bottom" ? $li_top : $li_bottom}]]
+}
 
-    set ports [list [list VDD m1 0 [snap [expr {$height - $rail}]] [snap $width] [snap $height]] \
-        [list VSS m1 0 0 [snap $width] [snap $rail]]]
-    return [dict create rects $rects ports $ports li_bottom $li_bottom li_top $li_top]
+# Both rails of a transistor leaf
+proc leaf::rails {width} {
+    variable tile
+    set height [dict get $tile height]
+    set ground [tap_rail $width bottom $height]
+    set supply [tap_rail $width top $height]
+    return [dict create rects [concat [dict get $ground rects] [dict get $supply rects]] \
+        ports [list [dict get $supply port] [dict get $ground port]] \
+        li_bottom [dict get $ground li_edge] li_top [dict get $supply li_edge]]
 }
 
 # m1 pins on the pin row over vias, one per {name x}; returns {rects ports}
@@ -338,7 +348,7 @@ proc leaf::transmission_gate {args} {
     # the PMOS bar contact sits on the inverter output, above everything else
     set p_contact_bottom [expr {$p_bar_bottom + $poly_contact_enclosure}]
     set p_contact_top [expr {$p_contact_bottom + $contact}]
-    set top_li_limit [expr {$height - $tap_inset - $tap_height + ($tap_height - $contact) / 2.0 - $li_contact_end - $li_spacing}]
+    set top_li_limit [expr {[dict get [tap_rail 0 top $height] li_edge] - $li_spacing}]
     if {$p_contact_top + $li_contact_end > $top_li_limit + 1e-9} {
         set most [snap [expr {$top_li_limit - $li_contact_end - $contact - $poly_contact_enclosure - $bar_gap - $p_bottom}]]
         error "$caller: -wp $wp and -inverter_wp $inverter_wp um leave no room for the gate bar (at most $most um)"
@@ -447,7 +457,6 @@ proc leaf::transmission_gate {args} {
 # keeps a MIM clear of unrelated met3, because each row's plate is its own.
 proc leaf::mim {args} {
     variable rules
-    variable tile
     variable mim_rules
     set options [options leaf::mim {-name -w -l} {-w -l} $args]
     set w [dict get $options -w]
@@ -478,22 +487,13 @@ proc leaf::mim {args} {
     lappend rects [rect m4 $strap_left 0 $strap_right $height]
 
     # substrate tap along the bottom edge, as in the transistor rows
-    set tap_top [expr {$tap_height + $tap_inset}]
-    set contact_bottom [expr {$tap_inset + ($tap_height - $contact) / 2.0}]
-    set contact_top [expr {$contact_bottom + $contact}]
-    set contact_left [expr {$tap_inset + $tap_contact_enclosure}]
-    set contact_right [expr {$width - $tap_inset - $tap_contact_enclosure}]
-    set rail [dict get $tile rail]
-    lappend rects [rect psd $tap_inset $tap_inset [expr {$width - $tap_inset}] $tap_top]
-    lappend rects [rect psc $contact_left $contact_bottom $contact_right $contact_top]
-    lappend rects [rect li $contact_left [expr {$contact_bottom - $li_contact_end}] $contact_right [expr {$contact_top + $li_contact_end}]]
-    lappend rects [rect mcon $contact_left $contact_bottom $contact_right $contact_top]
-    lappend rects [rect m1 0 0 $width $rail]
+    set ground [tap_rail $width bottom $height]
+    lappend rects {*}[dict get $ground rects]
 
     set ports [list \
         [list TOP m4 [snap $strap_left] 0 [snap $strap_right] [snap $height]] \
         [list BOT m3 0 [snap [expr {$cap_bottom - $bottom_surround}]] [snap $width] [snap [expr {$cap_top + $bottom_surround}]]] \
-        [list VSS m1 0 0 [snap $width] [snap $rail]]]
+        [dict get $ground port]]
     return [dict create name [dict get $options -name] width [snap $width] height [snap $height] \
         rects $rects ports $ports \
         classes {TOP {inout signal} BOT {inout signal} VSS {inout ground}} \
