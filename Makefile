@@ -2,15 +2,21 @@
 
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LOCK_DIR ?= ../shared/lock
 LEAF_DIR := build/layout/leaf
 LEAF_SOURCES := layout/leaf/leaf.tcl layout/leaf/render.tcl layout/leaf/draw.tcl
+SKEW_SOURCES := bin/skew $(wildcard lib/skew/*.tcl) templates/characterise.sp signoff/phase_shifter.limits.toml
+CHAR_CORNERS := tt ss_hot ff_cold
+CHAR_DEVICES := nfet_01v8 pfet_01v8
+CHAR_LENGTH := 0.15
+CHAR_FILES := $(foreach corner,$(CHAR_CORNERS),$(foreach device,$(CHAR_DEVICES),build/char/$(corner)/$(device)_$(CHAR_LENGTH).json))
 
-.PHONY: all lock leaves signoff test clean
+.PHONY: all lock leaves char signoff test clean
 
-all: leaves signoff
+all: leaves char signoff
 
 # The locked specification is copied in and committed; CI compares it through signoff.
 lock:
@@ -29,6 +35,11 @@ $(LEAF_DIR)/.drawn: $(LEAF_SOURCES)
 	touch $(LEAF_DIR).new/.drawn
 	rm -rf $(LEAF_DIR)
 	mv $(LEAF_DIR).new $(LEAF_DIR)
+
+char: $(CHAR_FILES)
+
+build/char/%_$(CHAR_LENGTH).json: $(SKEW_SOURCES)
+	bin/skew characterise -corner $(patsubst %/,%,$(dir $*)) -dev $(notdir $*) -L $(CHAR_LENGTH)
 
 signoff: leaves
 	signoff run signoff/phase_shifter.toml

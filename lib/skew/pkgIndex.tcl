@@ -1,0 +1,6 @@
+package ifneeded skew 0.1 [list apply {{dir} {
+    foreach file {skew.tcl kit.tcl spice.tcl fit.tcl characterise.tcl} {
+        source [file join $dir $file]
+    }
+    package provide skew 0.1
+}} $dir]

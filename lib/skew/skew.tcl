@@ -1,0 +1,130 @@
+# Commands, errors, options and output files shared by every stage
+
+package require Tcl 8.6
+package require cmdline
+package require json
+package require json::write
+
+namespace eval skew {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable commands {
+        characterise skew::characterise::command
+        show skew::characterise::show_command
+    }
+}
+
+# Bad arguments exit 2 and failed runs exit 1, each with one line on stderr.
+proc skew::usage_error {message} {
+    return -code error -level 2 -errorcode {SKEW USAGE} $message
+}
+
+proc skew::run_error {message} {
+    return -code error -level 2 -errorcode {SKEW RUN} $message
+}
+
+proc skew::build_dir {args} {
+    variable root
+    if {[info exists ::env(SKEW_BUILD)] && $::env(SKEW_BUILD) ne ""} {
+        set base $::env(SKEW_BUILD)
+    } else {
+        set base [file join $root build]
+    }
+    return [file join $base {*}$args]
+}
+
+# Options as {name default} pairs; a default of {} makes the option required.
+proc skew::options {arguments spec} {
+    set optlist {}
+    set values {}
+    foreach entry $spec {
+        lassign $entry name default
+        lappend optlist $name.arg
+        dict set values $name $default
+    }
+
+    set given {}
+    while {[set status [cmdline::getopt arguments $optlist name value]] == 1} {
+        if {$name in $given} {
+            usage_error "-$name given twice"
+        }
+        lappend given $name
+        dict set values $name $value
+    }
+    if {$status < 0} {
+        usage_error $value
+    }
+    if {[llength $arguments] > 0} {
+        usage_error "unexpected argument \"[lindex $arguments 0]\""
+    }
+
+    foreach entry $spec {
+        lassign $entry name default
+        if {[dict get $values $name] eq ""} {
+            usage_error "-$name is required"
+        }
+    }
+    return $values
+}
+
+proc skew::positive {name value} {
+    if {![string is double -strict $value] || !($value > 0)} {
+        usage_error "-$name must be a positive number, not \"$value\""
+    }
+    return $value
+}
+
+# Written under a temporary name and renamed, so a reader never sees half a file.
+proc skew::write_atomic {path text} {
+    if {[file isdirectory $path]} {
+        run_error "cannot write $path: a folder has that name"
+    }
+    file mkdir [file dirname $path]
+    set partial $path.partial[pid]
+    set channel [open $partial w]
+    if {[catch {puts -nonewline $channel $text; close $channel} message]} {
+        catch {close $channel}
+        file delete -force $partial
+        run_error "cannot write $path: $message"
+    }
+    file rename -force $partial $path
+    return $path
+}
+
+proc skew::usage {} {
+    variable commands
+    return "usage: skew [join [dict keys $commands] |] -option value ..."
+}
+
+proc skew::main {arguments} {
+    variable commands
+    set command [lindex $arguments 0]
+    if {![dict exists $commands $command]} {
+        if {$command eq ""} {
+            puts stderr [usage]
+        } else {
+            puts stderr "skew: unknown command \"$command\"; [usage]"
+        }
+        return 2
+    }
+
+    if {[catch {[dict get $commands $command] [lrange $arguments 1 end]} message options]} {
+        switch -- [lindex [dict get $options -errorcode] 1] {
+            USAGE {
+                puts stderr "skew $command: $message"
+                return 2
+            }
+            RUN {
+                puts stderr "skew $command: $message"
+                return 1
+            }
+            default {
+                puts stderr "skew $command: internal error: [lindex [split $message \n] 0]"
+                if {[info exists ::env(SKEW_TRACE)]} {
+                    puts stderr [dict get $options -errorinfo]
+                }
+                return 1
+            }
+        }
+    }
+    return 0
+}

@@ -1,0 +1,10 @@
+kind = "analog"
+
+[[corner]]
+name = "tt"
+process = "tt"
+temp = 27
+
+[[spec]]
+name = "phase_range"
+min = 45

@@ -11,7 +11,7 @@ export PDK_ROOT=/opt/pdk  # the folder that holds sky130A
 bash .ci/setup            # checks the tools and the kit, installs the missing Debian packages
 ```
 
-Then `make` runs the main job (it draws the leaf cells and runs the whole sign-off), and `make test` runs the tests, ending with a line `N passed, N failed`.
+Then `make` runs the main job (it draws the leaf cells, characterises the devices and runs the whole sign-off), and `make test` runs the tests, ending with a line `N passed, N failed`.
 
 ## Tools
 
@@ -30,8 +30,9 @@ Then `make` runs the main job (it draws the leaf cells and runs the whole sign-o
 
 | target | what it does |
 |---|---|
-| `make` | `leaves`, then `signoff` |
+| `make` | `leaves`, `char`, then `signoff` |
 | `make leaves` | draws the leaf cells into `build/layout/leaf/` (`.mag` and `.gds`) |
+| `make char` | `skew characterise` for nfet_01v8 and pfet_01v8 at L = 0.15 um at tt, ss_hot and ff_cold, into `build/char/` |
 | `make signoff` | `signoff run signoff/phase_shifter.toml` |
 | `make test` | `tclsh tests/all.tcl` |
 | `make lock` | copies the locked specification into `signoff/` and runs `signoff lock` |
@@ -43,13 +44,26 @@ Everything built goes into `build/`, which is never committed. `.ci/run` is what
 
 | path | contents |
 |---|---|
+| `bin/skew`, `lib/skew/` | the sizing tool: `skew characterise` and `skew show` so far, one Tcl file per stage |
+| `templates/` | ngspice decks that the tool fills in |
 | `layout/leaf/` | the leaf geometry (`leaf.tcl`, plain Tcl) and its Magic side (`render.tcl`, `draw.tcl`) |
 | `cells/` | the schematic of each leaf, written apart from its layout |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `benches/study/` | decks of the design studies in `doc/` |
 | `doc/` | the tile pitch, the block description, studies and the design review |
-| `tests/` | `all.tcl` and the `.test` files it runs |
+| `tests/` | `all.tcl` and the `.test` files it runs; `tests/cases/` holds their inputs |
+
+## The tool
+
+`bin/skew` is a tclsh script. Each command checks its arguments first and ends with one line on stderr when something is wrong: exit code 2 for a bad argument, 1 for a failed run, with the run folder named. ngspice runs in batch with one thread, each run in its own folder under `build/run/`. `SKEW_BUILD` moves `build/` elsewhere, which the tests use.
+
+```
+bin/skew characterise -corner tt -dev nfet_01v8 -L 0.15   # k', VT, lambda, Cgd and Cgs into build/char/tt/nfet_01v8_0.15.json
+bin/skew show -corner tt -dev nfet_01v8 -L 0.15           # prints a characterisation
+```
+
+The method and the figures are in `doc/characterisation.rst`.
 
 ## Status
 
-All six leaf cells (`sizing_inverter`, `gain_inverter`, `buffer_inverter`, `transmission_gate`, `mim_unit`, `feedback_resistor`) pass DRC, LVS and extraction in `signoff run`. The rest of the block, the sizer and the benches are not built yet, so the verdict is `SIGNOFF OPEN`, and `signoff/pending` lists every open row.
+All six leaf cells (`sizing_inverter`, `gain_inverter`, `buffer_inverter`, `transmission_gate`, `mim_unit`, `feedback_resistor`) pass DRC, LVS and extraction in `signoff run`. `skew characterise` fits the devices at the three corners. The rest of the block, the sizer and the benches are not built yet, so the verdict is `SIGNOFF OPEN`, and `signoff/pending` lists every open row.
