@@ -122,7 +122,8 @@ the device's threshold. Because the current is nearly linear in Vgs, the
 intercept of the fit sits well below the threshold, and at ff_cold the nfet's
 intercept is below zero. Most of the change from corner to corner also lands in
 VT rather than k'. At ss_hot the nfet's k' is within 5% of its tt value, while
-its current at full drive is 40% lower.
+its current at full drive, calculated with eq. 6 from the table, is 41% lower
+(286 uA against 485 uA).
 
 The PMOS has a large lambda at L = 0.15 um, so eq. 5's first-order form
 (1 - 7/9 lambda VDD) is a poor stand-in for its own integral. Calculated from

@@ -80,6 +80,11 @@ test skew-args-9 {negative length} -body {
     failure [characterise -corner tt -dev nfet_01v8 -L -0.15] {-L must be a positive number}
 } -result {2 1 1 0}
 
+test skew-args-16 {length that is not a finite number} -body {
+    list [failure [characterise -corner tt -dev nfet_01v8 -L nan] {-L must be a positive number}] \
+        [failure [characterise -corner tt -dev nfet_01v8 -L inf] {-L must be a positive number}]
+} -result {{2 1 1 0} {2 1 1 0}}
+
 test skew-args-10 {length below the shortest model bin} -body {
     failure [characterise -corner tt -dev nfet_01v8 -L 0.149] {-L 0.149 is outside the models}
 } -result {2 1 1 0}
@@ -193,6 +198,10 @@ test skew-kit-2 {an unparsed line in a corner} -body {
 test skew-kit-3 {a corner without a supply} -body {
     skew::kit::corners [file join $::cases limits_no_supply.toml]
 } -returnCodes error -match glob -result {a corner in *limits_no_supply.toml has no vdd}
+
+test skew-kit-8 {a supply given as a string} -body {
+    skew::kit::corners [file join $::cases limits_supply_string.toml]
+} -returnCodes error -match glob -result {line 6 of *limits_supply_string.toml: vdd must be a number}
 
 test skew-kit-4 {the ss_hot section takes the high resistor and capacitor files} -body {
     set text [skew::kit::section [skew::kit::library sky130A] [skew::kit::corner ss_hot]]

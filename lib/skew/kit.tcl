@@ -76,6 +76,9 @@ proc skew::kit::corners {{path {}}} {
                 || [catch {toml_value $text} value]} {
             skew::run_error "cannot read line $number of $path: $line"
         }
+        if {$key in {vdd temp} && ![string is double -strict $text]} {
+            skew::run_error "line $number of $path: $key must be a number"
+        }
         dict set current $key $value
     }
     if {$inside} {

@@ -67,7 +67,7 @@ proc skew::options {arguments spec} {
 }
 
 proc skew::positive {name value} {
-    if {![string is double -strict $value] || !($value > 0)} {
+    if {![string is double -strict $value] || [catch {expr {$value > 0 && $value < Inf}} positive] || !$positive} {
         usage_error "-$name must be a positive number, not \"$value\""
     }
     return $value
@@ -80,8 +80,11 @@ proc skew::write_atomic {path text} {
     }
     file mkdir [file dirname $path]
     set partial $path.partial[pid]
-    set channel [open $partial w]
-    if {[catch {puts -nonewline $channel $text; close $channel} message]} {
+    if {[catch {
+        set channel [open $partial w]
+        puts -nonewline $channel $text
+        close $channel
+    } message]} {
         catch {close $channel}
         file delete -force $partial
         run_error "cannot write $path: $message"

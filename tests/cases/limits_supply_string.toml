@@ -1,0 +1,7 @@
+kind = "analog"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = "1.8"
+temp = 27
