@@ -70,10 +70,7 @@ proc skew::characterise::deck {corner device polarity width length} {
             VGS_STEP [format %.10g [expr {($vdd - $vgs_from) / [dict get $window vgs_steps]}]]]] {
         lappend map @$key@ $value
     }
-    set channel [open $template]
-    set text [read $channel]
-    close $channel
-    return [string map $map $text]
+    return [string map $map [skew::read_text $template "the deck template"]]
 }
 
 proc skew::characterise::run {library corner device polarity width length} {
@@ -159,13 +156,9 @@ proc skew::characterise::load {corner device length} {
     if {![file exists $path]} {
         skew::run_error "no characterisation of $device at $corner for L = [format %g $length] ($path); run make char"
     }
-    if {[catch {
-        set channel [open $path]
-        set text [read $channel]
-        close $channel
-        set values [json::json2dict $text]
-    } message]} {
-        skew::run_error "cannot read $path: [lindex [split $message \n] 0]"
+    set text [skew::read_text $path "the characterisation"]
+    if {[catch {json::json2dict $text} values]} {
+        skew::run_error "cannot read $path: [lindex [split $values \n] 0]"
     }
     foreach key {kprime_a_per_v2 vt_v lambda_per_v cgd_f_per_um cgs_f_per_um w_um l_um vdd_v} {
         if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {

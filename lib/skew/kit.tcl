@@ -45,11 +45,7 @@ proc skew::kit::corners {{path {}}} {
     if {$path eq ""} {
         set path $limits
     }
-    if {[catch {open $path} channel]} {
-        skew::run_error "cannot read the specification $path"
-    }
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [skew::read_text $path "the specification"] \n]
 
     set corners {}
     set current {}
@@ -122,9 +118,7 @@ proc skew::kit::section {library corner} {
         skew::run_error "corner [dict get $corner name]: res and cap at different levels are not supported"
     }
     set folder [file dirname $library]
-    set channel [open $library]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [skew::read_text $library "the model library"] \n]
 
     set body {}
     set inside 0
@@ -160,23 +154,13 @@ proc skew::kit::section {library corner} {
 
 # The kit asks for its spinit as .spiceinit in the folder where ngspice runs.
 proc skew::kit::spinit {library} {
-    set path [file join [file dirname $library] spinit]
-    if {[catch {open $path} channel]} {
-        skew::run_error "cannot read the kit's ngspice start-up file $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
+    return [skew::read_text [file join [file dirname $library] spinit] "the kit's ngspice start-up file"]
 }
 
 # Model bins of a device as {lmin lmax wmin wmax} in um, from the kit's model file
 proc skew::kit::bins {library name} {
     set path [file join [file dirname $library] continuous models_fet.spice]
-    if {[catch {open $path} channel]} {
-        skew::run_error "cannot read the model file $path"
-    }
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [skew::read_text $path "the model file"] \n]
 
     # the model behind the kit's subcircuit
     set model ""

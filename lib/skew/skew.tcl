@@ -73,6 +73,17 @@ proc skew::positive {name value} {
     return $value
 }
 
+proc skew::read_text {path what} {
+    if {[catch {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+    }]} {
+        run_error "cannot read $what $path"
+    }
+    return $text
+}
+
 # Written under a temporary name and renamed, so a reader never sees half a file.
 proc skew::write_atomic {path text} {
     if {[file isdirectory $path]} {

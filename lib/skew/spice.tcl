@@ -15,9 +15,7 @@ proc skew::spice::run {name files wanted} {
     file delete -force $folder
     file mkdir $folder
     foreach {file text} $files {
-        set channel [open [file join $folder $file] w]
-        puts -nonewline $channel $text
-        close $channel
+        skew::write_atomic [file join $folder $file] $text
     }
 
     set deck [lindex $files 0]
@@ -34,10 +32,7 @@ proc skew::spice::run {name files wanted} {
         skew::run_error "ngspice did not run ($message); see $folder"
     }
 
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    set figures [figures $text $log]
+    set figures [figures [skew::read_text $log "the ngspice log"] $log]
 
     foreach figure $wanted {
         if {![dict exists $figures $figure]} {
