@@ -20,6 +20,7 @@ foreach from {0.5 0.6 0.7} {
                 set values [skew::kit::device $device]
                 set result [skew::characterise::run $library [skew::kit::corner $corner] $device \
                     [dict get $values polarity] [dict get $values width] $length]
+                set results($from,$length,$corner,$device) $result
                 puts [format "%-5s %-5s %-8s %-10s %8.2f %7.3f %7.3f %9.3f %9.4f" $from $length $corner $device \
                     [expr {[dict get $result kprime] * 1e6}] [dict get $result vt] [dict get $result lambda] \
                     [dict get $result square_law_residual] [dict get $result output_slope_residual]]
@@ -27,16 +28,14 @@ foreach from {0.5 0.6 0.7} {
         }
     }
 }
-dict set skew::characterise::window vgs_from 0.7
-
 # operating-point capacitances (overlap minus intrinsic derivative) at the same bias
 set deck {* operating-point gate capacitances of @DEVICE@ at @CORNER@
 .include corner.lib
 .temp @TEMP@
 xdut d g s s sky130_fd_pr__@DEVICE@ w=@W@ l=0.15
 vsup s 0 dc @SOURCE@
-vgs @GATE@ dc @HALF@
-vds @DRAIN@ dc @HALF@
+vgs @GATE_NODES@ dc @HALF@
+vds @DRAIN_NODES@ dc @HALF@
 .control
 op
 let cgd = @m.xdut.msky130_fd_pr__@DEVICE@[cgdo] - @m.xdut.msky130_fd_pr__@DEVICE@[cgd]
@@ -57,12 +56,14 @@ foreach corner {tt ss_hot ff_cold} {
     foreach device {nfet_01v8 pfet_01v8} {
         set polarity [dict get [skew::kit::device $device] polarity]
         set width [dict get [skew::kit::device $device] width]
-        set nodes [expr {$polarity eq "n" ? {@SOURCE@ 0 @GATE@ {g s} @DRAIN@ {d s}} : [list @SOURCE@ $vdd @GATE@ {s g} @DRAIN@ {s d}]}]
-        set text [string map [list @DEVICE@ $device @CORNER@ $corner @TEMP@ [dict get $values temp] @W@ $width \
-            @HALF@ [expr {$vdd / 2}] {*}$nodes] $deck]
+        set map [list @DEVICE@ $device @CORNER@ $corner @TEMP@ [dict get $values temp] @W@ $width @HALF@ [expr {$vdd / 2}]]
+        dict for {key value} [skew::characterise::bias $polarity $vdd] {
+            lappend map @$key@ $value
+        }
+        set text [string map $map $deck]
         set figures [skew::spice::run op-capacitance-$corner-$device [list deck.sp $text \
             corner.lib [skew::kit::section $library $values] .spiceinit [skew::kit::spinit $library]] {cgd cgs}]
-        set result [skew::characterise::run $library $values $device $polarity $width 0.15]
+        set result $results(0.7,0.15,$corner,$device)
         puts [format "%-8s %-10s %12.4f %12.4f %12.4f %12.4f" $corner $device \
             [expr {[dict get $figures cgd] / $width * 1e15}] [expr {[dict get $result cgd_per_um] * 1e15}] \
             [expr {[dict get $figures cgs] / $width * 1e15}] [expr {[dict get $result cgs_per_um] * 1e15}]]

@@ -36,6 +36,15 @@ proc skew::characterise::command {arguments} {
         [expr {[dict get $result cgd_per_um] * 1e15}] [expr {[dict get $result cgs_per_um] * 1e15}] $path]
 }
 
+# The deck's sources sit between the nodes in the device's own sense, so every
+# bias is a magnitude; the PMOS source is at the supply.
+proc skew::characterise::bias {polarity vdd} {
+    if {$polarity eq "n"} {
+        return {SOURCE 0 GATE_NODES "g s" DRAIN_NODES "d s" GATE_VOLTAGE "v(g) - v(s)" DRAIN_VOLTAGE "v(d) - v(s)"}
+    }
+    return [list SOURCE $vdd GATE_NODES "s g" DRAIN_NODES "s d" GATE_VOLTAGE "v(s) - v(g)" DRAIN_VOLTAGE "v(s) - v(d)"]
+}
+
 proc skew::characterise::deck {corner device polarity width length} {
     variable template
     variable window
@@ -44,17 +53,10 @@ proc skew::characterise::deck {corner device polarity width length} {
     set vgs_from [expr {[dict get $window vgs_from] * $vdd}]
     set half [expr {[dict get $window switching] * $vdd}]
     set step [dict get $window step]
-    if {$polarity eq "n"} {
-        set nodes {SOURCE 0 GATE_NODES "g s" DRAIN_NODES "d s" GATE_VOLTAGE "v(g) - v(s)" DRAIN_VOLTAGE "v(d) - v(s)"}
-        set gate $half
-        set drain $half
-        set source 0.0
-    } else {
-        set nodes [list SOURCE $vdd GATE_NODES "s g" DRAIN_NODES "s d" GATE_VOLTAGE "v(s) - v(g)" DRAIN_VOLTAGE "v(s) - v(d)"]
-        set gate [expr {$vdd - $half}]
-        set drain [expr {$vdd - $half}]
-        set source $vdd
-    }
+    set nodes [bias $polarity $vdd]
+    set source [dict get $nodes SOURCE]
+    set gate [expr {$polarity eq "n" ? $half : $vdd - $half}]
+    set drain $gate
     foreach {key value} [list CAP_GATE $gate CAP_DRAIN $drain \
             CAP_DRAIN_LOW [expr {$drain - $step / 2}] CAP_DRAIN_HIGH [expr {$drain + $step / 2}] \
             CAP_SOURCE_LOW [expr {$source - $step / 2}] CAP_SOURCE_HIGH [expr {$source + $step / 2}] \
