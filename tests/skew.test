@@ -39,6 +39,10 @@ proc failure {result text {folder {}}} {
     return [list $code $lines [string match *$text* $output] $left]
 }
 
+proc read_json {path} {
+    return [json::json2dict [skew::read_text $path "the characterisation"]]
+}
+
 proc characterise {args} {
     return [run_skew {} characterise {*}$args]
 }
@@ -127,8 +131,7 @@ test skew-run-1 {ngspice missing from PATH} -body {
 
 test skew-run-2 {the recorded log passes through the stand-in ngspice} -body {
     lassign [fake_ngspice ngspice_characterise.out] code output build
-    set values [json::json2dict [read [set channel [open [file join $build char tt nfet_01v8_0.15.json]]]]]
-    close $channel
+    set values [read_json [file join $build char tt nfet_01v8_0.15.json]]
     list $code [format %.5g [dict get $values kprime_a_per_v2]] [format %.4g [dict get $values vt_v]]
 } -result {0 4.5287e-05 0.2052}
 
@@ -347,10 +350,7 @@ proc fitted {device} {
     if {$code != 0} {
         error "characterise failed: $output"
     }
-    set channel [open [file join $build char tt ${device}_0.15.json]]
-    set values [json::json2dict [read $channel]]
-    close $channel
-    return $values
+    return [read_json [file join $build char tt ${device}_0.15.json]]
 }
 
 # ratio of our figure to the second read, printed for doc/characterisation.rst
