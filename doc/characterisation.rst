@@ -53,18 +53,24 @@ which it does not. At L = 0.15 um, with the window from VDD/2, the square-law
 fit missed the nfet's current by up to 34% at the low end. From 0.6 VDD it
 missed by up to 12%, and from 0.7 VDD it misses by 3.9% at most. Over L = 0.15
 to 1 um the 0.7 VDD window stays within 4.6% at every corner. These figures
-come from ``benches/study/char_window.tcl`` (``RUN_DIR=/tmp/charwindow``),
-which runs the product's fit with its limits lifted.
+come from ``benches/study/char_window.tcl``, which runs the product's fit with
+its limits lifted (run folder ``build/study/charwindow``, its default).
 
 The capacitances are read at the inverter's switching point, where both
-devices of an inverter are in saturation. We read the gate charge of a
-transient ramp rather than ngspice's operating-point capacitances (cgdo minus
-cgd), because the PMOS models have a bias-dependent overlap (cgdl) that the
-operating-point figures do not follow. In the same study run the
-operating-point Cgd of the PMOS was 14% below the charge read at tt and
-negative at ff_cold (-0.018 fF/um against 0.014 fF/um). For the NMOS the two
-reads agree within 0.7%. The charge read and an AC read agree for both devices
-(see below).
+devices of an inverter are in saturation. Each is the charge that leaves the
+gate while the drain (or the source) rises by 20 mV, divided by the step, and
+it keeps its sign. A capacitance in the usual sense draws charge off the gate
+as the drain rises and reads positive. The PMOS Cgd reads negative at ff_cold,
+so there its gate gains charge as the drain rises. An AC read and the
+operating-point figure give the same sign.
+
+We read the charge of a transient ramp rather than ngspice's operating-point
+capacitances (cgdo minus cgd). In the window study run the operating-point Cgd
+of the PMOS was 14% below the charge read at tt (0.0101 against 0.0117 fF/um)
+and 23% further below zero at ff_cold (-0.0176 against -0.0143 fF/um). Both
+reads give the same sign at every corner. For the NMOS they agree within 0.7%.
+The charge read and an AC read agree for both devices at every corner (see
+below), so the charge read is the one we keep.
 
 Results
 -------
@@ -80,39 +86,72 @@ tt       pfet_01v8  15.25     0.347    0.421     0.0117     0.746      2.7%
 ss_hot   nfet_01v8  43.43     0.365    0.158     0.2373     0.740      3.9%
 ss_hot   pfet_01v8  14.92     0.324    0.392     0.0286     0.747      1.9%
 ff_cold  nfet_01v8  40.47     -0.086   0.137     0.2568     0.825      2.6%
-ff_cold  pfet_01v8  11.97     0.171    0.448     0.0143     0.769      2.9%
+ff_cold  pfet_01v8  11.97     0.171    0.448     -0.0143    0.769      2.9%
 =======  =========  ========  =======  ========  =========  =========  ========
 
 The output-slope residuals are 1.5% or less.
 
-Second read at tt
------------------
+Second read
+-----------
 
-The tests ``skew-check-*`` in ``tests/skew.test`` compare the tt fits with a
-deck of our own (``tests/cases/second_read.sp``). That deck loads the kit's
-``.lib`` section directly, refers every source to ground and gives the body its
-own source. The currents are calculated from the fitted parameters with eq. 6
-and (1 + lambda Vds), and set against ngspice's operating point. Cgd and Cgs
-are set against the gate current of a 1 MHz AC run, with the drain and then the
-source driven. Each must agree within 10%. Run ``make test``, which prints these
-lines (run folder ``second-read-DEVICE`` under the test's scratch folder).
+The tests ``skew-check-*`` in ``tests/skew.test`` characterise both devices at
+tt, ss_hot and ff_cold and compare every fit with a deck of our own
+(``tests/cases/second_read.sp``). That deck loads the kit's ``.lib`` section
+for the process at the corner's temperature, refers every source to ground and
+gives the body its own source. Two currents are calculated from the fitted
+parameters with eq. 6 and (1 + lambda Vds) and set against ngspice's operating
+point, at bias points that are not among the fit's samples:
 
-=========  ============================  =========  ============  =====
-device     figure                        fit        second read   ratio
-=========  ============================  =========  ============  =====
-nfet_01v8  Id at Vgs = Vds = VDD         484.6 uA   475.6 uA      1.019
-nfet_01v8  Id at Vgs = VDD, Vds = VDD/2  434.3 uA   425.6 uA      1.020
-nfet_01v8  Cgd (W = 1 um)                0.2465 fF  0.2465 fF     1.000
-nfet_01v8  Cgs (W = 1 um)                0.792 fF   0.792 fF      1.000
-pfet_01v8  Id at Vgs = Vds = VDD         377.5 uA   371.0 uA      1.017
-pfet_01v8  Id at Vgs = VDD, Vds = VDD/2  296.1 uA   289.5 uA      1.023
-pfet_01v8  Cgd (W = 2 um)                0.0234 fF  0.0234 fF     1.000
-pfet_01v8  Cgs (W = 2 um)                1.492 fF   1.492 fF      1.000
-=========  ============================  =========  ============  =====
+=====  ==========  ==========
+point  Vgs         Vds
+=====  ==========  ==========
+A      0.85 VDD    0.75 VDD
+B      0.95 VDD    0.55 VDD
+=====  ==========  ==========
 
-The currents are 2% high because the fit spreads its error over the window, and
-the capacitances agree to the fourth digit because the charge and the AC read
-see the same charge model.
+Cgd and Cgs are set against the gate current of a 1 MHz AC run at the
+switching point, with the drain and then the source driven, and keep their
+signs. Cgs is 3 times Cgd or more there (26 times or more for the PMOS), so a
+deck that swapped drain and source would fail, and ``skew-check-swap-*`` shows
+that it would. A current must agree within 6%, the square-law fit's own limit.
+A capacitance must agree within 2%, because both reads see the same charge
+model at the same bias.
+
+``make test`` prints these ratios of our figure to the second read (run
+folders ``second-read-CORNER-DEVICE`` under the tests' scratch folder).
+
+=======  =========  ======  ======  ==========  ======
+corner   device     Id A    Id B    Cgd (fF)    Cgs
+=======  =========  ======  ======  ==========  ======
+tt       nfet_01v8  0.9928  1.0070  0.2465      1.0000
+tt       pfet_01v8  0.9902  1.0015  0.0234      0.9997
+ss_hot   nfet_01v8  0.9890  1.0059  0.2373      1.0001
+ss_hot   pfet_01v8  0.9842  0.9958  0.0572      0.9998
+ff_cold  nfet_01v8  0.9971  1.0072  0.2568      1.0000
+ff_cold  pfet_01v8  0.9928  1.0049  -0.0286     1.0000
+=======  =========  ======  ======  ==========  ======
+
+The Cgd column is the device's own (W = 1 um NMOS, 2 um PMOS), and the AC read
+gives the same value to the fourth digit in every row, sign included.
+
+The second read would catch a deck that lost its corner's temperature. The
+tests ``skew-check-temperature-*`` apply
+``tests/cases/characterise_without_temperature.patch`` (a deliberate test bug)
+to a copy of the tool, so every corner runs at ngspice's 27 C, and check that
+the second read then fails at ss_hot and ff_cold for both devices. The same
+``make test`` run prints the ratios.
+
+=======  =========  ======  ======  ======  ======
+corner   device     Id A    Id B    Cgd     Cgs
+=======  =========  ======  ======  ======  ======
+ss_hot   nfet_01v8  1.0933  1.1409  1.0002  0.9861
+ss_hot   pfet_01v8  0.7750  0.8471  1.1838  0.8556
+ff_cold  nfet_01v8  0.9165  0.9229  0.9987  0.9889
+ff_cold  pfet_01v8  1.0466  1.0415  1.0297  1.0288
+=======  =========  ======  ======  ======  ======
+
+At ff_cold the PMOS currents stay inside 6%, and only the capacitances, 3% off,
+fail it there.
 
 What this means for the sizer
 -----------------------------
@@ -145,10 +184,17 @@ The pull-up of every inverter is therefore up to twice as resistive as eq. 7
 says. This matters for the rising edge of clk_out, which the specification
 rows follow, and the predictor should use the integral.
 
-The PMOS Cgd is small at the switching point, 0.01 to 0.03 fF/um against the
-NMOS's 0.24 to 0.26 fF/um, because the intrinsic gate-drain charge of the PMOS
-in saturation runs against its overlap. The Miller term Cgd34 of eq. 9 is then
-nearly all NMOS.
+The PMOS Cgd at the switching point runs from -0.014 fF/um (ff_cold) to
+0.029 fF/um (ss_hot), against the NMOS's 0.24 to 0.26 fF/um. In eq. 9 the
+Miller term (1 - Av34)(Cgd34 + Cw) takes Cgd34 as the sum of the signed
+figures of both devices of the gain inverter. A negative PMOS figure takes
+charge off that term rather than adding to it. For one unit of the gain
+inverter (1 um NMOS, 2 um PMOS), Cgd34 is 0.270 fF at tt, 0.294 fF at ss_hot
+and 0.228 fF at ff_cold, where the PMOS takes 11% off the NMOS's 0.257 fF. The
+sum stays positive at every corner, and it is small beside one MIM unit of the
+bank (about 9 fF). The same holds for Cgd12 of the sizing inverter. These are
+small-signal figures at the switching point, so they stand for the charge that
+the large swing of y moves only as an estimate.
 
 The ff pfet model bin that holds W = 2 um, L = 0.15 um has A2 above 1, which
 BSIM4 clips. Without the kit's ``spinit`` the first analysis in a deck gives
@@ -166,6 +212,19 @@ line on stderr and exit code 2. A missing ngspice, an ngspice that exits
 non-zero, an error line, a figure that is missing, unparsed or printed twice,
 a log that ends before its figures do, or a fit outside its residual limit ends
 with one line naming the run folder and exit code 1. In every one of these
-cases nothing is written to ``build/char``. A later command that asks for a
-characterisation that is not there, or that does not parse, ends with exit
-code 1 and names ``make char``.
+cases nothing is written to ``build/char``.
+
+A later command reads a characterisation through ``skew show``'s reader, which
+ends with one line naming the file, exit code 1 and ``Run make char.`` when the
+file is missing or is not the one asked for. The file must be one JSON object
+with nothing after it and no member given twice. Its device, polarity and
+corner must be the ones asked for, its length must be the one asked for and
+its width the unit width, and its supply and temperature must be the corner's
+in the specification (each within one part in a million). Every figure must be
+a finite number, not a string. k', lambda, Cgs, W, L and the supply must be
+positive and the residuals must not be negative, while VT and Cgd may take
+either sign. ``skew-read-*`` in ``tests/skew.test`` edits one member of a good
+file per case.
+
+``SKEW_BUILD`` may be a relative path. It is taken from the folder in which
+``skew`` starts.

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Runs every tests/*.test in one interpreter and ends with "N passed, N failed"
+# Test runner
 
 package require tcltest 2
 namespace import ::tcltest::*

@@ -1,4 +1,4 @@
-# skew: arguments, the ngspice runner, the fits and the characterisation against a second read
+# skew
 
 lappend auto_path [file join $::project lib]
 package require skew
@@ -136,7 +136,7 @@ test skew-run-2 {the recorded log passes through the stand-in ngspice} -body {
 } -result {0 4.5287e-05 0.2052}
 
 test skew-run-3 {ngspice exits non-zero} -body {
-    failure [fake_ngspice ngspice_characterise.out 1] {ngspice exited with 1; see} char
+    failure [fake_ngspice ngspice_characterise.out 1] {ngspice exited with 1 (see} char
 } -result {1 1 1 0}
 
 test skew-run-4 {truncated log} -body {
@@ -148,7 +148,7 @@ test skew-run-5 {garbled value} -body {
 } -result {1 1 1 0}
 
 test skew-run-6 {a figure left out} -body {
-    failure [fake_ngspice ngspice_missing.out] {printed no cgs; see} char
+    failure [fake_ngspice ngspice_missing.out] {printed no cgs (see} char
 } -result {1 1 1 0}
 
 test skew-run-7 {an error line from ngspice} -body {
@@ -165,7 +165,7 @@ test skew-run-9 {the failing run names its folder} -body {
 } -result 1
 
 test skew-run-10 {a characterisation that is not there} -body {
-    failure [run_skew {} show -corner tt -dev nfet_01v8 -L 0.15] {run make char}
+    failure [run_skew {} show -corner tt -dev nfet_01v8 -L 0.15] {Run make char.}
 } -result {1 1 1 0}
 
 test skew-run-11 {a characterisation that does not parse} -body {
@@ -184,6 +184,103 @@ test skew-run-12 {a folder in the output's place is an error, and no partial fil
     set code [catch {skew::write_atomic [file join $folder out.json] text} message]
     list $code [string match {*a folder has that name*} $message] [glob -nocomplain -directory $folder *.partial*]
 } -result {1 1 {}}
+
+test skew-run-13 {a relative SKEW_BUILD is taken from the folder skew starts in} -body {
+    set folder [tcltest::makeDirectory skew_relative_build]
+    set path "[file join $::cases fake_ngspice]:$::env(PATH)"
+    set here [pwd]
+    cd $folder
+    try {
+        lassign [run_child [list SKEW_BUILD out PATH $path SKEW_FAKE_LOG [file join $::cases ngspice_characterise.out]] \
+            [info nameofexecutable] $::skew_program characterise -corner tt -dev nfet_01v8 -L 0.15] code output
+    } finally {
+        cd $here
+    }
+    list $code [file exists [file join $folder out char tt nfet_01v8_0.15.json]] \
+        [file exists [file join $folder out run characterise-tt-nfet_01v8-0.15 ngspice.log]]
+} -result {0 1 1}
+
+# The reader against edited copies of a good tt nfet characterisation, made once
+# from the recorded log. Each edit is a regsub pair that must match.
+set ::good_characterisation [file join [lindex [fake_ngspice ngspice_characterise.out] 2] char tt nfet_01v8_0.15.json]
+
+proc show_edited {edits} {
+    set text [skew::read_text $::good_characterisation "the good characterisation"]
+    foreach {pattern replacement} $edits {
+        if {![regsub $pattern $text $replacement text]} {
+            error "no $pattern in $::good_characterisation"
+        }
+    }
+    set build [tcltest::makeDirectory skew_build_edited_[incr ::skew_runs]]
+    skew::write_atomic [file join $build char tt nfet_01v8_0.15.json] $text
+    lassign [run_child [list SKEW_BUILD $build] [info nameofexecutable] $::skew_program \
+        show -corner tt -dev nfet_01v8 -L 0.15] code output
+    return [list $code [exited $output] $build]
+}
+
+test skew-read-1 {the good file reads back with a negative Cgd} -body {
+    lassign [show_edited {{"cgd_f_per_um" *: [^,]+} {"cgd_f_per_um" : -1.2e-17}}] code output
+    list $code [regexp -line {^cgd_f_per_um +-1.2e-17$} $output]
+} -result {0 1}
+
+foreach {number description edits text} {
+    2 {the device of another file}
+        {{"device" *: "nfet_01v8"} {"device" : "pfet_01v8"}} {is not for device nfet_01v8.}
+    3 {the polarity of another device}
+        {{"polarity" *: "n"} {"polarity" : "p"}} {is not for polarity n.}
+    4 {the corner of another file}
+        {{"corner" *: "tt"} {"corner" : "ff_cold"}} {is not for corner tt.}
+    5 {a length of 20 um}
+        {{"l_um" *: 0.15} {"l_um" : 20}} {gives l_um as 20 where nfet_01v8 at tt needs 0.15.}
+    6 {a length just past the one asked for}
+        {{"l_um" *: 0.15} {"l_um" : 0.1500002}} {gives l_um as 0.1500002 where}
+    7 {a negative k'}
+        {{"kprime_a_per_v2" *: [^,]+} {"kprime_a_per_v2" : -4.5e-05}} {kprime_a_per_v2 as -4.5e-05, which must be positive.}
+    8 {a k' of zero}
+        {{"kprime_a_per_v2" *: [^,]+} {"kprime_a_per_v2" : 0}} {kprime_a_per_v2 as 0, which must be positive.}
+    9 {a width of zero}
+        {{"w_um" *: 1} {"w_um" : 0}} {w_um as 0, which must be positive.}
+    10 {a width other than the unit width}
+        {{"w_um" *: 1} {"w_um" : 2}} {gives w_um as 2 where nfet_01v8 at tt needs 1.0.}
+    11 {a number written as a string}
+        {{"vt_v" *: ([^,]+)} {"vt_v" : "\1"}} {gives vt_v as "0.205213", which is not a finite number.}
+    12 {NaN as a string}
+        {{"vt_v" *: [^,]+} {"vt_v" : "NaN"}} {gives vt_v as "NaN", which is not a finite number.}
+    13 {NaN as a bare word}
+        {{"vt_v" *: [^,]+} {"vt_v" : NaN}} {it is not JSON}
+    14 {Inf as a string}
+        {{"lambda_per_v" *: [^,]+} {"lambda_per_v" : "Inf"}} {gives lambda_per_v as "Inf", which is not a finite number.}
+    15 {a number too large for a double}
+        {{"lambda_per_v" *: [^,]+} {"lambda_per_v" : 1e400}} {gives lambda_per_v as "1e400", which is not a finite number.}
+    16 {a word after the closing brace}
+        {{\}\s*$} "\}\ntrailing\n"} {it is not JSON}
+    17 {a second object after the closing brace}
+        {{\}\s*$} "\}\n\{\}\n"} {text follows the JSON object}
+    18 {a number after the closing brace}
+        {{\}\s*$} "\}\n1\n"} {text follows the JSON object}
+    19 {a member given twice}
+        {{"vt_v" *: ([^,]+),} {"vt_v" : \1, "vt_v" : 0.3,}} {vt_v is given twice}
+    20 {a figure left out}
+        {{"cgs_f_per_um" *: [^,]+,} {}} {has no cgs_f_per_um.}
+    21 {the supply of another corner}
+        {{"vdd_v" *: 1.8} {"vdd_v" : 1.62}} {gives vdd_v as 1.62 where nfet_01v8 at tt needs 1.8.}
+    22 {the temperature of another corner}
+        {{"temp_c" *: 27} {"temp_c" : 125}} {gives temp_c as 125 where nfet_01v8 at tt needs 27.}
+    23 {a negative residual}
+        {{"square_law_residual" *: [^,]+} {"square_law_residual" : -0.01}} {square_law_residual as -0.01, which must not be negative.}
+    24 {an array in place of the object}
+        {{^.*$} {[1, 2]}} {it is not a JSON object}
+} {
+    test skew-read-$number "the reader refuses $description" -body [list apply {{edits text} {
+        lassign [show_edited $edits] code output
+        list $code [llength [split [string trim $output] \n]] [string match *[string map {* \\* ? \\? [ \\[} $text]* $output] $output
+    }} $edits $text] -match glob -result {1 1 1 *}
+}
+
+test skew-read-25 {a residual of zero and a tiny positive k' are accepted} -body {
+    lindex [show_edited {{"square_law_residual" *: [^,]+} {"square_law_residual" : 0}
+        {"kprime_a_per_v2" *: [^,]+} {"kprime_a_per_v2" : 1e-30}}] 0
+} -result 0
 
 # the specification's corners and the kit's model sections
 test skew-kit-1 {corners of the specification} -body {
@@ -313,76 +410,156 @@ test skew-fit-7 {samples all at one bias} -body {
 
 test skew-fit-8 {a negative current} -body {
     skew::fit::square_law {1.3 1.5 1.8} {1e-4 -2e-4 3e-4} 1.8 0.1 1.0 0.15
-} -returnCodes error -result {a sampled current of -2e-4 A; the fit needs positive currents}
+} -returnCodes error -result {a sampled current of -2e-4 A, where the fit needs positive currents}
 
 test skew-fit-9 {a current that falls with Vgs} -body {
     skew::fit::square_law {1.3 1.5 1.8} {3e-4 2e-4 1e-4} 1.8 0.1 1.0 0.15
 } -returnCodes error -match glob -result {the saturation current does not rise with Vgs (slope -*)}
 
-# nfet and pfet at tt against a second read of our own: currents calculated
-# from the fitted parameters, capacitances from an AC run
+# Second read of every characterisation. The currents are calculated from the
+# fit at two bias points that are not among its samples and set against
+# ngspice's operating point. The signed gate capacitances are set against an AC
+# run at the switching point, where Cgd and Cgs differ, so a swapped drain and
+# source would show. The currents are held to the square-law fit's own 6%, and
+# the capacitances to 2%, because both of their reads see the same charge model.
+set ::second_points {a {0.85 0.75} b {0.95 0.55}}
+set ::second_bars {id_a 0.06 id_b 0.06 cgd 0.02 cgs 0.02}
 set ::second_build [tcltest::makeDirectory skew_second_read]
 
-proc second_read {device} {
-    set library [skew::kit::library sky130A]
-    set corner [skew::kit::corner tt]
-    set vdd [dict get $corner vdd]
-    set half [expr {$vdd / 2}]
-    if {$device eq "nfet_01v8"} {
-        set fields [list @VS@ 0 @VG_FULL@ $vdd @VD_FULL@ $vdd @VG_HALF@ $half @VD_HALF@ $half @W@ 1.0]
-    } else {
-        set fields [list @VS@ $vdd @VG_FULL@ 0 @VD_FULL@ 0 @VG_HALF@ $half @VD_HALF@ $half @W@ 2.0]
+proc second_read {corner device} {
+    if {[info exists ::second_reads($corner,$device)]} {
+        return $::second_reads($corner,$device)
     }
-    set channel [open [file join $::cases second_read.sp]]
-    set deck [string map [list @LIBRARY@ $library @SECTION@ tt @TEMP@ 27 @DEVICE@ $device @L@ 0.15 {*}$fields] [read $channel]]
-    close $channel
+    set library [skew::kit::library sky130A]
+    set values [skew::kit::corner $corner]
+    set vdd [dict get $values vdd]
+    if {$device eq "nfet_01v8"} {
+        set source 0.0
+        set sense 1
+    } else {
+        set source $vdd
+        set sense -1
+    }
+    set fields [list @LIBRARY@ $library @SECTION@ [dict get $values process] @TEMP@ [dict get $values temp] \
+        @DEVICE@ $device @L@ 0.15 @W@ [dict get [skew::kit::device $device] width] @VS@ $source \
+        @VG_HALF@ [expr {$vdd / 2}] @VD_HALF@ [expr {$vdd / 2}]]
+    dict for {point bias} $::second_points {
+        lassign $bias vgs vds
+        set name [string toupper $point]
+        lappend fields @VG_$name@ [expr {$source + $sense * $vgs * $vdd}] @VD_$name@ [expr {$source + $sense * $vds * $vdd}]
+    }
+    set deck [string map $fields [skew::read_text [file join $::cases second_read.sp] "the second-read deck"]]
     set ::env(SKEW_BUILD) $::second_build
     try {
-        return [skew::spice::run second-read-$device [list deck.sp $deck .spiceinit [skew::kit::spinit $library]] \
-            {id_full id_half_vds cgd_ac cgs_ac}]
+        set ::second_reads($corner,$device) [skew::spice::run second-read-$corner-$device \
+            [list deck.sp $deck .spiceinit [skew::kit::spinit $library]] {id_a id_b cgd_ac cgs_ac}]
     } finally {
         unset ::env(SKEW_BUILD)
     }
+    return $::second_reads($corner,$device)
 }
 
-proc fitted {device} {
-    lassign [run_skew {} characterise -corner tt -dev $device -L 0.15] code output build
+proc fitted {program corner device} {
+    set build [tcltest::makeDirectory skew_build_[incr ::skew_runs]]
+    lassign [run_child [list SKEW_BUILD $build] [info nameofexecutable] $program \
+        characterise -corner $corner -dev $device -L 0.15] code output
     if {$code != 0} {
         error "characterise failed: $output"
     }
-    return [read_json [file join $build char tt ${device}_0.15.json]]
+    return [read_json [file join $build char $corner ${device}_0.15.json]]
 }
 
-# ratio of our figure to the second read, printed for doc/characterisation.rst
-proc agreement {label ours second} {
-    set ratio [expr {$ours / $second}]
-    puts [format "%s: ours %.4g, second read %.4g, ratio %.3f" $label $ours $second $ratio]
-    return [expr {abs($ratio - 1) <= 0.10}]
+# Our figures and the second read's, each as {ours second}
+proc compared {fit read} {
+    dict with fit {}
+    set compared {}
+    dict for {point bias} $::second_points {
+        lassign $bias vgs vds
+        set current [expr {$kprime_a_per_v2 / 2 * $w_um / $l_um * ($vgs * $vdd_v - $vt_v) ** 2
+            * (1 + $lambda_per_v * $vds * $vdd_v)}]
+        dict set compared id_$point [list $current [dict get $read id_$point]]
+    }
+    dict set compared cgd [list [expr {$cgd_f_per_um * $w_um}] [dict get $read cgd_ac]]
+    dict set compared cgs [list [expr {$cgs_f_per_um * $w_um}] [dict get $read cgs_ac]]
+    return $compared
 }
 
-foreach device {nfet_01v8 pfet_01v8} {
-    set ::fit($device) [fitted $device]
-    set ::read($device) [second_read $device]
+proc within {ours second bar} {
+    return [expr {abs($ours - $second) <= $bar * abs($second)}]
+}
 
-    test skew-check-$device-1 "$device tt: the fit reproduces the current at Vgs = Vds = VDD" -body {
-        dict with ::fit($device) {}
-        set hand [expr {$kprime_a_per_v2 / 2 * $w_um / $l_um * ($vdd_v - $vt_v) ** 2 * (1 + $lambda_per_v * $vdd_v)}]
-        agreement "$device tt Idsat at Vds = VDD (A)" $hand [dict get $::read($device) id_full]
-    } -result 1
+# printed for doc/characterisation.rst
+proc report {label corner device fit} {
+    dict for {figure pair} [compared $fit [second_read $corner $device]] {
+        lassign $pair ours second
+        puts [format "%s %-7s %-9s %-4s ours %10.4g, second read %10.4g, ratio %.4f" \
+            $label $corner $device $figure $ours $second [expr {$ours / $second}]]
+    }
+}
 
-    test skew-check-$device-2 "$device tt: the fit reproduces the current at Vgs = VDD, Vds = VDD/2" -body {
-        dict with ::fit($device) {}
-        set hand [expr {$kprime_a_per_v2 / 2 * $w_um / $l_um * ($vdd_v - $vt_v) ** 2 * (1 + $lambda_per_v * $vdd_v / 2)}]
-        agreement "$device tt Id at Vds = VDD/2 (A)" $hand [dict get $::read($device) id_half_vds]
-    } -result 1
+# The figures outside their bars
+proc disagreements {fit read} {
+    set outside {}
+    dict for {figure pair} [compared $fit $read] {
+        if {![within {*}$pair [dict get $::second_bars $figure]]} {
+            lappend outside $figure
+        }
+    }
+    return $outside
+}
 
-    test skew-check-$device-3 "$device tt: Cgd per um against an AC read" -body {
-        dict with ::fit($device) {}
-        agreement "$device tt Cgd (F)" [expr {$cgd_f_per_um * $w_um}] [dict get $::read($device) cgd_ac]
-    } -result 1
+test skew-check-1 {the bar holds just inside and fails just past, whichever side the miss is on} -body {
+    list [within 1.0599 1.0 0.06] [within 1.0601 1.0 0.06] [within 0.9401 1.0 0.06] [within 0.9399 1.0 0.06] \
+        [within -0.01961 -0.02 0.02] [within -0.02041 -0.02 0.02] [within 0.02 -0.02 0.02]
+} -result {1 0 1 0 1 0 0}
 
-    test skew-check-$device-4 "$device tt: Cgs per um against an AC read" -body {
-        dict with ::fit($device) {}
-        agreement "$device tt Cgs (F)" [expr {$cgs_f_per_um * $w_um}] [dict get $::read($device) cgs_ac]
-    } -result 1
+foreach corner {tt ss_hot ff_cold} {
+    foreach device {nfet_01v8 pfet_01v8} {
+        set ::fits($corner,$device) [fitted $::skew_program $corner $device]
+        report "second read" $corner $device $::fits($corner,$device)
+
+        test skew-check-$corner-$device "$corner $device: the fit agrees with the second read" -body {
+            disagreements $::fits($corner,$device) [second_read $corner $device]
+        } -result {}
+
+        test skew-check-swap-$corner-$device "$corner $device: Cgd and Cgs swapped would disagree" -body {
+            dict with ::fits($corner,$device) {}
+            set read [second_read $corner $device]
+            list [within [expr {$cgd_f_per_um * $w_um}] [dict get $read cgs_ac] [dict get $::second_bars cgd]] \
+                [within [expr {$cgs_f_per_um * $w_um}] [dict get $read cgd_ac] [dict get $::second_bars cgs]]
+        } -result {0 0}
+    }
+}
+
+test skew-check-sign {the pfet Cgd keeps its sign, negative at ff_cold and positive elsewhere} -body {
+    lmap corner {tt ss_hot ff_cold} {
+        list [expr {[dict get $::fits($corner,pfet_01v8) cgd_f_per_um] > 0}] \
+            [expr {[dict get [second_read $corner pfet_01v8] cgd_ac] > 0}] \
+            [expr {[dict get $::fits($corner,nfet_01v8) cgd_f_per_um] > 0}]
+    }
+} -result {{1 1 1} {1 1 1} {0 0 1}}
+
+# A copy of the tool with the deliberate bug in
+# tests/cases/characterise_without_temperature.patch runs every corner at 27 C.
+proc patched_copy {patch} {
+    set copy [tcltest::makeDirectory skew_patched_[incr ::skew_runs]]
+    foreach folder {bin lib templates} {
+        file copy [file join $::project $folder] $copy
+    }
+    file mkdir [file join $copy signoff]
+    file copy [file join $::project signoff phase_shifter.limits.toml] [file join $copy signoff]
+    exec patch --quiet --directory $copy -p1 --input [file join $::cases $patch]
+    return $copy
+}
+
+set ::without_temperature [file join [patched_copy characterise_without_temperature.patch] bin skew]
+
+foreach corner {ss_hot ff_cold} {
+    foreach device {nfet_01v8 pfet_01v8} {
+        test skew-check-temperature-$corner-$device "$corner $device: the second read fails a deck without its temperature" -body {
+            set fit [fitted $::without_temperature $corner $device]
+            report "without .temp" $corner $device $fit
+            expr {[llength [disagreements $fit [second_read $corner $device]]] > 0}
+        } -result 1
+    }
 }

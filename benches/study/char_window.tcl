@@ -5,13 +5,13 @@ set repo [file normalize [file join [file dirname [info script]] .. ..]]
 lappend auto_path [file join $repo lib]
 package require skew
 
-set ::env(SKEW_BUILD) [expr {[info exists ::env(RUN_DIR)] ? $::env(RUN_DIR) : "/tmp/charwindow"}]
+set ::env(SKEW_BUILD) [expr {[info exists ::env(RUN_DIR)] ? $::env(RUN_DIR) : [file join $repo build study charwindow]}]
 set library [skew::kit::library sky130A]
 
 # the study reports residuals past the product's limits instead of stopping
 set skew::fit::limits {output_slope 1 square_law 1}
 
-puts [format "%-5s %-5s %-8s %-10s %8s %7s %7s %9s %9s" from L corner device k'_uA/V2 VT lambda sq_resid os_resid]
+puts [format "%-5s %-5s %-8s %-10s %8s %7s %7s %10s %10s" from L corner device k'_uA/V2 VT lambda square_law output_slope]
 foreach from {0.5 0.6 0.7} {
     dict set skew::characterise::window vgs_from $from
     foreach length {0.15 0.18 0.25 0.5 1.0} {
@@ -21,7 +21,7 @@ foreach from {0.5 0.6 0.7} {
                 set result [skew::characterise::run $library [skew::kit::corner $corner] $device \
                     [dict get $values polarity] [dict get $values width] $length]
                 set results($from,$length,$corner,$device) $result
-                puts [format "%-5s %-5s %-8s %-10s %8.2f %7.3f %7.3f %9.3f %9.4f" $from $length $corner $device \
+                puts [format "%-5s %-5s %-8s %-10s %8.2f %7.3f %7.3f %10.3f %10.4f" $from $length $corner $device \
                     [expr {[dict get $result kprime] * 1e6}] [dict get $result vt] [dict get $result lambda] \
                     [dict get $result square_law_residual] [dict get $result output_slope_residual]]
             }

@@ -1,10 +1,11 @@
-# skew characterise: k', VT, lambda and gate capacitances of one device at one corner
+# skew characterise
 
 namespace eval skew::characterise {
     variable template [file join $::skew::root templates characterise.sp]
 
-    # windows as fractions of the supply: Vds for the output slope at Vgs = VDD,
-    # Vgs for the square law at Vds = VDD, and the switching point Vgs = Vds
+    # Every bias is a fraction of the supply. The output slope sweeps Vds at
+    # Vgs = VDD, the square law sweeps Vgs at Vds = VDD, and the capacitances are
+    # read at the switching point, where Vgs = Vds.
     variable window {
         vds_from 0.5 vds_steps 10
         vgs_from 0.7 vgs_steps 16
@@ -152,19 +153,51 @@ proc skew::characterise::to_json {result} {
         run [json::write string [dict get $result run]]]
 }
 
-# The characterisation a later command needs, or an error naming make char
+# The characterisation a later command needs, or an error naming make char.
+# The file must be the one asked for, at the unit width and at the supply and
+# temperature of the corner as the specification now gives them.
 proc skew::characterise::load {corner device length} {
     set path [file_name $corner $device $length]
     if {![file exists $path]} {
-        skew::run_error "no characterisation of $device at $corner for L = [format %g $length] ($path); run make char"
+        skew::run_error "no characterisation of $device at $corner for L = [format %g $length] in $path. Run make char."
     }
-    set text [skew::read_text $path "the characterisation"]
-    if {[catch {json::json2dict $text} values]} {
-        skew::run_error "cannot read $path: [lindex [split $values \n] 0]"
+    lassign [skew::read_json $path "the characterisation"] values quoted
+
+    set unit [skew::kit::device $device]
+    set corner_values [skew::kit::corner $corner]
+    foreach {key wanted} [list device $device polarity [dict get $unit polarity] corner $corner] {
+        if {![dict exists $values $key] || [dict get $values $key] ne $wanted} {
+            skew::run_error "$path is not for $key $wanted. Run make char."
+        }
     }
-    foreach key {kprime_a_per_v2 vt_v lambda_per_v cgd_f_per_um cgs_f_per_um w_um l_um vdd_v} {
-        if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {
-            skew::run_error "$path has no number $key; run make char"
+
+    # the sign each figure must have, where it has one
+    foreach {key sign} {
+        kprime_a_per_v2 positive vt_v any lambda_per_v positive cgd_f_per_um any cgs_f_per_um positive
+        w_um positive l_um positive vdd_v positive temp_c any
+        square_law_residual not_negative output_slope_residual not_negative
+    } {
+        if {![dict exists $values $key]} {
+            skew::run_error "$path has no $key. Run make char."
+        }
+        set value [dict get $values $key]
+        if {$key in $quoted || ![string is double -strict $value]
+                || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+            skew::run_error "$path gives $key as \"$value\", which is not a finite number. Run make char."
+        }
+        if {$sign eq "positive" && !($value > 0)} {
+            skew::run_error "$path gives $key as $value, which must be positive. Run make char."
+        }
+        if {$sign eq "not_negative" && $value < 0} {
+            skew::run_error "$path gives $key as $value, which must not be negative. Run make char."
+        }
+    }
+
+    foreach {key wanted} [list l_um $length w_um [dict get $unit width] \
+            vdd_v [dict get $corner_values vdd] temp_c [dict get $corner_values temp]] {
+        set value [dict get $values $key]
+        if {abs($value - $wanted) > 1e-6 * abs($wanted)} {
+            skew::run_error "$path gives $key as $value where $device at $corner needs $wanted. Run make char."
         }
     }
     return $values

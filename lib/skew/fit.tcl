@@ -44,7 +44,7 @@ proc skew::fit::worst {biases samples model} {
     set where [lindex $biases 0]
     foreach bias $biases sample $samples fitted $model {
         if {!($sample > 0)} {
-            skew::run_error "a sampled current of $sample A at $bias V; the fit needs positive currents"
+            skew::run_error "a sampled current of $sample A at $bias V, where the fit needs positive currents"
         }
         set miss [expr {abs($fitted - $sample) / $sample}]
         if {$miss > $worst} {
@@ -85,12 +85,12 @@ proc skew::fit::output_slope {vds currents} {
 proc skew::fit::square_law {vgs currents vds lambda width length} {
     set gain [expr {1 + $lambda * $vds}]
     if {!($gain > 0)} {
-        skew::run_error "1 + lambda Vds is $gain; the output-slope fit is unusable"
+        skew::run_error "1 + lambda Vds is $gain, so the output-slope fit is unusable"
     }
     set roots {}
     foreach current $currents {
         if {!($current > 0)} {
-            skew::run_error "a sampled current of $current A; the fit needs positive currents"
+            skew::run_error "a sampled current of $current A, where the fit needs positive currents"
         }
         lappend roots [expr {sqrt($current / $gain)}]
     }

@@ -12,7 +12,7 @@ namespace eval skew::kit {
 
 proc skew::kit::library {kit} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        skew::usage_error "PDK_ROOT is not set; it must name the folder that holds $kit"
+        skew::usage_error "PDK_ROOT is not set. It must name the folder that holds $kit."
     }
     set library [file join $::env(PDK_ROOT) $kit libs.tech combined sky130.lib.spice]
     if {![file readable $library]} {
@@ -24,7 +24,7 @@ proc skew::kit::library {kit} {
 proc skew::kit::device {name} {
     variable devices
     if {![dict exists $devices $name]} {
-        skew::usage_error "-dev $name is not a device; use one of [join [dict keys $devices] {, }]"
+        skew::usage_error "-dev $name is not a device. Use one of [join [dict keys $devices] {, }]."
     }
     return [dict get $devices $name]
 }
@@ -104,7 +104,7 @@ proc skew::kit::corners {{path {}}} {
 proc skew::kit::corner {name {path {}}} {
     set table [corners $path]
     if {![dict exists $table $name]} {
-        skew::usage_error "-corner $name is not a corner of the specification; use one of [join [dict keys $table] {, }]"
+        skew::usage_error "-corner $name is not a corner of the specification. Use one of [join [dict keys $table] {, }]."
     }
     return [dict get $table $name]
 }

@@ -1,4 +1,4 @@
-# Commands, errors, options and output files shared by every stage
+# Shared by every stage
 
 package require Tcl 8.6
 package require cmdline
@@ -22,10 +22,12 @@ proc skew::run_error {message} {
     return -code error -level 2 -errorcode {SKEW RUN} $message
 }
 
+# A relative SKEW_BUILD is taken from where skew started, because the runner
+# changes folder before ngspice writes its log.
 proc skew::build_dir {args} {
     variable root
     if {[info exists ::env(SKEW_BUILD)] && $::env(SKEW_BUILD) ne ""} {
-        set base $::env(SKEW_BUILD)
+        set base [file normalize $::env(SKEW_BUILD)]
     } else {
         set base [file join $root build]
     }
@@ -34,16 +36,16 @@ proc skew::build_dir {args} {
 
 # Options as {name default} pairs; a default of {} makes the option required.
 proc skew::options {arguments spec} {
-    set optlist {}
+    set accepted {}
     set values {}
     foreach entry $spec {
         lassign $entry name default
-        lappend optlist $name.arg
+        lappend accepted $name.arg
         dict set values $name $default
     }
 
     set given {}
-    while {[set status [cmdline::getopt arguments $optlist name value]] == 1} {
+    while {[set status [cmdline::getopt arguments $accepted name value]] == 1} {
         if {$name in $given} {
             usage_error "-$name given twice"
         }
@@ -82,6 +84,47 @@ proc skew::read_text {path what} {
         run_error "cannot read $what $path"
     }
     return $text
+}
+
+# One JSON object and nothing after it. json2dict drops the quotes around a
+# string, so the names of the members whose values were quoted come back too.
+proc skew::read_json {path what} {
+    set text [read_text $path $what]
+    if {![json::validate $text]} {
+        run_error "cannot read $path: it is not JSON"
+    }
+    if {[catch {json::many-json2dict $text} objects]} {
+        run_error "cannot read $path: [lindex [split $objects \n] 0]"
+    }
+    if {[llength $objects] != 1} {
+        run_error "cannot read $path: text follows the JSON object"
+    }
+
+    set tokens [regexp -all -inline -- $::json::tokenRE $text]
+    if {[lindex $tokens 0] ne "\{"} {
+        run_error "cannot read $path: it is not a JSON object"
+    }
+    set depth 0
+    set names {}
+    set quoted {}
+    foreach previous [lrange $tokens 0 end-2] token [lrange $tokens 1 end-1] next [lrange $tokens 2 end] {
+        switch -- $previous {
+            \{ - \[ {incr depth}
+            \} - \] {incr depth -1}
+        }
+        if {$depth != 1 || $token ne ":"} {
+            continue
+        }
+        set name [json::json2dict $previous]
+        if {$name in $names} {
+            run_error "cannot read $path: $name is given twice"
+        }
+        lappend names $name
+        if {[string index $next 0] eq "\""} {
+            lappend quoted $name
+        }
+    }
+    return [list [lindex $objects 0] $quoted]
 }
 
 # Written under a temporary name and renamed, so a reader never sees half a file.

@@ -1,11 +1,12 @@
-# The ngspice runner: one run folder and one thread per run, figures read from name = value lines
+# ngspice runner
 
 namespace eval skew::spice {
     variable begin skew-figures-begin
     variable end skew-figures-end
 }
 
-# files: {name text ...}, the deck first. Returns the figures as a dict.
+# Each run gets its own folder and one thread. The deck is the first of the
+# files, given as name and text pairs, and the figures come back as a dict.
 proc skew::spice::run {name files wanted} {
     if {[auto_execok ngspice] eq ""} {
         skew::run_error "ngspice is not on PATH"
@@ -27,22 +28,23 @@ proc skew::spice::run {name files wanted} {
     if {$failed} {
         set status [dict get $options -errorcode]
         if {[lindex $status 0] eq "CHILDSTATUS"} {
-            skew::run_error "ngspice exited with [lindex $status 2]; see $log"
+            skew::run_error "ngspice exited with [lindex $status 2] (see $log)"
         }
-        skew::run_error "ngspice did not run ($message); see $folder"
+        skew::run_error "ngspice did not run in $folder ($message)"
     }
 
     set figures [figures [skew::read_text $log "the ngspice log"] $log]
 
     foreach figure $wanted {
         if {![dict exists $figures $figure]} {
-            skew::run_error "ngspice printed no $figure; see $log"
+            skew::run_error "ngspice printed no $figure (see $log)"
         }
     }
     return $figures
 }
 
-# Every line between the markers must be name = number; an error line anywhere fails the run.
+# Every line between the markers must read name = number, and an error line
+# anywhere fails the run.
 proc skew::spice::figures {text log} {
     variable begin
     variable end
@@ -53,34 +55,34 @@ proc skew::spice::figures {text log} {
         incr number
         set line [string trim $line]
         if {[regexp -nocase {^error\M|\merror:} $line]} {
-            skew::run_error "ngspice reported \"$line\" on line $number; see $log"
+            skew::run_error "ngspice reported \"$line\" on line $number (see $log)"
         }
         if {$line eq $begin} {
             if {$inside} {
-                skew::run_error "figures begin twice, line $number; see $log"
+                skew::run_error "figures begin twice, line $number (see $log)"
             }
             set inside 1
         } elseif {$line eq $end} {
             if {!$inside} {
-                skew::run_error "figures end before they begin, line $number; see $log"
+                skew::run_error "figures end before they begin, line $number (see $log)"
             }
             set inside 0
         } elseif {$inside && $line ne ""} {
             if {![regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $line -> name value]
                     || ![string is double -strict $value]} {
-                skew::run_error "unparsed line $number \"$line\"; see $log"
+                skew::run_error "unparsed line $number \"$line\" (see $log)"
             }
             if {[string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-                skew::run_error "$name is $value on line $number; see $log"
+                skew::run_error "$name is $value on line $number (see $log)"
             }
             if {[dict exists $figures $name]} {
-                skew::run_error "$name printed twice, line $number; see $log"
+                skew::run_error "$name printed twice, line $number (see $log)"
             }
             dict set figures $name $value
         }
     }
     if {$inside} {
-        skew::run_error "the figures end early, without $end; see $log"
+        skew::run_error "the figures end early, without $end (see $log)"
     }
     return $figures
 }

@@ -22,6 +22,7 @@ Then `make` runs the main job (it draws the leaf cells, characterises the device
 | netgen, KLayout | LVS and DRC, run by `signoff` |
 | ngspice 45 | benches and characterisation |
 | tclsh 8.6 with tcllib and tcltest | the tool and its tests |
+| `patch` | the tests apply deliberate test bugs from `tests/cases/` to copies of the tool |
 | sky130A in `$PDK_ROOT` | device models, Magic technology and the DRC and LVS set-up |
 
 `signoff` is installed on the project's machines and cannot be had from a package registry, so `.ci/setup` only checks for it.
