@@ -24,7 +24,8 @@ order of work that will carry them.
    * - R1
      - One minimum gate per bit makes the bank non-monotonic
      - At tt the 011 to 100 step is -31 ps and the range 40 deg. The
-       0.42/0.84 um gate is 3.4 MOhm at mid-rail at ss, 1.62 V, -40 C.
+       0.42/0.84 um gate is 3.4 MOhm at mid-rail at ss, 1.62 V, -40 C
+       (``switch_resistance.sh`` in ``build/study/swres`` gives 3.25 MOhm).
      - high
      - One gate unit per MIM unit (1, 2, 4), sized to conduct at mid-rail at
        ss, 1.62 V, -40 C. A 1.68/3.36 um unit gave 91, 133 and 55 deg at tt,
@@ -34,7 +35,7 @@ order of work that will carry them.
        * mid-rail on-resistance of the drawn unit (2 x 0.84/0.15 um NMOS,
          2 x 1.68/0.15 um PMOS) at ss, 1.62 V, 125 C and -40 C in
          ``doc/transmission_gate.rst``, from ``switch_resistance.sh``
-         (``RUN_DIR=/tmp/swres2``): 8.75 and 195 kOhm
+         (run in ``build/study/swres``): 8.75 and 195 kOhm
        * crossing run at ss, 1.62 V, -40 C (planned, stage 7: corner
          crossings)
      - partly covered
@@ -139,8 +140,8 @@ order of work that will carry them.
      - low
      - Take segment values from the model at each corner.
      - segment resistance at the three corners in ``doc/passive_units.rst``,
-       from ``passive_units.sh`` (``RUN_DIR=/tmp/passive``): 5.94, 6.89 and
-       5.12 kOhm for the 5 um segment at tt, ss_hot and ff_cold
+       from ``passive_units.sh`` (run in ``build/study/passive``): 5.94,
+       6.89 and 5.12 kOhm for the 5 um segment at tt, ss_hot and ff_cold
      - covered
    * - S1
      - Phase rows average both edges, but only one edge samples

@@ -29,7 +29,8 @@ Results
 -------
 
 Every figure on this page comes from ``benches/study/gain_length.sp``, run at
-each corner and length by ``benches/study/gain_length.sh`` (see Rerunning
+each corner and length by ``benches/study/gain_length.sh``. Unless another
+folder is named, the run is the one in ``build/study/gainlen`` (see Rerunning
 below). The columns are:
 
 ============  ==============================================================
@@ -72,8 +73,9 @@ The gain almost doubles from 0.15 to 0.18 um and the trip current falls by 43%
 at tt, so the 0.15 um unit sits at the steep end of the short-channel curve.
 The trip point also moves down with length (from 0.485 to 0.414 of VDD at tt),
 because the PMOS weakens faster than the NMOS. The model bins change at 0.18 and
-0.25 um. A run with ``LENGTHS="0.1799 0.1801 0.2499 0.2501"`` shows no jump
-across them (Av at tt is 21.15 and 21.24 at 0.1799 and 0.1801 um).
+0.25 um. A run with ``LENGTHS="0.1799 0.1801 0.2499 0.2501"`` and
+``RUN_DIR=build/study/gainlen/bins`` shows no jump across them (Av at tt is
+21.15 and 21.24 at 0.1799 and 0.1801 um).
 
 Mismatch
 --------
@@ -126,10 +128,12 @@ From the repository root, with ``PDK_ROOT`` set to the folder that holds
 
     bash benches/study/gain_length.sh
 
-The script copies the deck into one folder per case under ``/tmp/gainlen``
-(``RUN_DIR`` moves it), sets the corner section, supply, temperature and length
-there, and runs one single-threaded ngspice per case, ``JOBS`` at a time
-(``nproc`` by default). It prints both tables and its elapsed time. The full
-run took 76 s on 8 cores and 120 s with ``JOBS=2``, with the same figures.
+The script copies the deck into one folder per case under
+``build/study/gainlen`` (``RUN_DIR`` moves it), sets the corner section, supply,
+temperature and length there, and runs one single-threaded ngspice per case,
+``JOBS`` at a time (``nproc`` by default). It prints both tables and its
+elapsed time. The run in ``build/study/gainlen`` took 81 s on 8 cores, and a
+second run with ``JOBS=2`` and ``RUN_DIR=build/study/gainlen/jobs2`` took 122 s
+and printed the same figures.
 The deck also runs alone at tt and 0.15 um, and ``ngspice -b -D seeds=40``
 selects the mismatch loop, which needs the ``tt_mm`` section.

@@ -41,9 +41,10 @@ its own corner term and no temperature coefficient, so a short segment follows
 the sheet resistance less closely. A 10 um segment (10.9 kOhm at tt)
 would make the step near 50 kOhm about 22%.
 
-Run ``passive_units.sh model``, ``RUN_DIR=/tmp/passive``. The 2 um and 10 um
-figures above come from the same script with ``SEGLEN=2`` and ``SEGLEN=10``
-(``RUN_DIR=/tmp/passive/len2`` and ``/tmp/passive/len10``).
+Run ``passive_units.sh model`` in its default folder ``build/study/passive``.
+The 2 um and 10 um figures above come from the same script with ``SEGLEN=2``
+and ``RUN_DIR=build/study/passive/len2``, and with ``SEGLEN=10`` and
+``RUN_DIR=build/study/passive/len10``.
 
 =======  ========  ========  ========  ========  ========  ==========  ========
 corner   R 1 uA    R 0.4 V   2 seg.    4 seg.    8 seg.    8 seg./8R   C body
@@ -65,10 +66,11 @@ says nothing about the silicon's own voltage dependence.
 The segment spreads from 5.12 kOhm at ff_cold to 6.89 kOhm at ss_hot, which is
 -14% and +16% from tt. Whole segments add exactly, with the 2, 4 and 8 segment
 strings at 2, 4 and 8 times one segment to the printed digits. This shows that
-the model has no term that depends on the number of instances. Wiring between
-segments is not in these figures and will show up only at block level. C body
-is the segment's own capacitance to its body, read at 100 MHz with A and B
-driven together and VSS at AC ground.
+the model has no term that depends on the number of instances. These figures
+leave out the cell's own leads, which the extracted cell adds (see Extracted
+segment below), and the wiring between segments, which will show up only at
+block level. C body is the segment's own capacitance to its body, read at
+100 MHz with A and B driven together and VSS at AC ground.
 
 MIM unit
 --------
@@ -80,17 +82,17 @@ it does not include either plate's capacitance to VSS. Each plate's capacitance
 to VSS is the current into VSS with that plate driven and the other at ground.
 
 Run ``passive_units.sh model`` (model column) and ``passive_units.sh
-extracted`` (the rest), both with ``RUN_DIR=/tmp/passive``.
+extracted`` (the rest), both in the default folder ``build/study/passive``.
 
-=======  =======  =========  =========  ========  ========  ==========
-corner   model    extracted  extracted  TOP to    BOT to    extracted
-         (fF)     TOP-BOT    / model    VSS       VSS       seg. C body
-                  (fF)                  (fF)      (fF)      (fF)
-=======  =======  =========  =========  ========  ========  ==========
-tt       9.2450   9.8246     1.063      0.3970    0.6220    1.4820
-ss_hot   11.2393  11.8189    1.052      0.3970    0.6220    1.5383
-ff_cold  7.5170   8.0966     1.077      0.3970    0.6220    1.4288
-=======  =======  =========  =========  ========  ========  ==========
+=======  =======  =========  =========  ========  ========
+corner   model    extracted  extracted  TOP to    BOT to
+         (fF)     TOP-BOT    / model    VSS       VSS
+                  (fF)                  (fF)      (fF)
+=======  =======  =========  =========  ========  ========
+tt       9.2450   9.8246     1.063      0.3970    0.6220
+ss_hot   11.2393  11.8189    1.052      0.3970    0.6220
+ff_cold  7.5170   8.0966     1.077      0.3970    0.6220
+=======  =======  =========  =========  ========  ========
 
 The extracted unit is the model's device plus 0.58 fF of wiring capacitance
 between BOT and TOP (Cw0 in the netlist), most likely where the metal4 lead
@@ -98,14 +100,46 @@ passes over the metal3 plate outside the capacitor area. That capacitance does
 not move with the cap corner, so the extracted unit spreads a little less than
 the model (-17.6% and +20.3% from tt, against -18.7% and +21.6%). The bottom
 plate has 0.62 fF to VSS and the top plate 0.40 fF, which the bank sees on x2
-or y depending on which plate goes where. The extracted segment's resistance is
-equal to the model's at every corner (5.9380, 6.8920 and 5.1160 kOhm), because
-signoff extracts these two cells with ``parasitics = "c"`` and so adds no wire
-resistance. The extraction adds 0.62 fF from each end of the segment to VSS,
-which is why its C body is 5 to 7.5 times the model's own. These figures come
-from netlists that hold one device each (``res_high_po_0p35 l=5`` and
-``cap_mim_m3_1 l=2 w=2``) and three Cw parasitics each, and they must be run
-again whenever signoff writes new ones.
+or y depending on which plate goes where. The top plate also has one wiring
+resistor of 0.28 Ohm (Rw0) between the TOP port and the device, which is far
+too small to show in these figures.
+
+Extracted segment
+-----------------
+
+Signoff extracts both cells with ``parasitics = "rc"``, like every other leaf.
+The extracted segment is read in the same way as the model one, with VSS at
+ground. Run ``passive_units.sh extracted`` in ``build/study/passive`` (the
+model columns come from the same run).
+
+=======  ========  =========  ==========  ==========  ========  =========
+corner   model R   extracted  difference  extracted   model     extracted
+         (kOhm)    R (kOhm)   (Ohm)       / model     C body    C body
+                                                      (fF)      (fF)
+=======  ========  =========  ==========  ==========  ========  =========
+tt       5.9380    5.9711     33.07       1.0056      0.2448    1.4820
+ss_hot   6.8920    6.9251     33.07       1.0048      0.3011    1.5383
+ff_cold  5.1160    5.1490     33.07       1.0065      0.1916    1.4288
+=======  ========  =========  ==========  ==========  ========  =========
+
+The difference is the wiring resistance in series with the device. The
+feedback_resistor netlist holds 22 wiring resistors (Rw0 to Rw21). Eleven
+form a mesh from port A through four internal nodes to the device's A terminal,
+and ten form the same kind of mesh at B. Reduced by nodal analysis of the
+netlist, the A mesh is 16.63 Ohm and the B mesh 16.45 Ohm, which adds up to the
+33.07 Ohm seen at every corner. The wiring resistors carry no corner, so the
+difference is the same at tt, ss_hot and ff_cold and is 0.48% to 0.65% of a
+segment. The last one, Rw21 (424 Ohm), sits between VSS and the device's body
+terminal and carries no DC current. The stall figure at 0.4 V equals the
+1 uA figure at every corner, as in the model.
+
+The extraction adds 0.62 fF from each end of the segment to VSS, now spread
+over four mesh nodes per end (0.155 fF each), which is why the extracted C body
+is 5 to 7.5 times the model's own. The feedback_resistor netlist holds its one
+device (``res_high_po_0p35 l=5``), 22 wiring resistors and 12 wiring
+capacitors, and the mim_unit netlist holds its one device (``cap_mim_m3_1 l=2
+w=2``), one wiring resistor and three wiring capacitors. These figures must be
+run again whenever signoff writes new netlists.
 
 Hand calculations
 -----------------
@@ -138,7 +172,8 @@ width shift polycd is sw_polycd in um, +0.0055 at ss and -0.0055 at ff, and it
 comes from the FET section, so the process corner also moves the resistor
 width. The kit's weff adds 2 sw_polycd a second time in metres, which is
 negligible in a width given in um. The Monte Carlo and mismatch terms are zero
-in these sections. The sim. column is the ``model`` run, ``RUN_DIR=/tmp/passive``.
+in these sections. The sim. column is the ``model`` run in
+``build/study/passive``.
 
 =======  =====  =====  ========  ======  =======  =======  ======  =====
 corner   rs     h      weff      head    body     calc.    sim.    sim./
@@ -181,15 +216,16 @@ From the repository root, with ``PDK_ROOT`` set to the folder that holds
     bash benches/study/passive_units.sh extracted
 
 The first command is the ``model`` mode. Each mode copies its deck into one
-folder per corner under ``/tmp/passive/model`` or ``/tmp/passive/extracted``
-(``RUN_DIR`` moves the top folder), and runs the three corners as three
-single-threaded ngspice jobs at once. The decks hold the tt section of the
-combined ``sky130.lib.spice`` written out line by line. The script moves it to
-the corner's process section, replaces res_nom, cap_nom and
-res_typical__cap_typical as signoff does, and stops if the result differs from
-the kit's own section. ``SEGLEN``, ``CAPW`` and ``CAPL`` change the segment
-length and the MIM size. The ``extracted`` mode reads
+folder per corner under ``build/study/passive/model`` or
+``build/study/passive/extracted`` (``RUN_DIR`` moves the top folder), and runs
+the three corners as three single-threaded ngspice jobs at once. The decks hold
+the tt section of the combined ``sky130.lib.spice`` written out line by line.
+The script moves it to the corner's process section, replaces res_nom, cap_nom
+and res_typical__cap_typical as signoff does, and stops if the result differs
+from the kit's own section. ``SEGLEN``, ``CAPW`` and ``CAPL`` change the
+segment length and the MIM size. The ``extracted`` mode reads
 ``build/signoff/phase_shifter/netlists/feedback_resistor.spice`` and
 ``mim_unit.spice`` (``NETLISTS`` moves the folder). It stops with a message
 naming them if either is missing, and it checks their port order (A B VSS and
-TOP BOT VSS). Either mode took under 1 s of wall time on this machine.
+TOP BOT VSS). On this machine the ``model`` mode took 0.33 s of wall time and
+the ``extracted`` mode 0.26 s.

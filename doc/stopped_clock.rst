@@ -49,8 +49,9 @@ The table was made from the repository root with::
 
     bash benches/study/stopped_ripple.sh
 
-It runs twelve single-threaded ngspice jobs side by side in ``/tmp/stopripple``
-(set ``RUN_DIR`` to move them) and takes about 8 s.
+It runs twelve single-threaded ngspice jobs side by side in
+``build/study/stopripple`` (set ``RUN_DIR`` to move them) and took 9 s of wall
+time on an 8-core machine.
 
 ======= ===== ==== ======== ========== =========== ======= =========== =========
 corner  clock code y DC     clk_out DC VDD current y p-p   clk_out p-p crossings

@@ -69,14 +69,14 @@ Results
 -------
 
 Every figure on this page comes from ``benches/study/switch_resistance.sp``, run
-for every corner and unit option by ``benches/study/switch_resistance.sh`` with
-``RUN_DIR=/tmp/swres2`` (see Rerunning below). The two sizing points use the ss
-section with res and cap typical. ss_hot uses ss with res_high and cap_high,
-ff_cold uses ff with res_low and cap_low, built as signoff builds them, and tt
-uses tt. At ss_hot only the MIM value differs from ss 125 C, so its
-resistances are the same. The junctions take the diffusion lengths of the
-drawn leaf as its extraction reports them (0.31 um shared middle, 0.28 um
-outer), and the other options use the same lengths.
+for every corner and unit option by ``benches/study/switch_resistance.sh`` in
+its default folder ``build/study/swres`` (see Rerunning below). The two sizing
+points use the ss section with res and cap typical. ss_hot uses ss with
+res_high and cap_high, ff_cold uses ff with res_low and cap_low, built as
+signoff builds them, and tt uses tt. At ss_hot only the MIM value differs from
+ss 125 C, so its resistances are the same. The junctions take the diffusion
+lengths of the drawn leaf as its extraction reports them (0.31 um shared
+middle, 0.28 um outer), and the other options use the same lengths.
 
 =============  ==============================================================
 column         how it is taken
@@ -142,11 +142,11 @@ unit N/P       125 C  125 C  125 C  125 C   -40 C  -40 C  -40 C  -40 C
 (um)           rise   fall   B up   B down  rise   fall   B up   B down
                              \(V)   \(V)                  \(V)   \(V)
 =============  =====  =====  =====  ======  =====  =====  =====  ======
-2x0.84/2x1.68  0.926  0.933  0.247  0.222   0.730  0.876  0.443  0.272
-1x1.68/1x3.36  0.925  0.944  0.250  0.205   0.726  0.893  0.448  0.251
-1x1.58/2x1.68  0.929  0.942  0.245  0.211   0.732  0.889  0.442  0.258
-2x1.58/2x1.68  0.925  0.966  0.234  0.146   0.704  0.904  0.441  0.205
-1x0.42/1x0.84  0.797  0.800  0.557  0.551   0.682  0.788  0.702  0.540
+2x0.84/2x1.68  0.925  0.933  0.247  0.222   0.728  0.875  0.443  0.272
+1x1.68/1x3.36  0.924  0.943  0.250  0.205   0.724  0.892  0.448  0.251
+1x1.58/2x1.68  0.928  0.941  0.245  0.211   0.731  0.888  0.442  0.258
+2x1.58/2x1.68  0.924  0.966  0.234  0.146   0.702  0.903  0.441  0.205
+1x0.42/1x0.84  0.796  0.800  0.557  0.551   0.681  0.788  0.702  0.540
 =============  =====  =====  =====  ======  =====  =====  =====  ======
 
 For the chosen unit at the corners of the specification:
@@ -156,7 +156,7 @@ corner   Cmim    rise   fall   B up   B down
          (fF)                  \(V)   \(V)
 =======  ======  =====  =====  =====  ======
 tt       9.245   0.944  0.975  0.243  0.164
-ss_hot   11.239  0.916  0.926  0.278  0.248
+ss_hot   11.239  0.915  0.925  0.278  0.248
 ff_cold  7.517   0.997  0.999  0.137  0.081
 =======  ======  =====  =====  =====  ======
 
@@ -216,11 +216,11 @@ From the repository root, with ``PDK_ROOT`` set to the folder that holds
 
 The script writes each corner's model lines from the process section of
 ``sky130.lib.spice`` with the passive corner swapped in, copies the deck into
-one folder per case under ``/tmp/swres`` (``RUN_DIR`` moves it), sets the
+one folder per case under ``build/study/swres`` (``RUN_DIR`` moves it), sets the
 temperature, supply and unit there, drops the second finger line of a
 one-finger unit and runs one single-threaded ngspice per case, ``JOBS`` at a
 time (4 by default). A failed run, an ngspice error or a missing figure stops
 it with the folder's path. It prints three tables and its elapsed time. The
-figures above come from the run in ``/tmp/swres2``, 25 cases in 8 s with
+figures above come from the run in ``build/study/swres``, 25 cases in 6 s with
 4 jobs on an 8-core machine. The deck also runs alone at tt with the chosen
 unit.

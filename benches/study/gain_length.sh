@@ -4,8 +4,9 @@ set -euo pipefail
 
 : "${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}"
 here=$(cd "$(dirname "$0")" && pwd)
+repo=$(cd "$here/../.." && pwd)
 deck=$here/gain_length.sp
-run=${RUN_DIR:-/tmp/gainlen}
+run=${RUN_DIR:-$repo/build/study/gainlen}
 lengths=${LENGTHS:-"0.15 0.18 0.25 0.35"}
 seeds=40
 jobs=${JOBS:-$(nproc)}

@@ -6,7 +6,7 @@ set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 repo=$(cd "$here/../.." && pwd)
 mode=${1:-model}
-run=${RUN_DIR:-/tmp/passive}
+run=${RUN_DIR:-$repo/build/study/passive}
 netlists=${NETLISTS:-$repo/build/signoff/phase_shifter/netlists}
 kit=$PDK_ROOT/sky130A/libs.tech/combined
 seglen=${SEGLEN:-5}

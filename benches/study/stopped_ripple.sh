@@ -4,8 +4,9 @@ set -euo pipefail
 
 : "${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}"
 here=$(cd "$(dirname "$0")" && pwd)
+repo=$(cd "$here/../.." && pwd)
 cells=$(cd "$here/../../cells" && pwd)
-run=${RUN_DIR:-/tmp/stopripple}
+run=${RUN_DIR:-$repo/build/study/stopripple}
 mkdir -p "$run"
 
 # name, model section, supply, temperature, resistor scale, capacitor scale

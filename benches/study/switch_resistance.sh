@@ -4,8 +4,9 @@ set -euo pipefail
 
 : "${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}"
 here=$(cd "$(dirname "$0")" && pwd)
+repo=$(cd "$here/../.." && pwd)
 deck=$here/switch_resistance.sp
-run=${RUN_DIR:-/tmp/swres}
+run=${RUN_DIR:-$repo/build/study/swres}
 jobs=${JOBS:-4}
 export OMP_NUM_THREADS=1
 
