@@ -12,11 +12,15 @@ proc exited {output} {
     return $output
 }
 
-# A fresh build folder per call; returns {exit-code output build-folder}
-proc run_skew {environment args} {
-    set build [tcltest::makeDirectory skew_build_[incr ::skew_runs]]
-    lassign [run_child [list SKEW_BUILD $build {*}$environment] [info nameofexecutable] $::skew_program {*}$args] code output
+# Returns {exit-code output build-folder}
+proc run_program {program build environment args} {
+    lassign [run_child [list SKEW_BUILD $build {*}$environment] [info nameofexecutable] $program {*}$args] code output
     return [list $code [exited $output] $build]
+}
+
+# the project's skew in a fresh build folder
+proc run_skew {environment args} {
+    return [run_program $::skew_program [tcltest::makeDirectory skew_build_[incr ::skew_runs]] $environment {*}$args]
 }
 
 proc files_under {folder} {
@@ -172,9 +176,7 @@ test skew-run-11 {a characterisation that does not parse} -body {
     set build [tcltest::makeDirectory skew_build_garbled_json]
     file mkdir [file join $build char tt]
     file copy [file join $::cases char_garbled.json] [file join $build char tt nfet_01v8_0.15.json]
-    lassign [run_child [list SKEW_BUILD $build] [info nameofexecutable] $::skew_program \
-        show -corner tt -dev nfet_01v8 -L 0.15] code output
-    set output [exited $output]
+    lassign [run_program $::skew_program $build {} show -corner tt -dev nfet_01v8 -L 0.15] code output
     list $code [llength [split [string trim $output] \n]] [string match {*cannot read*nfet_01v8_0.15.json*} $output]
 } -result {1 1 1}
 
@@ -213,9 +215,7 @@ proc show_edited {edits} {
     }
     set build [tcltest::makeDirectory skew_build_edited_[incr ::skew_runs]]
     skew::write_atomic [file join $build char tt nfet_01v8_0.15.json] $text
-    lassign [run_child [list SKEW_BUILD $build] [info nameofexecutable] $::skew_program \
-        show -corner tt -dev nfet_01v8 -L 0.15] code output
-    return [list $code [exited $output] $build]
+    return [run_program $::skew_program $build {} show -corner tt -dev nfet_01v8 -L 0.15]
 }
 
 test skew-read-1 {the good file reads back with a negative Cgd} -body {
@@ -460,9 +460,8 @@ proc second_read {corner device} {
 }
 
 proc fitted {program corner device} {
-    set build [tcltest::makeDirectory skew_build_[incr ::skew_runs]]
-    lassign [run_child [list SKEW_BUILD $build] [info nameofexecutable] $program \
-        characterise -corner $corner -dev $device -L 0.15] code output
+    lassign [run_program $program [tcltest::makeDirectory skew_build_[incr ::skew_runs]] {} \
+        characterise -corner $corner -dev $device -L 0.15] code output build
     if {$code != 0} {
         error "characterise failed: $output"
     }
