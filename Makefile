@@ -8,15 +8,17 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LOCK_DIR ?= ../shared/lock
 LEAF_DIR := build/layout/leaf
 LEAF_SOURCES := layout/leaf/leaf.tcl layout/leaf/render.tcl layout/leaf/draw.tcl
-SKEW_SOURCES := bin/skew $(wildcard lib/skew/*.tcl) templates/characterise.sp signoff/phase_shifter.limits.toml
+SKEW_SOURCES := bin/skew $(wildcard lib/skew/*.tcl) templates/characterise.sp templates/mismatch.sp signoff/phase_shifter.limits.toml
+SIZE_SOURCES := $(SKEW_SOURCES) templates/units.sp templates/phase_shifter.spice $(wildcard cells/*.spice)
+SIZE_COMMAND := bin/skew size -freq 1.25e9 -range 45 -bits 3 -vdd 1.8 -topology miller
 CHAR_CORNERS := tt ss_hot ff_cold
 CHAR_DEVICES := nfet_01v8 pfet_01v8
 CHAR_LENGTH := 0.15
 CHAR_FILES := $(foreach corner,$(CHAR_CORNERS),$(foreach device,$(CHAR_DEVICES),build/char/$(corner)/$(device)_$(CHAR_LENGTH).json))
 
-.PHONY: all lock leaves char signoff test clean
+.PHONY: all lock leaves char size signoff test clean
 
-all: leaves char signoff
+all: leaves char size signoff
 
 # The locked specification is copied in and committed; CI compares it through signoff.
 lock:
@@ -39,7 +41,12 @@ $(LEAF_DIR)/.drawn: $(LEAF_SOURCES)
 char: $(CHAR_FILES)
 
 build/char/%_$(CHAR_LENGTH).json: $(SKEW_SOURCES)
-	bin/skew characterise -corner $(patsubst %/,%,$(dir $*)) -dev $(notdir $*) -L $(CHAR_LENGTH)
+	bin/skew characterise -corner $(patsubst %/,%,$(dir $*)) -dev $(notdir $*) -L $(CHAR_LENGTH) -mismatch
+
+size: build/size/miller.json
+
+build/size/miller.json: $(CHAR_FILES) $(SIZE_SOURCES)
+	$(SIZE_COMMAND)
 
 signoff: leaves
 	signoff run signoff/phase_shifter.toml

@@ -202,6 +202,133 @@ a full-drive current 1.2% lower than every later analysis, so a figure could
 depend on the order of the analyses. With the kit's ``spinit``, which every run
 folder gets, the analyses agree.
 
+Mismatch
+--------
+
+With ``-mismatch``, ``skew characterise`` adds the Pelgrom coefficients of VT
+and k' to the same file, after the nominal fit. Without it the file is exactly
+as described above.
+
+::
+
+    bin/skew characterise -corner tt -dev nfet_01v8 -L 0.15 -mismatch
+
+The samples use the kit's mismatch section for the corner's process (``tt_mm``,
+``ss_mm`` or ``ff_mm``) with ``.option seed=N`` and the resistor and capacitor
+files at the corner's level, which is how signoff runs a mismatch sample. In
+these models only VT varies. Every instance draws its own delvto with a sigma
+of sw_mm_vth0 / sqrt(W L mult), where sw_mm_vth0 is 3.356e-3 for the NMOS and
+5.856e-3 for the PMOS (``continuous/models_global.spice``). The NMOS multiplies
+it by a geometry factor, and the PMOS does not. The kit draws no k' mismatch.
+
+The run takes the fixed seeds 1 to 8, and each seed has its own deck
+(``templates/mismatch.sp``) and run folder
+(``build/run/mismatch-CORNER-DEVICE-L/seed-N``). A deck holds 32 samples at
+each of two areas, built as a stage is laid out: one finger of the unit device
+(1.0 um NMOS, 2.0 um PMOS, at L) and four such fingers in parallel. The four
+fingers are four instances, because m= would give them one draw between them.
+That makes 256 samples per area. All samples share the gate, and each has its
+own drain source at VDD. The gate runs from 0.7 VDD to VDD in 5 points, inside
+the nominal square-law window.
+
+Each sample is fitted with the same square law as the nominal fit, with the
+nominal lambda and W taken as the number of fingers times the unit width. At
+each area we take the standard deviation of VT and of k' divided by its mean.
+The Pelgrom coefficient A is then fitted by least squares of sigma against
+1 / sqrt(W L) through the origin, where W L is the total area of a sample.
+Every sigma and coefficient is that of one sample, sigma = A / sqrt(W L). The
+difference between two samples spreads sqrt(2) times as far.
+
+The run fails, and nothing is written, when a sample misses the square law by
+more than 6%, when the Pelgrom fit misses either sigma by more than 20%, or
+when sigma VT times sqrt(W L) at either area is below 1e-4 V um. The last
+catches a section that draws no mismatch. Identical samples still leave a
+spread of rounding noise, so the floor is set far below anything the kit gives
+rather than at zero.
+
+The file gains these members:
+
+========================  ====================================================
+member                    contents
+========================  ====================================================
+``mismatch_seeds``        the seeds, ``[1,2,3,4,5,6,7,8]``
+``mismatch_samples``      samples per area over all seeds (256)
+``mismatch_areas_um2``    W L of one finger and of four fingers
+``mismatch_sigma_vt_v``   sigma VT of one sample at each area (V)
+``mismatch_sigma_k_rel``  sigma of k' / mean k' at each area
+``pelgrom_vt_v_um``       A_VT (V um)
+``pelgrom_k_um``          A_k, relative (um)
+``mismatch_correlation``  correlation of the fitted VT and k' at each area
+``mismatch_run``          the run folder that holds the seeds' folders
+========================  ====================================================
+
+These figures were made by ``make char``, which runs
+``bin/skew characterise -corner CORNER -dev DEVICE -L 0.15 -mismatch`` (run
+folders ``build/run/mismatch-CORNER-DEVICE-0.15``). The sigmas are given for
+one finger and for four.
+
+=======  =========  ==============  ========  ===============  ========
+corner   device     sigma VT        A_VT      sigma k'/k'      A_k
+                    (mV)            (mV um)   (%)              (% um)
+=======  =========  ==============  ========  ===============  ========
+tt       nfet_01v8  39.5, 19.5      15.26     2.45, 1.22       0.950
+tt       pfet_01v8  10.0, 4.95      5.48      0.110, 0.054     0.060
+ss_hot   nfet_01v8  35.2, 17.4      13.60     2.29, 1.14       0.888
+ss_hot   pfet_01v8  10.0, 4.95      5.47      0.156, 0.076     0.085
+ff_cold  nfet_01v8  42.7, 21.2      16.52     2.27, 1.13       0.879
+ff_cold  pfet_01v8  9.44, 4.66      5.16      0.0145, 0.0064   0.0078
+=======  =========  ==============  ========  ===============  ========
+
+The same seeds give the same draws at every corner, so the PMOS sigmas at tt
+and ss_hot nearly coincide.
+
+The kit's own VT sigma of one finger can be worked out by hand from its model
+files. For the NMOS (W = 1.0 um, L = 0.15 um) it is
+
+::
+
+    3.356e-3 / sqrt(0.15) * (0.008 * 8 / 0.15 + 0.992) * (0.035 * 7 / 1.0 + 0.965)
+        * (0.001 * 56 / 0.15 + 0.999) = 8.665 mV * 1.419 * 1.210 * 1.372 = 20.4 mV
+
+and for the PMOS (W = 2.0 um) it is 5.856e-3 / sqrt(0.30) = 10.7 mV. With 256
+samples a sigma carries a sampling error of 4.4% (1 / sqrt(2 * 255)). The tests
+``mismatch-kit-*`` in ``tests/mismatch.test`` run both devices at tt and hold
+the one-finger sigma VT to the hand calculation within 15%, which still
+catches a factor of sqrt(2) either way. ``make test`` prints the ratios. The
+PMOS gives 10.02 mV against 10.69 mV (0.938) and passes. The NMOS gives
+39.47 mV against 20.41 mV (1.934) and fails.
+
+The NMOS figure is what the method gives, and its test is left failing. Our VT
+is the intercept of a line through sqrt(Id), not the model's threshold, and
+over the window the 0.15 um NMOS current rises almost linearly with Vgs (see
+Method). For a current that is linear in Vgs, that intercept lies twice as far
+below the middle of the window as the threshold does, so it moves twice as far
+when the threshold moves, which accounts for a factor of about 2. We have not
+worked out why the PMOS intercept follows its threshold instead. So
+``pelgrom_vt_v_um`` is the spread of the square-law VT that eq. 6 uses, and for
+the NMOS it is about twice the kit's threshold mismatch, which is 7.9 mV um for
+this finger (20.4 mV * sqrt(0.15 um2)).
+
+Because the kit varies VT only, all of the k' spread is made by the fit from
+the same draws that move VT. Sigma VT and sigma k' of a device are therefore
+not independent, and the sizer must not add them as if they were. The file
+gives their correlation at each area, which ``make char`` finds between 0.946
+and 0.9999 (the lowest for the PMOS at tt, one finger). The sizer moves VT
+with its correlated share of k' in one step, and moves the rest of k' alone.
+
+A later command reads the coefficients through
+``skew::characterise::mismatch``, which first runs the characterisation reader
+(see Bad input) and then returns ``pelgrom_vt_v_um``, ``pelgrom_k_um``, the
+sample count and the correlation at one finger. It ends with one line naming the file and ``Run make char.`` when
+any member is missing, is written as a string, is not finite or is negative,
+when A_VT is below the 1e-4 V um floor (A_k may be zero), when the seeds are
+not distinct whole numbers in an array of bare numbers, when the sample count
+is not a whole number shared evenly by the seeds, or when the areas are not
+those of one and four unit fingers at the file's length, or when a correlation
+lies outside -1 to 1. ``-mismatch`` given
+twice or with a value (``-mismatch 1``, ``-mismatch=0``) ends with exit code 2,
+as other bad arguments do.
+
 Bad input
 ---------
 

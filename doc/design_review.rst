@@ -248,10 +248,12 @@ order of work that will carry them.
        refuses only a range no candidate reaches. The y rows may stand on the
        pending list while unmet. A neutralising capacitance from a to y, or
        capacitance added at y, is tried with its ss_hot cost.
-     - * sizer test that a missed row still writes a marked netlist
-         (planned, stage 3: ``skew size``)
+     - * ``size-run-4`` in ``tests/size.test``: the plan's second cut,
+         given with ``-counts``, misses rows and is still written, marked in
+         the report and in ``build/size/miller-second.json``
+       * ``-range 400`` is the only refusal (``size-run-3``)
        * y rows of the phase bench (planned, stage 3)
-     - planned
+     - partly covered
    * - V2
      - The analytic supply sensitivity over-predicts the top codes
      - At ss_hot, code 111, eq. 7's supply term scaled by the whole delay
@@ -260,9 +262,12 @@ order of work that will carry them.
      - Model the stall apart from the plain stages, including the output
        inverter's threshold on the slow ramp at y. Rank with the analytic
        figure and choose from the simulated one.
-     - prediction against the supply bench at codes 000 and 111 at ss_hot,
-       within 25% (planned, stage 3: ``skew size`` confirmation)
-     - planned
+     - * ``skew::predict`` runs each stage at the shifted supplies, and the
+         stall's ramp ends at the output inverter's own trip point on VDD
+         (``doc/sizing.rst``)
+       * prediction against the supply bench at codes 000 and 111 at
+         ss_hot, within 25% (planned, stage 3: ``skew size`` confirmation)
+     - partly covered
    * - V3
      - The second cut's figures came from unsettled records
      - With Cde at 40 units, Rf(Cde + bank) is about 23 ns at ss_hot. At
@@ -270,10 +275,13 @@ order of work that will carry them.
      - medium
      - The sizer holds the settling time within the benches' budget through
        Rf and Cde. One extracted run is timed before the bench set is fixed.
-     - * the x2 drift check in every deck (planned, stage 3: the phase deck)
+     - * the sizer picks the largest Rf whose 5 Rf (Cde + bank) at ss_hot
+         stays within 75 ns, and prints the settling row
+         (``doc/sizing.rst``)
+       * the x2 drift check in every deck (planned, stage 3: the phase deck)
        * CI wall time on a clean clone (planned, stage 4: block through
          ``signoff run``)
-     - planned
+     - partly covered
    * - V4
      - One absolute voltage limit cannot hold y at three supplies
      - A y_max limit of 1.92 V fails ff_cold's 2.24 V, which is only 0.26 V

@@ -27,6 +27,35 @@ proc run_child {environment args} {
     return [list $code $output]
 }
 
+# Each test that fails is noted, so that a failure listed as a misses: row of
+# signoff/pending is reported without failing the run.
+set ::failed_tests {}
+set ::ran_tests {}
+rename test tcltest_test
+proc test {name args} {
+    set before $::tcltest::numTests(Failed)
+    set total $::tcltest::numTests(Total)
+    uplevel 1 [list tcltest_test $name {*}$args]
+    if {$::tcltest::numTests(Failed) > $before} {
+        lappend ::failed_tests $name
+    }
+    if {$::tcltest::numTests(Total) > $total} {
+        lappend ::ran_tests $name
+    }
+}
+
+proc listed_misses {path} {
+    set misses {}
+    set channel [open $path]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^misses:test:(\S+)\s} "$line " -> name]} {
+            lappend misses $name
+        }
+    }
+    close $channel
+    return $misses
+}
+
 set files [lsort [glob -directory [file join $::project tests] *.test]]
 foreach file $files {
     puts "== [file tail $file]"
@@ -39,6 +68,19 @@ foreach file $files {
 
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
+set misses [listed_misses [file join $::project signoff pending]]
+foreach name $misses {
+    if {$name ni $::ran_tests} {
+        continue
+    }
+    if {$name in $::failed_tests} {
+        puts "miss: $name fails, as listed in signoff/pending"
+        incr failed -1
+    } else {
+        puts "listed miss $name did not fail; remove its row from signoff/pending"
+        incr failed
+    }
+}
 set skipped $::tcltest::numTests(Skipped)
 cleanupTests
 file delete -force $scratch
@@ -46,5 +88,5 @@ if {$passed + $failed == 0} {
     puts "no test ran"
     set failed 1
 }
-puts "$passed passed, $failed failed, $skipped skipped"
+puts "$passed passed, $failed failed, $skipped skipped, [llength $misses] listed misses"
 exit [expr {$failed == 0 ? 0 : 1}]

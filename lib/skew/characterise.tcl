@@ -12,6 +12,18 @@ namespace eval skew::characterise {
         switching 0.5
         step 0.02
     }
+
+    # Mismatch samples per seed at each size, drawn afresh for every seed. The
+    # seeds are fixed, so a run repeats exactly.
+    variable mismatch_template [file join $::skew::root templates mismatch.sp]
+    variable seeds {1 2 3 4 5 6 7 8}
+    variable mismatch_plan {
+        samples 32
+        fingers {one 1 four 4}
+        vgs_steps 4
+        pelgrom_residual 0.2
+        least_pelgrom_vt 1e-4
+    }
 }
 
 proc skew::characterise::file_name {corner device length} {
@@ -19,7 +31,13 @@ proc skew::characterise::file_name {corner device length} {
 }
 
 proc skew::characterise::command {arguments} {
-    set values [skew::options $arguments {{corner {}} {dev {}} {L {}} {kit sky130A}}]
+    # cmdline reads -mismatch=0 as the flag given, so a value is refused here
+    foreach argument $arguments {
+        if {[string match -mismatch=* $argument]} {
+            skew::usage_error "-mismatch takes no value, not \"$argument\""
+        }
+    }
+    set values [skew::options $arguments {{corner {}} {dev {}} {L {}} {kit sky130A} {mismatch 0 flag}}]
     dict with values {}
     set polarity [dict get [skew::kit::device $dev] polarity]
     set width [dict get [skew::kit::device $dev] width]
@@ -29,12 +47,22 @@ proc skew::characterise::command {arguments} {
     skew::kit::check_length $library $dev $L $width
 
     set result [run $library $corner_values $dev $polarity $width $L]
+    if {$mismatch} {
+        dict set result mismatch [mismatch_run $library $corner_values $dev $polarity $width $L [dict get $result lambda]]
+    }
     dict set result kit $kit
     set path [file_name $corner $dev $L]
     skew::write_atomic $path [to_json $result]\n
     puts [format "characterise %s %s L=%g: k' %.4g uA/V2, VT %.4g V, lambda %.4g /V, Cgd %.4g fF/um, Cgs %.4g fF/um -> %s" \
         $corner $dev $L [expr {[dict get $result kprime] * 1e6}] [dict get $result vt] [dict get $result lambda] \
         [expr {[dict get $result cgd_per_um] * 1e15}] [expr {[dict get $result cgs_per_um] * 1e15}] $path]
+    if {$mismatch} {
+        set spread [dict get $result mismatch]
+        puts [format "mismatch %s %s L=%g: A_VT %.4g mV um, A_k %.4g %% um, sigma VT %s mV, %d samples per area -> %s" \
+            $corner $dev $L [expr {[dict get $spread pelgrom_vt] * 1e3}] [expr {[dict get $spread pelgrom_k] * 100}] \
+            [join [lmap sigma [dict get $spread sigma_vt] {format %.3g [expr {$sigma * 1e3}]}] " and "] \
+            [dict get $spread samples] [dict get $spread run]]
+    }
 }
 
 # The deck's sources sit between the nodes in the device's own sense, so every
@@ -123,10 +151,216 @@ proc skew::characterise::fit {figures window vdd width length} {
         switching_point [expr {[dict get $window switching] * $vdd}]]
 }
 
+proc skew::characterise::mismatch_deck {corner device polarity width length seed} {
+    variable mismatch_template
+    variable mismatch_plan
+    variable window
+    set vdd [dict get $corner vdd]
+    set vgs_from [expr {[dict get $window vgs_from] * $vdd}]
+    set nodes [bias $polarity $vdd]
+
+    # Fingers are separate instances, as the layout draws them, so each one
+    # draws its own VT. m= would give the copies a single draw.
+    set instances {}
+    set reads {}
+    dict for {size fingers} [dict get $mismatch_plan fingers] {
+        for {set sample 0} {$sample < [dict get $mismatch_plan samples]} {incr sample} {
+            set drain d_${size}_$sample
+            for {set finger 0} {$finger < $fingers} {incr finger} {
+                lappend instances "x_${size}_${sample}_$finger $drain g s s sky130_fd_pr__$device w=$width l=$length"
+            }
+            set ends [expr {$polarity eq "n" ? "$drain s" : "s $drain"}]
+            lappend instances "vd_${size}_$sample $ends dc $vdd"
+            lappend reads "let id = -i(vd_${size}_$sample)" "let k = 0" "while k < length(id)" \
+                "  let value = id\[k\]" "  echo \"id_${size}_${sample}_\$&k = \$&value\"" "  let k = k + 1" end
+        }
+    }
+
+    set map {}
+    foreach {key value} [list \
+            DEVICE $device W $width L $length CORNER [dict get $corner name] SECTION [dict get $corner process] \
+            SEED $seed TEMP [dict get $corner temp] VDD $vdd SOURCE [dict get $nodes SOURCE] \
+            GATE_NODES [dict get $nodes GATE_NODES] GATE_VOLTAGE [dict get $nodes GATE_VOLTAGE] \
+            VGS_FROM [format %.10g $vgs_from] \
+            VGS_STEP [format %.10g [expr {($vdd - $vgs_from) / [dict get $mismatch_plan vgs_steps]}]] \
+            SAMPLES [join $instances \n] READS [join $reads \n]] {
+        lappend map @$key@ $value
+    }
+    return [string map $map [skew::read_text $mismatch_template "the mismatch deck template"]]
+}
+
+# Every sample of every seed is fitted with the nominal lambda, and the spread of
+# VT and k' at each area gives the Pelgrom coefficients.
+proc skew::characterise::mismatch_run {library corner device polarity width length lambda} {
+    variable seeds
+    variable mismatch_plan
+    set vdd [dict get $corner vdd]
+    set name [dict get $corner name]
+    set count [dict get $mismatch_plan samples]
+    set steps [dict get $mismatch_plan vgs_steps]
+    set sampled $corner
+    dict set sampled process [dict get $corner process]_mm
+
+    set wanted {}
+    for {set index 0} {$index <= $steps} {incr index} {
+        lappend wanted gate_$index
+    }
+    dict for {size fingers} [dict get $mismatch_plan fingers] {
+        for {set sample 0} {$sample < $count} {incr sample} {
+            for {set index 0} {$index <= $steps} {incr index} {
+                lappend wanted id_${size}_${sample}_$index
+            }
+        }
+    }
+
+    set folder mismatch-$name-$device-[format %g $length]
+    file delete -force [skew::build_dir run $folder]
+    set section [skew::kit::section $library $sampled]
+    set spinit [skew::kit::spinit $library]
+
+    foreach seed $seeds {
+        set run $folder/seed-$seed
+        set files [list deck.sp [mismatch_deck $sampled $device $polarity $width $length $seed] \
+            corner.lib $section .spiceinit $spinit]
+        set figures [skew::spice::run $run $files $wanted]
+
+        set vgs {}
+        for {set index 0} {$index <= $steps} {incr index} {
+            lappend vgs [dict get $figures gate_$index]
+        }
+        dict for {size fingers} [dict get $mismatch_plan fingers] {
+            for {set sample 0} {$sample < $count} {incr sample} {
+                set currents {}
+                for {set index 0} {$index <= $steps} {incr index} {
+                    lappend currents [dict get $figures id_${size}_${sample}_$index]
+                }
+                if {[catch {skew::fit::square_law $vgs $currents $vdd $lambda [expr {$fingers * $width}] $length} law]} {
+                    skew::run_error "sample ${size}_$sample: $law (see [skew::build_dir run $run ngspice.log])"
+                }
+                lappend vts($size) [dict get $law vt]
+                lappend kprimes($size) [dict get $law kprime]
+            }
+        }
+    }
+
+    set areas {}
+    set sigma_vt {}
+    set sigma_k {}
+    set correlation {}
+    dict for {size fingers} [dict get $mismatch_plan fingers] {
+        lappend correlation [correlation $vts($size) $kprimes($size)]
+        lappend areas [expr {$fingers * $width * $length}]
+        lappend sigma_vt [lindex [spread $vts($size)] 1]
+        lassign [spread $kprimes($size)] mean sigma
+        lappend sigma_k [expr {$sigma / $mean}]
+    }
+    foreach area $areas sigma $sigma_vt {
+        check_pelgrom_vt [expr {$sigma * sqrt($area)}] "the samples of $area um2 in [skew::build_dir run $folder]"
+    }
+    set pelgrom_vt [dict get [pelgrom $areas $sigma_vt "sigma VT"] coefficient]
+    set pelgrom_k [dict get [pelgrom $areas $sigma_k "sigma k'"] coefficient]
+    return [dict create seeds $seeds samples [expr {$count * [llength $seeds]}] areas $areas \
+        sigma_vt $sigma_vt sigma_k $sigma_k pelgrom_vt $pelgrom_vt pelgrom_k $pelgrom_k \
+        correlation $correlation run [skew::build_dir run $folder]]
+}
+
+# Identical samples leave a spread of rounding noise, not zero, so the VT
+# spread at each area must clear a floor far below anything the kit gives.
+proc skew::characterise::check_pelgrom_vt {value source} {
+    variable mismatch_plan
+    set least [dict get $mismatch_plan least_pelgrom_vt]
+    if {!($value >= $least)} {
+        skew::run_error "$source give sigma VT times sqrt(W L) of [format %.3g $value] V um, below the $least V um of a section that draws mismatch"
+    }
+}
+
+# Mean and standard deviation (with N - 1) of a list of samples
+# The kit draws one threshold shift per device, which moves the fitted VT and
+# k' together, so the sizer needs their correlation as well as their sigmas.
+proc skew::characterise::correlation {first second} {
+    lassign [spread $first] mean_first sigma_first
+    lassign [spread $second] mean_second sigma_second
+    if {$sigma_first == 0 || $sigma_second == 0} {
+        return 0.0
+    }
+    set sum 0.0
+    foreach a $first b $second {
+        set sum [expr {$sum + ($a - $mean_first) * ($b - $mean_second)}]
+    }
+    return [expr {$sum / ([llength $first] - 1) / $sigma_first / $sigma_second}]
+}
+
+proc skew::characterise::spread {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        skew::run_error "a spread needs at least 2 samples, not $count"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($squares / ($count - 1))}]]
+}
+
+# A of sigma = A / sqrt(area), by least squares through the origin. The fit must
+# meet every sigma within the plan's pelgrom_residual.
+proc skew::characterise::pelgrom {areas sigmas what} {
+    variable mismatch_plan
+    if {[llength $areas] != [llength $sigmas]} {
+        error "[llength $areas] areas against [llength $sigmas] sigmas"
+    }
+    foreach area $areas sigma $sigmas {
+        if {![string is double -strict $area] || !($area > 0 && $area < Inf)} {
+            skew::run_error "the Pelgrom fit of $what needs positive areas, not $area"
+        }
+        if {![string is double -strict $sigma] || !($sigma >= 0 && $sigma < Inf)} {
+            skew::run_error "the Pelgrom fit of $what needs sigmas that are not negative, not $sigma"
+        }
+    }
+    set sorted [lsort -real -unique $areas]
+    if {[llength $sorted] < 2} {
+        skew::run_error "the Pelgrom fit of $what needs at least 2 different areas, not [llength $sorted]"
+    }
+
+    set product 0.0
+    set weight 0.0
+    foreach area $areas sigma $sigmas {
+        set product [expr {$product + $sigma / sqrt($area)}]
+        set weight [expr {$weight + 1.0 / $area}]
+    }
+    set coefficient [expr {$product / $weight}]
+
+    set worst 0.0
+    set where [lindex $areas 0]
+    foreach area $areas sigma $sigmas {
+        set fitted [expr {$coefficient / sqrt($area)}]
+        if {$sigma > 0} {
+            set miss [expr {abs($fitted - $sigma) / $sigma}]
+        } else {
+            set miss [expr {$fitted > 0 ? Inf : 0.0}]
+        }
+        if {$miss > $worst} {
+            set worst $miss
+            set where $area
+        }
+    }
+    set limit [dict get $mismatch_plan pelgrom_residual]
+    if {$worst > $limit} {
+        skew::run_error [format "the Pelgrom fit of %s misses the sigma at %g um2 by %.1f%%, more than the %g%% allowed" \
+            $what $where [expr {100 * $worst}] [expr {100 * $limit}]]
+    }
+    return [dict create coefficient $coefficient residual $worst]
+}
+
 proc skew::characterise::to_json {result} {
     set number {apply {{value} {format %.6g $value}}}
     set pair {apply {{values} {json::write array {*}[lmap value $values {format %.6g $value}]}}}
-    return [json::write object \
+    set members [list \
         device [json::write string [dict get $result device]] \
         polarity [json::write string [dict get $result polarity]] \
         kit [json::write string [dict get $result kit]] \
@@ -151,6 +385,22 @@ proc skew::characterise::to_json {result} {
         output_slope_residual [{*}$number [dict get $result output_slope_residual]] \
         capacitance_bias_v [{*}$number [dict get $result switching_point]] \
         run [json::write string [dict get $result run]]]
+
+    # sigma of one sample, sigma = A / sqrt(W L)
+    if {[dict exists $result mismatch]} {
+        set spread [dict get $result mismatch]
+        lappend members \
+            mismatch_seeds [json::write array {*}[dict get $spread seeds]] \
+            mismatch_samples [dict get $spread samples] \
+            mismatch_areas_um2 [{*}$pair [dict get $spread areas]] \
+            mismatch_sigma_vt_v [{*}$pair [dict get $spread sigma_vt]] \
+            mismatch_sigma_k_rel [{*}$pair [dict get $spread sigma_k]] \
+            pelgrom_vt_v_um [{*}$number [dict get $spread pelgrom_vt]] \
+            pelgrom_k_um [{*}$number [dict get $spread pelgrom_k]] \
+            mismatch_correlation [{*}$pair [dict get $spread correlation]] \
+            mismatch_run [json::write string [dict get $spread run]]
+    }
+    return [json::write object {*}$members]
 }
 
 # The characterisation a later command needs, or an error naming make char.
@@ -201,6 +451,116 @@ proc skew::characterise::load {corner device length} {
         }
     }
     return $values
+}
+
+# The Pelgrom coefficients of a characterisation made with -mismatch, or an
+# error naming make char
+proc skew::characterise::mismatch {corner device length} {
+    variable mismatch_plan
+    set values [load $corner $device $length]
+    set path [file_name $corner $device $length]
+    set text [skew::read_text $path "the characterisation"]
+    lassign [skew::read_json $path "the characterisation"] values quoted
+
+    foreach {key sign} {pelgrom_vt_v_um positive pelgrom_k_um not_negative mismatch_samples whole} {
+        set value [member $path $values $key]
+        if {$key in $quoted || ![finite $value]} {
+            skew::run_error "$path gives $key as \"$value\", which is not a finite number. Run make char."
+        }
+        if {$sign eq "positive" && !($value > 0)} {
+            skew::run_error "$path gives $key as $value, which must be positive. Run make char."
+        }
+        if {$sign eq "not_negative" && $value < 0} {
+            skew::run_error "$path gives $key as $value, which must not be negative. Run make char."
+        }
+        if {$sign eq "whole" && !([string is integer -strict $value] && $value >= 2)} {
+            skew::run_error "$path gives $key as $value, which must be a whole number of 2 or more. Run make char."
+        }
+    }
+    set least [dict get $mismatch_plan least_pelgrom_vt]
+    if {[dict get $values pelgrom_vt_v_um] < $least} {
+        skew::run_error "$path gives pelgrom_vt_v_um as [dict get $values pelgrom_vt_v_um], below the $least V um of a section that draws mismatch. Run make char."
+    }
+
+    # arrays of bare numbers, the seeds whole and distinct
+    set seeds [numbers $path $text $values $quoted mismatch_seeds]
+    set whole [expr {[llength $seeds] > 0}]
+    foreach seed $seeds {
+        if {![string is integer -strict $seed] || $seed < 0} {
+            set whole 0
+        }
+    }
+    if {!$whole || [llength [lsort -integer -unique $seeds]] != [llength $seeds]} {
+        skew::run_error "$path gives mismatch_seeds as \"$seeds\", which must be distinct whole numbers. Run make char."
+    }
+    set samples [dict get $values mismatch_samples]
+    if {$samples % [llength $seeds] != 0} {
+        skew::run_error "$path gives $samples samples for [llength $seeds] seeds, which is not the same number for each seed. Run make char."
+    }
+    set fingers [dict values [dict get $mismatch_plan fingers]]
+    foreach {key sign} {mismatch_areas_um2 positive mismatch_sigma_vt_v positive mismatch_sigma_k_rel not_negative} {
+        set list [numbers $path $text $values $quoted $key]
+        if {[llength $list] != [llength $fingers]} {
+            skew::run_error "$path gives $key as \"$list\", where it needs [llength $fingers] numbers. Run make char."
+        }
+        foreach value $list {
+            if {$sign eq "positive" && !($value > 0)} {
+                skew::run_error "$path gives $key as \"$list\", where each must be positive. Run make char."
+            }
+            if {$value < 0} {
+                skew::run_error "$path gives $key as \"$list\", where none may be negative. Run make char."
+            }
+        }
+    }
+    foreach area [dict get $values mismatch_areas_um2] count $fingers {
+        set wanted [expr {$count * [dict get $values w_um] * [dict get $values l_um]}]
+        if {abs($area - $wanted) > 1e-6 * $wanted} {
+            skew::run_error "$path gives a mismatch area of $area um2 where $count fingers need $wanted. Run make char."
+        }
+    }
+    if {[member $path $values mismatch_run] eq "" || "mismatch_run" ni $quoted} {
+        skew::run_error "$path gives no run folder as mismatch_run. Run make char."
+    }
+
+    set correlation [numbers $path $text $values $quoted mismatch_correlation]
+    if {[llength $correlation] != [llength $fingers]} {
+        skew::run_error "$path gives mismatch_correlation as \"$correlation\", where it needs [llength $fingers] numbers. Run make char."
+    }
+    foreach value $correlation {
+        if {$value < -1 || $value > 1} {
+            skew::run_error "$path gives mismatch_correlation as \"$correlation\", where each must lie from -1 to 1. Run make char."
+        }
+    }
+
+    return [dict create pelgrom_vt_v_um [dict get $values pelgrom_vt_v_um] \
+        pelgrom_k_um [dict get $values pelgrom_k_um] samples $samples correlation [lindex $correlation 0]]
+}
+
+proc skew::characterise::member {path values key} {
+    if {![dict exists $values $key]} {
+        skew::run_error "$path has no $key. Run make char."
+    }
+    return [dict get $values $key]
+}
+
+proc skew::characterise::finite {value} {
+    return [expr {[string is double -strict $value] && ![catch {expr {abs($value) < Inf}} bounded] && $bounded}]
+}
+
+# json2dict reads ["1", [2]] and [1, 2] alike, so the array's own text must
+# hold bare numbers only.
+proc skew::characterise::numbers {path text values quoted key} {
+    set list [member $path $values $key]
+    set pattern [format {"%s"\s*:\s*\[[^][{}"]*\]} $key]
+    if {$key in $quoted || ![regexp $pattern $text]} {
+        skew::run_error "$path gives $key as \"$list\", which is not an array of numbers. Run make char."
+    }
+    foreach value $list {
+        if {![finite $value]} {
+            skew::run_error "$path gives $key as \"$list\", where \"$value\" is not a finite number. Run make char."
+        }
+    }
+    return $list
 }
 
 proc skew::characterise::show_command {arguments} {

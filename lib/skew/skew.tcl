@@ -10,6 +10,7 @@ namespace eval skew {
     variable commands {
         characterise skew::characterise::command
         show skew::characterise::show_command
+        size skew::size::command
     }
 }
 
@@ -35,13 +36,20 @@ proc skew::build_dir {args} {
 }
 
 # Options as {name default} pairs; a default of {} makes the option required.
+# A third word, flag, makes an option without a value, 0 unless given, and
+# optional lets an empty default stand.
 proc skew::options {arguments spec} {
     set accepted {}
     set values {}
     foreach entry $spec {
-        lassign $entry name default
-        lappend accepted $name.arg
-        dict set values $name $default
+        lassign $entry name default kind
+        if {$kind eq "flag"} {
+            lappend accepted $name
+            dict set values $name 0
+        } else {
+            lappend accepted $name.arg
+            dict set values $name $default
+        }
     }
 
     set given {}
@@ -60,8 +68,8 @@ proc skew::options {arguments spec} {
     }
 
     foreach entry $spec {
-        lassign $entry name default
-        if {[dict get $values $name] eq ""} {
+        lassign $entry name default kind
+        if {[dict get $values $name] eq "" && $kind ne "optional"} {
             usage_error "-$name is required"
         }
     }

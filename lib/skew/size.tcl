@@ -1,0 +1,738 @@
+# skew size
+
+namespace eval skew::size {
+    variable units_template [file join $::skew::root templates units.sp]
+    variable netlist_template [file join $::skew::root templates phase_shifter.spice]
+    variable cells [file join $::skew::root cells]
+    variable length 0.15
+    variable load 10e-15
+
+    # limits of the specification and of the project's own rows
+    variable limits {
+        step_min 0.5 step_max 1.5 supply_current 1.5e-3 supply_sensitivity 0.5
+        mc_sigma 1.5 y_rail 0.3
+    }
+
+    # y must cover this share of its swing before the next edge; the plan's
+    # second cut reached 0.92 at ss_hot with steps inside their limits, and the
+    # first cut 0.84 with its top steps compressed
+    dict set limits y_reach 0.9
+
+    # The benches discard five Rf (Cde + bank) at ss_hot before they measure,
+    # and 75 ns keeps the whole bench set inside the CI budget.
+    variable settling_budget 75e-9
+
+    # Mismatch margin on the ff_cold range, in sigmas of the code-111 shift at tt
+    variable range_sigmas 3.0
+
+    # the search
+    variable space {
+        sizing {2 3 4 5 6 7 8 10 12}
+        gain {1 2 3 4 5 6}
+        cde {16 24 32 40 48 56 64}
+        lsb_units {1 2}
+        msb_extra {0 1}
+        gates {1 2}
+        input {2 3 4 6}
+        output {1 2 3 4}
+        neutral {1 2}
+    }
+    variable screen_input 3
+    variable screen_output 2
+    variable cores_kept 24
+    variable sigma_kept 60
+    variable neutral_kept 8
+    variable ranked_kept 10
+    variable rf_segments_max 16
+
+    # leaf sizes, W/L in um
+    variable leaves {
+        input {leaf buffer_inverter nmos 1.0 pmos 2.0}
+        sizing {leaf sizing_inverter nmos 1.0 pmos 2.0}
+        gain {leaf gain_inverter nmos 1.0 pmos 2.0}
+        output {leaf buffer_inverter nmos 1.0 pmos 2.0}
+    }
+}
+
+proc skew::size::command {arguments} {
+    variable length
+    set values [skew::options $arguments {
+        {freq {}} {range {}} {bits {}} {vdd {}} {topology {}} {wiring 10} {kit sky130A} {counts "" optional} {tag "" optional}
+    }]
+    dict with values {}
+    skew::positive freq $freq
+    skew::positive range $range
+    skew::positive vdd $vdd
+    if {![string is integer -strict $bits] || $bits < 1 || $bits > 6} {
+        skew::usage_error "-bits must be a whole number from 1 to 6, not \"$bits\""
+    }
+    switch -- $topology {
+        miller {}
+        direct {skew::usage_error "-topology direct is not built yet; use miller"}
+        default {skew::usage_error "-topology $topology is not a topology. Use miller or direct."}
+    }
+    if {![string is double -strict $wiring] || [catch {expr {$wiring >= 0 && $wiring < Inf}} ok] || !$ok} {
+        skew::usage_error "-wiring must be a capacitance in fF, zero or more, not \"$wiring\""
+    }
+    if {$tag ne "" && ![regexp {^[A-Za-z0-9_]+$} $tag]} {
+        skew::usage_error "-tag must be letters, digits and underscores, not \"$tag\""
+    }
+    set fixed [expr {$counts eq "" ? {} : [parse_counts $counts $bits]}]
+    set library [skew::kit::library $kit]
+    set corners [skew::kit::corners]
+    foreach name {tt ss_hot ff_cold} {
+        if {![dict exists $corners $name]} {
+            skew::usage_error "the specification has no corner $name"
+        }
+    }
+    set typical [dict get $corners tt vdd]
+    if {abs($vdd - $typical) > 1e-6 * $typical} {
+        skew::usage_error "-vdd $vdd is not the typical supply of the specification ($typical V)"
+    }
+
+    set request [dict create freq $freq range $range bits $bits vdd $vdd topology $topology \
+        wiring [expr {$wiring * 1e-15}] kit $kit tag $tag]
+    set contexts [contexts $library $corners $request]
+    set pelgrom [dict create]
+    foreach corner {tt ss_hot} {
+        dict set pelgrom $corner [pelgrom $corner]
+    }
+
+    set search [search $contexts $pelgrom $request $fixed]
+    set chosen [dict get $search chosen]
+    set command [join [concat skew size $arguments]]
+    set report [report $request $contexts $search]
+    set json [to_json $request $contexts $search $command]
+    set netlist [netlist $request [dict get $chosen candidate] $command]
+
+    set suffix [expr {$tag eq "" ? "" : "-$tag"}]
+    skew::write_atomic [skew::build_dir size $topology$suffix.json] $json
+    skew::write_atomic [skew::build_dir netlist phase_shifter$suffix.spice] $netlist
+    puts $report
+}
+
+# -counts "sizing=8 gain=2 ..." names one candidate, which is then the only one evaluated
+proc skew::size::parse_counts {text bits} {
+    set wanted {sizing gain cde gates input output rf_segments neutral}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend wanted bit$bit
+    }
+    set counts {}
+    foreach word $text {
+        if {![regexp {^([a-z_0-9]+)=([0-9]+)$} $word -> name value] || $name ni $wanted} {
+            skew::usage_error "-counts: \"$word\" is not one of [join [lmap name $wanted {set name =N}] {, }]"
+        }
+        dict set counts $name [scan $value %d]
+    }
+    foreach name $wanted {
+        if {![dict exists $counts $name]} {
+            skew::usage_error "-counts has no $name"
+        }
+        if {[dict get $counts $name] < 1 && $name ne "neutral"} {
+            skew::usage_error "-counts: $name must be 1 or more"
+        }
+    }
+    set candidate [dict create]
+    foreach name {sizing gain cde gates input output rf_segments neutral} {
+        dict set candidate $name [dict get $counts $name]
+    }
+    set bank {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend bank [dict get $counts bit$bit]
+    }
+    dict set candidate bits $bank
+    return $candidate
+}
+
+# Fitted devices and leaf units at each corner
+proc skew::size::contexts {library corners request} {
+    variable length
+    variable load
+    set contexts [dict create]
+    foreach name {tt ss_hot ff_cold} {
+        set corner [dict get $corners $name]
+        set devices [dict create]
+        foreach {polarity device} {n nfet_01v8 p pfet_01v8} {
+            set values [skew::characterise::load $name $device $length]
+            dict set devices $polarity [dict create \
+                kprime [dict get $values kprime_a_per_v2] vt [dict get $values vt_v] \
+                lambda [dict get $values lambda_per_v] \
+                cgd [dict get $values cgd_f_per_um] cgs [dict get $values cgs_f_per_um] \
+                w [dict get $values w_um] l [dict get $values l_um]]
+        }
+        set vdd [dict get $corner vdd]
+        set trip [dict get [skew::predict::gain [dict get $devices n] [dict get $devices p] $vdd] trip]
+        set units [units $library $corner $trip]
+        dict set contexts $name [dict create corner $name vdd $vdd freq [dict get $request freq] \
+            devices $devices units $units wiring [dict get $request wiring] load $load]
+    }
+    return $contexts
+}
+
+# Switch, Rf segment and MIM unit from the leaf schematics and the kit at a corner
+proc skew::size::units {library corner trip} {
+    variable units_template
+    variable cells
+    set cell_text ""
+    foreach cell {transmission_gate feedback_resistor mim_unit} {
+        append cell_text [skew::read_text [file join $cells $cell.spice] "the schematic of $cell"] \n
+    }
+    set map [list @CORNER@ [dict get $corner name] @TEMP@ [dict get $corner temp] @VDD@ [dict get $corner vdd] \
+        @TRIP@ [format %.6g $trip] @TRIP_HIGH@ [format %.6g [expr {$trip + 0.0005}]] \
+        @TRIP_LOW@ [format %.6g [expr {$trip - 0.0005}]]]
+    set deck [string map $map [skew::read_text $units_template "the unit deck template"]]
+    set files [list deck.sp $deck corner.lib [skew::kit::section $library $corner] cells.spice $cell_text \
+        .spiceinit [skew::kit::spinit $library]]
+    set wanted {r_switch r_segment c_switch_a c_switch_b c_segment c_mim}
+    set figures [skew::spice::run size-units-[dict get $corner name] $files $wanted]
+    foreach name $wanted {
+        if {!([dict get $figures $name] > 0)} {
+            skew::run_error "the unit deck at [dict get $corner name] gives $name = [dict get $figures $name]\
+                (see [skew::build_dir run size-units-[dict get $corner name]])"
+        }
+    }
+    dict set figures run [skew::build_dir run size-units-[dict get $corner name]]
+    return $figures
+}
+
+proc skew::size::pelgrom {corner} {
+    variable length
+    set figures [dict create]
+    foreach {polarity device} {n nfet_01v8 p pfet_01v8} {
+        set values [skew::characterise::mismatch $corner $device $length]
+        dict set figures $polarity [dict create vt [dict get $values pelgrom_vt_v_um] k [dict get $values pelgrom_k_um] \
+            correlation [dict get $values correlation]]
+    }
+    return $figures
+}
+
+# A candidate's bank: units per LSB on each bit, and one more on the top bit if asked
+proc skew::size::bank {bits lsb_units msb_extra} {
+    set bank {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend bank [expr {$lsb_units * (1 << $bit) + ($bit == $bits - 1 ? $msb_extra : 0)}]
+    }
+    return $bank
+}
+
+# The largest Rf that settles within the budget at ss_hot
+proc skew::size::rf_segments {context candidate} {
+    variable settling_budget
+    variable rf_segments_max
+    set segments 1
+    for {set count $rf_segments_max} {$count > 1} {incr count -1} {
+        if {[skew::predict::settling $context [dict replace $candidate rf_segments $count]] <= $settling_budget} {
+            set segments $count
+            break
+        }
+    }
+    return $segments
+}
+
+# Rows as {name corner value limit sense}, sense min or max
+proc skew::size::rows {request figures} {
+    variable limits
+    variable settling_budget
+    set rows {}
+    set period [expr {1.0 / [dict get $request freq]}]
+    set target [dict get $figures target]
+    dict for {corner values} [dict get $figures corners] {
+        foreach {edge suffix} {mean "" rise _rise} {
+            lappend rows [list phase_range$suffix $corner [dict get $values $edge range] $target min]
+            lappend rows [list step_min$suffix $corner [dict get $values $edge step_min] [dict get $limits step_min] min]
+            lappend rows [list step_max$suffix $corner [dict get $values $edge step_max] [dict get $limits step_max] max]
+        }
+        lappend rows [list supply_current $corner [dict get $values current] [dict get $limits supply_current] max]
+        lappend rows [list supply_sensitivity $corner [dict get $values sensitivity value] [dict get $limits supply_sensitivity] max]
+        lappend rows [list y_reach $corner [dict get $values y_reach] [dict get $limits y_reach] min]
+        lappend rows [list y_over_rail $corner [dict get $values excursion over] [dict get $limits y_rail] max]
+        lappend rows [list y_under_rail $corner [dict get $values excursion under] [dict get $limits y_rail] max]
+    }
+    lappend rows [list settling ss_hot [dict get $figures settling] $settling_budget max]
+    if {[dict exists $figures sigma]} {
+        foreach {corner mean rise} {tt mc_sigma mc_sigma_rise ss_hot mc_sigma_ss mc_sigma_ss_rise} {
+            lappend rows [list $mean $corner [dict get $figures sigma $corner mean] [dict get $limits mc_sigma] max]
+            lappend rows [list $rise $corner [dict get $figures sigma $corner rise] [dict get $limits mc_sigma] max]
+        }
+    }
+    return $rows
+}
+
+proc skew::size::slack {row} {
+    lassign $row name corner value limit sense
+    if {$sense eq "min"} {
+        return [expr {($value - $limit) / $limit}]
+    }
+    return [expr {($limit - $value) / $limit}]
+}
+
+# Each row at the corner where its margin is least
+proc skew::size::worst_rows {rows} {
+    set worst {}
+    foreach row $rows {
+        lassign $row name corner value limit sense
+        set slack [slack $row]
+        if {![dict exists $worst $name] || $slack < [lindex [dict get $worst $name] 0]} {
+            dict set worst $name [list $slack $corner $value $limit $sense]
+        }
+    }
+    return $worst
+}
+
+proc skew::size::y_row {row} {
+    return [expr {[lindex $row 0] in {y_over_rail y_under_rail}}]
+}
+
+# Figures of one candidate at every corner; sigma only when asked, because it costs 32 runs of the model
+proc skew::size::evaluate {contexts pelgrom request candidate {with_sigma 0} {corners {tt ss_hot ff_cold}}} {
+    variable range_sigmas
+    set figures [dict create candidate $candidate]
+    foreach corner $corners {
+        dict set figures corners $corner [skew::predict::corner_figures [dict get $contexts $corner] $candidate]
+    }
+    dict set figures settling [skew::predict::settling [dict get $contexts ss_hot] $candidate]
+    set margin [expr {$range_sigmas * 1.0}]
+    if {$with_sigma} {
+        foreach corner {tt ss_hot} {
+            dict set figures sigma $corner [skew::predict::sigma [dict get $contexts $corner] $candidate [dict get $pelgrom $corner]]
+        }
+        set margin [expr {$range_sigmas * max([dict get $figures sigma tt mean], [dict get $figures sigma tt rise])}]
+    }
+    dict set figures margin $margin
+    dict set figures target [expr {[dict get $request range] + $margin}]
+    set rows [rows $request $figures]
+    set missed {}
+    set worst Inf
+    set worst_rest Inf
+    foreach row $rows {
+        set slack [slack $row]
+        if {$slack < 0} {
+            lappend missed $row
+        }
+        set worst [expr {min($worst, $slack)}]
+        if {![y_row $row]} {
+            set worst_rest [expr {min($worst_rest, $slack)}]
+        }
+    }
+    dict set figures rows $rows
+    dict set figures missed $missed
+    dict set figures worst $worst
+    dict set figures worst_rest $worst_rest
+    dict set figures excursion [worst_excursion $figures]
+    dict set figures reach [reach $figures]
+    return $figures
+}
+
+# the larger excursion past either rail, over the corners
+proc skew::size::worst_excursion {figures} {
+    set worst 0.0
+    dict for {corner values} [dict get $figures corners] {
+        set worst [expr {max($worst, [dict get $values excursion over], [dict get $values excursion under])}]
+    }
+    return $worst
+}
+
+# the ff_cold range of the weaker of the mean and rising edge
+proc skew::size::reach {figures} {
+    if {![dict exists $figures corners ff_cold]} {
+        return 0.0
+    }
+    return [expr {min([dict get $figures corners ff_cold mean range], [dict get $figures corners ff_cold rise range])}]
+}
+
+# The search in three passes: the core at fixed buffers, then the buffers
+# around the best cores with the mismatch sigma, then a neutralising
+# capacitance on the best few. A fixed candidate skips the search.
+proc skew::size::search {contexts pelgrom request fixed} {
+    variable space
+    variable screen_input
+    variable screen_output
+    variable cores_kept
+    variable sigma_kept
+    variable neutral_kept
+    set bits [dict get $request bits]
+    set ss_hot [dict get $contexts ss_hot]
+
+    if {[dict size $fixed] > 0} {
+        set evaluated [list [evaluate $contexts $pelgrom $request $fixed 1]]
+        return [choose $evaluated $request 1]
+    }
+
+    # the request is refused before the search when no core reaches the range at ff_cold
+    set ff_cold [dict get $contexts ff_cold]
+    set widest 0.0
+    set cores {}
+    foreach sizing [dict get $space sizing] {
+        foreach gain [dict get $space gain] {
+            foreach cde [dict get $space cde] {
+                foreach lsb_units [dict get $space lsb_units] {
+                    foreach msb_extra [dict get $space msb_extra] {
+                        foreach gates [dict get $space gates] {
+                            set candidate [dict create sizing $sizing gain $gain cde $cde gates $gates \
+                                input $screen_input output $screen_output neutral 0 rf_segments 1 \
+                                bits [bank $bits $lsb_units $msb_extra]]
+                            dict set candidate rf_segments [rf_segments $ss_hot $candidate]
+                            lappend cores $candidate
+                            set result [skew::predict::delays $ff_cold $candidate]
+                            set widest [expr {max($widest, min(
+                                [dict get [skew::predict::steps [skew::predict::mean_delays $result] [dict get $request freq]] range],
+                                [dict get [skew::predict::steps [dict get $result rise] [dict get $request freq]] range]))}]
+                        }
+                    }
+                }
+            }
+        }
+    }
+    if {$widest < [dict get $request range]} {
+        skew::usage_error [format "-range %s deg is out of reach: the widest candidate gives %.1f deg at ff_cold" \
+            [dict get $request range] $widest]
+    }
+    set cores [lmap candidate $cores {evaluate $contexts $pelgrom $request $candidate}]
+
+    set expanded {}
+    foreach core [lrange [lsort -real -decreasing -index 1 [lmap figures $cores {list $figures [dict get $figures worst_rest]}]] 0 $cores_kept-1] {
+        set core [dict get [lindex $core 0] candidate]
+        foreach input [dict get $space input] {
+            foreach output [dict get $space output] {
+                lappend expanded [evaluate $contexts $pelgrom $request [dict replace $core input $input output $output]]
+            }
+        }
+    }
+
+    set evaluated {}
+    foreach entry [lrange [lsort -real -decreasing -index 1 [lmap figures $expanded {list $figures [dict get $figures worst_rest]}]] 0 $sigma_kept-1] {
+        lappend evaluated [evaluate $contexts $pelgrom $request [dict get [lindex $entry 0] candidate] 1]
+    }
+
+    # the neutralising capacitance from a to y trades y against the ss_hot supply row
+    foreach entry [lrange [rank $evaluated] 0 $neutral_kept-1] {
+        foreach neutral [dict get $space neutral] {
+            lappend evaluated [evaluate $contexts $pelgrom $request [dict replace [dict get $entry candidate] neutral $neutral] 1]
+        }
+    }
+    return [choose $evaluated $request [llength $cores]]
+}
+
+# Full passes first by their worst margin; then those that miss only the y
+# rows, by the least excursion; then the rest by the count of rows they
+# miss and then their worst margin outside the y rows.
+proc skew::size::rank {evaluated} {
+    set full {}
+    set rest {}
+    set others {}
+    foreach figures $evaluated {
+        if {[llength [dict get $figures missed]] == 0} {
+            lappend full [list $figures [dict get $figures worst]]
+        } elseif {[dict get $figures worst_rest] >= 0} {
+            lappend rest [list $figures [dict get $figures excursion]]
+        } else {
+            lappend others [list $figures [expr {[dict get $figures worst_rest] - [llength [missed_names $figures]]}]]
+        }
+    }
+    set ranked {}
+    foreach entry [lsort -real -decreasing -index 1 $full] {
+        lappend ranked [lindex $entry 0]
+    }
+    foreach entry [lsort -real -increasing -index 1 $rest] {
+        lappend ranked [lindex $entry 0]
+    }
+    foreach entry [lsort -real -decreasing -index 1 $others] {
+        lappend ranked [lindex $entry 0]
+    }
+    return $ranked
+}
+
+proc skew::size::choose {evaluated request screened} {
+    variable ranked_kept
+    set ranked [rank $evaluated]
+    set chosen [lindex $ranked 0]
+    return [dict create chosen $chosen ranked [lrange $ranked 0 $ranked_kept-1] \
+        screened $screened evaluated [llength $evaluated]]
+}
+
+# The block from repeated leaf instances, with no m= and no ideal element
+proc skew::size::netlist {request candidate command} {
+    variable netlist_template
+    variable cells
+    set leaves ""
+    foreach cell {buffer_inverter sizing_inverter gain_inverter transmission_gate mim_unit feedback_resistor} {
+        append leaves [string trim [skew::read_text [file join $cells $cell.spice] "the schematic of $cell"]] \n
+    }
+    dict with candidate {}
+    set bits_count [llength $bits]
+    set codes [lmap bit [lseq $bits_count] {set bit code$bit}]
+
+    set lines(input) [repeat $input "xin%d clk_in a VDD VSS buffer_inverter"]
+    set lines(sizing) [repeat $sizing "xsize%d a x1 VDDA VSS sizing_inverter"]
+    set lines(cde) [repeat $cde "xcde%d x2 x1 VSS mim_unit"]
+    set lines(gain) [repeat $gain "xgain%d x2 y VDDA VSS gain_inverter"]
+    set lines(output) [repeat $output "xout%d y clk_out VDD VSS buffer_inverter"]
+    set lines(neutral) [expr {$neutral > 0 ? [repeat $neutral "xneutral%d y a VSS mim_unit"] : "* none"}]
+
+    set rf {}
+    for {set segment 0} {$segment < $rf_segments} {incr segment} {
+        set from [expr {$segment == 0 ? "y" : "rf$segment"}]
+        set to [expr {$segment == $rf_segments - 1 ? "x2" : "rf[expr {$segment + 1}]"}]
+        lappend rf "xrf$segment $from $to VSS feedback_resistor"
+    }
+
+    set bank {}
+    foreach units $bits bit [lseq $bits_count] {
+        for {set unit 0} {$unit < $units} {incr unit} {
+            lappend bank "xmim${bit}_$unit y bank$bit VSS mim_unit"
+            for {set gate 0} {$gate < $gates} {incr gate} {
+                lappend bank "xswitch${bit}_${unit}_$gate x2 bank$bit code$bit VDDA VSS transmission_gate"
+            }
+        }
+    }
+
+    set summary [format "input %d, sizing %d, gain %d, output %d units; Cde %d units; Rf %d segments; bank %s units, %d switch per unit; neutralising %d units" \
+        $input $sizing $gain $output $cde $rf_segments [join $bits {, }] $gates $neutral]
+    set map [list @COMMAND@ $command @SUMMARY@ $summary @LEAVES@ $leaves @CODES@ [join $codes] \
+        @INPUT@ $lines(input) @SIZING@ $lines(sizing) @CDE@ $lines(cde) @GAIN@ $lines(gain) \
+        @RF@ [join $rf \n] @BANK@ [join $bank \n] @NEUTRAL@ $lines(neutral) @OUTPUT@ $lines(output)]
+    return [string map $map [skew::read_text $netlist_template "the netlist template"]]
+}
+
+proc skew::size::lseq {count} {
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend values $index
+    }
+    return $values
+}
+
+proc skew::size::repeat {count pattern} {
+    set lines {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend lines [format $pattern $index]
+    }
+    return [join $lines \n]
+}
+
+proc skew::size::code_name {code bits} {
+    set name ""
+    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
+        append name [expr {($code >> $bit) & 1}]
+    }
+    return $name
+}
+
+# W/L of a stage as units x finger
+proc skew::size::stage_size {stage count} {
+    variable leaves
+    variable length
+    set leaf [dict get $leaves $stage]
+    return [format "%d x %.1f/%.2f and %d x %.1f/%.2f um" $count [dict get $leaf nmos] $length \
+        $count [dict get $leaf pmos] $length]
+}
+
+proc skew::size::missed_names {figures} {
+    set names {}
+    foreach row [dict get $figures missed] {
+        lassign $row name corner
+        if {"$name $corner" ni $names} {
+            lappend names "$name $corner"
+        }
+    }
+    return $names
+}
+
+proc skew::size::report {request contexts search} {
+    variable settling_budget
+    set chosen [dict get $search chosen]
+    set candidate [dict get $chosen candidate]
+    set bits [dict get $request bits]
+    set freq [dict get $request freq]
+    set lines {}
+    lappend lines [format "skew size -topology %s: %.4g GHz, %g deg at ff_cold, %d bits, %g V, wiring %g fF on every node" \
+        [dict get $request topology] [expr {$freq / 1e9}] [dict get $request range] $bits [dict get $request vdd] \
+        [expr {[dict get $request wiring] * 1e15}]]
+    lappend lines [format "searched %d cores, evaluated %d candidates in full" [dict get $search screened] [dict get $search evaluated]]
+    lappend lines ""
+    lappend lines [format "%-18s %6s  %s" stage units "NMOS and PMOS, W/L"]
+    foreach {stage label} {input "input inverter" sizing "sizing inverter" gain "gain inverter" output "output inverter"} {
+        lappend lines [format "%-18s %6d  %s" $label [dict get $candidate $stage] [stage_size $stage [dict get $candidate $stage]]]
+    }
+    set tt [dict get $contexts tt units]
+    lappend lines [format "%-18s %6d  %.1f kOhm at tt" "Rf segments" [dict get $candidate rf_segments] \
+        [expr {[dict get $candidate rf_segments] * [dict get $tt r_segment] / 1e3}]]
+    lappend lines [format "%-18s %6d  %.0f fF at tt" "Cde units" [dict get $candidate cde] \
+        [expr {[dict get $candidate cde] * [dict get $tt c_mim] * 1e15}]]
+    foreach units [dict get $candidate bits] bit [lseq $bits] {
+        lappend lines [format "%-18s %6d  %d switches" "bank [expr {1 << $bit}]x (code$bit)" $units \
+            [expr {$units * [dict get $candidate gates]}]]
+    }
+    lappend lines [format "%-18s %6d" "neutralising units" [dict get $candidate neutral]]
+    lappend lines ""
+
+    set header [format "%-5s" code]
+    foreach corner {tt ss_hot ff_cold} {
+        append header [format " %16s" "$corner mean/rise"]
+    }
+    lappend lines "predicted phase from code 0, deg"
+    lappend lines $header
+    set codes [expr {1 << $bits}]
+    for {set code 0} {$code < $codes} {incr code} {
+        set line [format "%-5s" [code_name $code $bits]]
+        foreach corner {tt ss_hot ff_cold} {
+            set figures [dict get $chosen corners $corner]
+            append line [format " %16s" [format "%.1f / %.1f" \
+                [expr {[lindex [dict get $figures mean phases] $code] - [lindex [dict get $figures mean phases] 0]}] \
+                [expr {[lindex [dict get $figures rise phases] $code] - [lindex [dict get $figures rise phases] 0]}]]]
+        }
+        lappend lines $line
+    }
+    lappend lines ""
+    lappend lines [format "%-26s %16s %16s %16s" figure tt ss_hot ff_cold]
+    foreach {label key format} {
+        "range, mean/rise, deg" range "%.1f / %.1f"
+        "smallest step, LSB" step_min "%.2f / %.2f"
+        "largest step, LSB" step_max "%.2f / %.2f"
+    } {
+        set line [format "%-26s" $label]
+        foreach corner {tt ss_hot ff_cold} {
+            set figures [dict get $chosen corners $corner]
+            append line [format " %16s" [format $format [dict get $figures mean $key] [dict get $figures rise $key]]]
+        }
+        lappend lines $line
+    }
+    foreach {label script} {
+        "code 000 delay, rise, ps" {format %.0f [expr {[lindex [dict get $figures rise delays] 0] * 1e12}]}
+        "supply current, mA" {format %.3f [expr {[dict get $figures current] * 1e3}]}
+        "sensitivity, ps/mV" {format "%.3f (%s %s)" [dict get $figures sensitivity value] [code_name [dict get $figures sensitivity code] $bits] [dict get $figures sensitivity edge]}
+        "y over/under rail, V" {format "%.2f / %.2f" [dict get $figures excursion over] [dict get $figures excursion under]}
+        "y reach before next edge" {format %.2f [dict get $figures y_reach]}
+        "limiting stage, rise/fall" {format "%s / %s" [dict get $figures limit] [dict get $figures limit_fall]}
+        "x2 during the stall, V" {format "%.2f to %.2f" {*}[dict get $figures x2]}
+        "gain stage |Av|, trip" {format "%.1f, %.3f V" [dict get $figures av] [dict get $figures trip]}
+        "eq. 11 bank phase, deg" {format %.1f [dict get $figures eq11]}
+    } {
+        set line [format "%-26s" $label]
+        foreach corner {tt ss_hot ff_cold} {
+            set figures [dict get $chosen corners $corner]
+            append line [format " %16s" [eval $script]]
+        }
+        lappend lines $line
+    }
+    if {[dict exists $chosen sigma]} {
+        lappend lines [format "%-26s %16s %16s" "sigma code 111, mean/rise" \
+            [format "%.2f / %.2f" [dict get $chosen sigma tt mean] [dict get $chosen sigma tt rise]] \
+            [format "%.2f / %.2f" [dict get $chosen sigma ss_hot mean] [dict get $chosen sigma ss_hot rise]]]
+    }
+    lappend lines [format "settling 5 Rf (Cde + bank) at ss_hot: %.1f ns against %.0f ns" \
+        [expr {[dict get $chosen settling] * 1e9}] [expr {$settling_budget * 1e9}]]
+    lappend lines [format "range target at ff_cold: %.1f deg (%g plus %.1f deg for mismatch)" \
+        [dict get $chosen target] [dict get $request range] [dict get $chosen margin]]
+    lappend lines ""
+
+    set worst [worst_rows [dict get $chosen rows]]
+    lappend lines [format "%-20s %-8s %12s %12s %8s  %s" row corner predicted limit margin state]
+    dict for {name entry} $worst {
+        lassign $entry slack corner value limit sense
+        set scale [expr {$name in {supply_current} ? 1e3 : ($name eq "settling" ? 1e9 : 1.0)}]
+        lappend lines [format "%-20s %-8s %12.4g %12s %7.0f%%  %s" $name $corner [expr {$value * $scale}] \
+            "[expr {$sense eq "min" ? ">=" : "<="}] [format %.4g [expr {$limit * $scale}]]" [expr {100 * $slack}] \
+            [expr {$slack >= 0 ? "met" : "MISSED"}]]
+    }
+    lappend lines ""
+    set missed [missed_names $chosen]
+    if {[llength $missed] == 0} {
+        lappend lines "every row is met in prediction"
+    } else {
+        lappend lines "written, marked as missing: [join $missed {, }]"
+    }
+    return [join $lines \n]
+}
+
+proc skew::size::json_candidate {figures bits} {
+    set candidate [dict get $figures candidate]
+    set counts [list]
+    foreach name {input sizing gain output cde rf_segments gates neutral} {
+        lappend counts $name [dict get $candidate $name]
+    }
+    lappend counts bits [json::write array {*}[dict get $candidate bits]]
+    set corners {}
+    dict for {corner values} [dict get $figures corners] {
+        set edges {}
+        foreach edge {mean rise fall} {
+            lappend edges $edge [json::write object \
+                delays_ps [json::write array {*}[lmap delay [dict get $values $edge delays] {format %.2f [expr {$delay * 1e12}]}]] \
+                phases_deg [json::write array {*}[lmap phase [dict get $values $edge phases] {format %.3f $phase}]] \
+                range_deg [format %.3f [dict get $values $edge range]] \
+                steps_lsb [json::write array {*}[lmap step [dict get $values $edge steps] {format %.4f $step}]] \
+                step_min_lsb [format %.4f [dict get $values $edge step_min]] \
+                step_max_lsb [format %.4f [dict get $values $edge step_max]]]
+        }
+        lappend corners $corner [json::write object {*}$edges \
+            current_ma [format %.4f [expr {[dict get $values current] * 1e3}]] \
+            sensitivity_ps_per_mv [format %.4f [dict get $values sensitivity value]] \
+            sensitivity_code [json::write string [code_name [dict get $values sensitivity code] $bits]] \
+            sensitivity_edge [json::write string [dict get $values sensitivity edge]] \
+            y_over_rail_v [format %.4f [dict get $values excursion over]] \
+            y_under_rail_v [format %.4f [dict get $values excursion under]] \
+            y_reach [format %.4f [dict get $values y_reach]] \
+            limiting_stage_rise [json::write string [dict get $values limit]] \
+            limiting_stage_fall [json::write string [dict get $values limit_fall]] \
+            x2_stall_v [json::write array {*}[lmap value [dict get $values x2] {format %.4f $value}]] \
+            gain_av [format %.3f [dict get $values av]] \
+            trip_v [format %.4f [dict get $values trip]] \
+            eq11_bank_deg [format %.3f [dict get $values eq11]]]
+    }
+    set members [list counts [json::write object {*}$counts] corners [json::write object {*}$corners] \
+        settling_ns [format %.3f [expr {[dict get $figures settling] * 1e9}]] \
+        range_target_deg [format %.3f [dict get $figures target]] \
+        worst_margin [format %.4f [dict get $figures worst]] \
+        missed [json::write array {*}[lmap name [missed_names $figures] {json::write string $name}]]]
+    if {[dict exists $figures sigma]} {
+        set sigma {}
+        foreach corner {tt ss_hot} {
+            set terms {}
+            dict for {stage polarities} [dict get $figures sigma $corner terms] {
+                dict for {polarity moves} $polarities {
+                    dict for {move values} $moves {
+                        lappend terms [json::write object stage [json::write string $stage] \
+                            device [json::write string $polarity] move [json::write string $move] \
+                            vt_step_v [format %.6g [lindex [dict get $values step] 0]] \
+                            kprime_step [format %.6g [lindex [dict get $values step] 1]] \
+                            mean_deg [format %.5f [dict get $values mean]] rise_deg [format %.5f [dict get $values rise]]]
+                    }
+                }
+            }
+            lappend sigma $corner [json::write object mean_deg [format %.4f [dict get $figures sigma $corner mean]] \
+                rise_deg [format %.4f [dict get $figures sigma $corner rise]] terms [json::write array {*}$terms]]
+        }
+        lappend members sigma_111 [json::write object {*}$sigma]
+    }
+    return [json::write object {*}$members]
+}
+
+proc skew::size::to_json {request contexts search command} {
+    variable settling_budget
+    variable range_sigmas
+    set bits [dict get $request bits]
+    set units {}
+    dict for {corner context} $contexts {
+        set values [dict get $context units]
+        lappend units $corner [json::write object \
+            switch_ohm [format %.6g [dict get $values r_switch]] segment_ohm [format %.6g [dict get $values r_segment]] \
+            mim_f [format %.6g [dict get $values c_mim]] switch_a_f [format %.6g [dict get $values c_switch_a]] \
+            switch_b_f [format %.6g [dict get $values c_switch_b]] segment_body_f [format %.6g [dict get $values c_segment]] \
+            run [json::write string [dict get $values run]]]
+    }
+    set chosen [dict get $search chosen]
+    return [json::write object \
+        command [json::write string $command] \
+        topology [json::write string [dict get $request topology]] \
+        freq_hz [format %.6g [dict get $request freq]] \
+        range_deg [format %g [dict get $request range]] \
+        bits $bits \
+        vdd_v [format %g [dict get $request vdd]] \
+        wiring_f [format %.6g [dict get $request wiring]] \
+        settling_budget_ns [format %g [expr {$settling_budget * 1e9}]] \
+        range_margin_sigmas [format %g $range_sigmas] \
+        units [json::write object {*}$units] \
+        chosen [json_candidate $chosen $bits] \
+        meets_every_row [expr {[llength [dict get $chosen missed]] == 0 ? "true" : "false"}] \
+        ranked [json::write array {*}[lmap figures [dict get $search ranked] {json_candidate $figures $bits}]]]\n
+}

@@ -1,0 +1,2 @@
+# The tt context of skew size, as skew::size::contexts builds it from tests/cases/size_char and the unit deck
+set ::size_context {corner tt vdd 1.8 freq 1.25e9 devices {n {kprime 4.52868e-05 vt 0.205213 lambda 0.145639 cgd 2.46519e-16 cgs 7.92014e-16 w 1 l 0.15} p {kprime 1.52472e-05 vt 0.346729 lambda 0.421254 cgd 1.1691e-17 cgs 7.4586e-16 w 2 l 0.15}} units {r_switch 2852.87 r_segment 5938.03 c_switch_a 1.38273E-15 c_switch_b 1.38271E-15 c_segment 2.44771E-16 c_mim 9.245E-15} wiring 10e-15 load 10e-15}

@@ -11,7 +11,7 @@ export PDK_ROOT=/opt/pdk  # the folder that holds sky130A
 bash .ci/setup            # checks the tools and the kit, installs the missing Debian packages
 ```
 
-Then `make` runs the main job (it draws the leaf cells, characterises the devices and runs the whole sign-off), and `make test` runs the tests, ending with a line `N passed, N failed`.
+Then `make` runs the main job (it draws the leaf cells, characterises the devices, sizes the block and runs the whole sign-off), and `make test` runs the tests, ending with a line `N passed, N failed`.
 
 ## Tools
 
@@ -31,9 +31,10 @@ Then `make` runs the main job (it draws the leaf cells, characterises the device
 
 | target | what it does |
 |---|---|
-| `make` | `leaves`, `char`, then `signoff` |
+| `make` | `leaves`, `char`, `size`, then `signoff` |
 | `make leaves` | draws the leaf cells into `build/layout/leaf/` (`.mag` and `.gds`) |
-| `make char` | `skew characterise` for nfet_01v8 and pfet_01v8 at L = 0.15 um at tt, ss_hot and ff_cold, into `build/char/` |
+| `make char` | `skew characterise -mismatch` for nfet_01v8 and pfet_01v8 at L = 0.15 um at tt, ss_hot and ff_cold, into `build/char/` |
+| `make size` | `skew size -freq 1.25e9 -range 45 -bits 3 -vdd 1.8 -topology miller`, into `build/size/miller.json` and `build/netlist/phase_shifter.spice` |
 | `make signoff` | `signoff run signoff/phase_shifter.toml` |
 | `make test` | `tclsh tests/all.tcl` |
 | `make lock` | copies the locked specification into `signoff/` and runs `signoff lock` |
@@ -45,14 +46,14 @@ Everything built goes into `build/`, which is never committed. `.ci/run` is what
 
 | path | contents |
 |---|---|
-| `bin/skew`, `lib/skew/` | the sizing tool: `skew characterise` and `skew show` so far, one Tcl file per stage |
+| `bin/skew`, `lib/skew/` | the sizing tool: `skew characterise`, `skew show` and `skew size` so far, one Tcl file per stage |
 | `templates/` | ngspice decks that the tool fills in |
 | `layout/leaf/` | the leaf geometry (`leaf.tcl`, plain Tcl) and its Magic side (`render.tcl`, `draw.tcl`) |
 | `cells/` | the schematic of each leaf, written apart from its layout |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `benches/study/` | decks of the design studies in `doc/` |
 | `doc/` | the tile pitch, the block description, studies and the design review |
-| `tests/` | `all.tcl` and the `.test` files it runs; `tests/cases/` holds their inputs |
+| `tests/` | `all.tcl` and the `.test` files it runs; `tests/cases/` holds their inputs. A test named in a `misses:test:` row of `signoff/pending` is run and reported without failing the run, and fails it when it passes |
 
 ## The tool
 
@@ -61,10 +62,11 @@ Everything built goes into `build/`, which is never committed. `.ci/run` is what
 ```
 bin/skew characterise -corner tt -dev nfet_01v8 -L 0.15   # k', VT, lambda, Cgd and Cgs into build/char/tt/nfet_01v8_0.15.json
 bin/skew show -corner tt -dev nfet_01v8 -L 0.15           # prints a characterisation
+bin/skew size -freq 1.25e9 -range 45 -bits 3 -vdd 1.8 -topology miller   # counts, netlist and report
 ```
 
-The method and the figures are in `doc/characterisation.rst`.
+The method and the figures are in `doc/characterisation.rst` and `doc/sizing.rst`.
 
 ## Status
 
-All six leaf cells (`sizing_inverter`, `gain_inverter`, `buffer_inverter`, `transmission_gate`, `mim_unit`, `feedback_resistor`) pass DRC, LVS and extraction in `signoff run`. `skew characterise` fits the devices at the three corners. The rest of the block, the sizer and the benches are not built yet, so the verdict is `SIGNOFF OPEN`, and `signoff/pending` lists every open row.
+All six leaf cells (`sizing_inverter`, `gain_inverter`, `buffer_inverter`, `transmission_gate`, `mim_unit`, `feedback_resistor`) pass DRC, LVS and extraction in `signoff run`. `skew characterise` fits the devices and their mismatch at the three corners, and `skew size` writes a sized netlist of the block. Its choice misses the 45 deg range at ff_cold in a check simulation (`doc/sizing.rst`). The tiled block and the benches are not built yet, so the verdict is `SIGNOFF OPEN`, and `signoff/pending` lists every open row.
