@@ -248,19 +248,22 @@ rather than at zero.
 
 The file gains these members:
 
-========================  ====================================================
-member                    contents
-========================  ====================================================
-``mismatch_seeds``        the seeds, ``[1,2,3,4,5,6,7,8]``
-``mismatch_samples``      samples per area over all seeds (256)
-``mismatch_areas_um2``    W L of one finger and of four fingers
-``mismatch_sigma_vt_v``   sigma VT of one sample at each area (V)
-``mismatch_sigma_k_rel``  sigma of k' / mean k' at each area
-``pelgrom_vt_v_um``       A_VT (V um)
-``pelgrom_k_um``          A_k, relative (um)
-``mismatch_correlation``  correlation of the fitted VT and k' at each area
-``mismatch_run``          the run folder that holds the seeds' folders
-========================  ====================================================
+=========================  ====================================================
+member                     contents
+=========================  ====================================================
+``mismatch_seeds``         the seeds, ``[1,2,3,4,5,6,7,8]``
+``mismatch_samples``       samples per area over all seeds (256)
+``mismatch_areas_um2``     W L of one finger and of four fingers
+``mismatch_sigma_vt_v``    sigma VT of one sample at each area (V)
+``mismatch_sigma_k_rel``   sigma of k' / mean k' at each area
+``pelgrom_vt_v_um``        A_VT (V um)
+``pelgrom_k_um``           A_k, relative (um)
+``mismatch_correlation``   correlation of the fitted VT and k' at each area
+``mismatch_id_gate_v``     the gate voltage of the current spread (0.85 VDD)
+``mismatch_sigma_id_rel``  sigma of Id / mean Id at that gate, at each area
+``pelgrom_id_um``          A_Id, relative (um)
+``mismatch_run``           the run folder that holds the seeds' folders
+=========================  ====================================================
 
 These figures were made by ``make char``, which runs
 ``bin/skew characterise -corner CORNER -dev DEVICE -L 0.15 -mismatch`` (run
@@ -313,19 +316,34 @@ Because the kit varies VT only, all of the k' spread is made by the fit from
 the same draws that move VT. Sigma VT and sigma k' of a device are therefore
 not independent, and the sizer must not add them as if they were. The file
 gives their correlation at each area, which ``make char`` finds between 0.946
-and 0.9999 (the lowest for the PMOS at tt, one finger). The sizer moves VT
-with its correlated share of k' in one step, and moves the rest of k' alone.
+and 0.9999 (the lowest for the PMOS at tt, one finger). The file also gives
+the spread of the drain current at 0.85 VDD on the gate (the middle point of
+the window, near where x2 drives the gain inverter in a stall) and its
+Pelgrom coefficient A_Id, and that is what the sizer uses.
+
+=======  =========  ===========
+corner   device     A_Id (% um)
+=======  =========  ===========
+tt       nfet_01v8  1.327
+tt       pfet_01v8  0.850
+ss_hot   nfet_01v8  1.768
+ss_hot   pfet_01v8  0.942
+ff_cold  nfet_01v8  0.971
+ff_cold  pfet_01v8  0.661
+=======  =========  ===========
+
+These come from the same ``make char`` run as the table above.
 
 A later command reads the coefficients through
 ``skew::characterise::mismatch``, which first runs the characterisation reader
 (see Bad input) and then returns ``pelgrom_vt_v_um``, ``pelgrom_k_um``, the
-sample count and the correlation at one finger. It ends with one line naming the file and ``Run make char.`` when
+sample count, the correlation at one finger and A_Id. It ends with one line naming the file and ``Run make char.`` when
 any member is missing, is written as a string, is not finite or is negative,
 when A_VT is below the 1e-4 V um floor (A_k may be zero), when the seeds are
 not distinct whole numbers in an array of bare numbers, when the sample count
 is not a whole number shared evenly by the seeds, or when the areas are not
 those of one and four unit fingers at the file's length, or when a correlation
-lies outside -1 to 1. ``-mismatch`` given
+lies outside -1 to 1. A_Id and the current spreads must be positive. ``-mismatch`` given
 twice or with a value (``-mismatch 1``, ``-mismatch=0``) ends with exit code 2,
 as other bad arguments do.
 

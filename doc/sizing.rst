@@ -34,26 +34,33 @@ driven by a slow edge.
 
 The stall is modelled from what the study below shows on the second cut at
 tt, code 111. The x1 edge kicks x2 through Cde, loaded by Cde in series with
-x2 and the bank (y still sits at its rail, so the bank is not yet multiplied).
-x2 then stays near the top of its kick, about 1.45 V, and y ramps down at a
-nearly constant 6.4 mV/ps while x1 keeps feeding the bank's Miller current
-through Cde. So the ramp runs at the gain device's current at x2's level
-(eq. 6) into the bank and y, and the sizing inverter limits it only when its
-own average current cannot feed that Miller current. That is eq. 8 applied to
-both stages, and the slower one is reported as the limiting stage. Rf carries
-no DC current, so x2 swings about the mean of y. y starts where the previous
-half period left it, plus the part of the kick that the bank carries through,
-and the delay runs to the output inverter's own trip point on VDD. The same
-ramp sets how far y gets before the next edge (``y_reach``).
+x2 and the bank (y still sits at its rail, so the bank is not yet
+multiplied). x2 then stays near the top of its kick, about 1.45 V, and y
+ramps down at a nearly constant 6.4 mV/ps while x1 keeps feeding the bank's
+Miller current through Cde. So the ramp runs at the gain device's current at
+x2's level (eq. 6) into the bank and y, and the sizing inverter slows it when
+its own drive cannot feed that Miller current. That is eq. 8 applied to both
+stages. The two are joined by a fourth-power norm, and the slower one is
+reported as the limiting stage. While x2 is still being kicked, the bank
+pushes y the wrong way, so y turns round only once the gain device outpulls
+that feed. The wait runs up to the kick's 90% point when the two currents
+match, and shrinks in proportion below that. Rf carries no DC current, so x2
+swings about the mean of y. y starts where the previous half period left it,
+plus the part of the kick that the bank carries through, and the delay runs
+to the output inverter's own trip point on VDD. The same ramp sets how far y
+gets before the next edge (``y_reach``).
 
 Each on switch shields part of its unit by the unit's own time constant
-against the ramp. The supply sensitivity moves VDD and VDDA together by
+against the whole stall. The supply sensitivity moves VDD and VDDA together by
 50 mV and runs every stage again, so the stall's supply dependence is taken
 apart from the plain stages, including the output inverter's threshold on y's
-ramp. The mismatch sigma of the code-111 shift moves each stage's devices by
-one Pelgrom sigma of their own area, VT with its correlated share of k', and
-adds the shifts in quadrature. The temperature form of eq. 11 is printed for
-each corner as the paper's large-gain figure for the whole bank.
+ramp. The mismatch sigma of the code-111 shift moves each stage's devices, one
+at a time, by one Pelgrom sigma of their drain current at 0.85 VDD for their
+own area (``pelgrom_id_um`` of ``doc/characterisation.rst``), and adds the
+shifts in quadrature. We use the current rather than the fitted VT and k',
+because the kit draws only a threshold shift and the fitted pair moves
+together. The temperature form of eq. 11 is printed for each corner as the
+paper's large-gain figure for the whole bank.
 
 The y excursion is the kick carried to y before the ramp turns it round,
 without the backward conduction of the gain device that clamps it in
@@ -82,7 +89,8 @@ ranks by its least margin. When none does, one that misses only the y rows
 ranks by its excursion, and after those the rest rank by how many rows they
 miss and then their least margin. The first is written, and the report names
 every row it misses. The JSON keeps the ten best with their figures for the
-confirmation step.
+confirmation step, one for each core, so that a core does not fill the list
+with its buffer variants.
 
 Choice
 ------
@@ -106,7 +114,7 @@ Every predicted figure below comes from ``make size`` (the report and
      - 3 units
      - 4 units
    * - sizing inverter
-     - 6 units
+     - 7 units
      - 8 units
    * - gain inverter
      - 6 units
@@ -115,16 +123,16 @@ Every predicted figure below comes from ``make size`` (the report and
      - 4 units
      - 2 units
    * - Cde
-     - 56 MIM units
+     - 64 MIM units
      - 40 MIM units
    * - bank (1x, 2x, 4x)
-     - 1, 2, 4 units, 2 switches per unit
+     - 2, 4, 8 units, 1 switch per unit
      - 1, 2, 4 units, 1 switch per unit
    * - Rf
-     - 3 segments (17.8 kOhm at tt)
+     - 2 segments (11.9 kOhm at tt)
      - 8 segments (47.5 kOhm at tt)
    * - neutralising capacitance
-     - 1 MIM unit
+     - none
      - none
 
 Predicted, mean edge and rising edge of clk_out:
@@ -132,20 +140,22 @@ Predicted, mean edge and rising edge of clk_out:
 ==========================  ===============  ===============  ===============  ===============  ===============  ===============
 figure                      choice tt        choice ss_hot    choice ff_cold   second cut tt    second cut ss    second cut ff
 ==========================  ===============  ===============  ===============  ===============  ===============  ===============
-range (deg)                 69.2 / 78.3      89.3 / 92.9      47.5 / 59.1      84.1 / 88.3      107.2 / 97.4     50.1 / 55.7
-smallest step (LSB)         0.72 / 0.70      0.65 / 0.65      0.69 / 0.68      0.69 / 0.67      0.39 / 0.08      0.83 / 0.88
-largest step (LSB)          1.39 / 1.40      1.35 / 1.36      1.29 / 1.29      1.15 / 1.25      1.89 / 2.05      1.12 / 1.12
-supply current (mA)         0.884            0.792            0.899            0.777            0.635            0.782
-sensitivity (ps/mV)         0.312            0.453            0.178            0.381            0.552            0.179
-y over / under rail (V)     0.00 / 0.00      0.00 / 0.00      0.00 / 0.00      0.14 / 0.55      0.21 / 0.36      0.00 / 0.64
+range (deg)                 82.0 / 80.4      109.0 / 108.5    53.8 / 55.7      91.5 / 91.7      113.7 / 107.1    51.2 / 51.9
+smallest step (LSB)         0.75 / 0.75      0.64 / 0.64      0.88 / 0.87      0.80 / 0.73      0.45 / 0.54      0.90 / 0.91
+largest step (LSB)          1.12 / 1.17      1.23 / 1.24      1.05 / 1.08      1.09 / 1.22      1.94 / 1.94      1.11 / 1.21
+supply current (mA)         1.326            1.205            1.309            0.807            0.606            0.796
+sensitivity (ps/mV)         0.337            0.444            0.159            0.380            0.499            0.165
+y over / under rail (V)     0.00 / 0.00      0.00 / 0.00      0.00 / 0.04      0.11 / 0.48      0.07 / 0.15      0.03 / 0.56
+y reach                     1.00             1.00             1.00             1.00             0.51             1.00
 limiting stage (rise)       gain             gain             sizing           gain             gain             gain
-sigma code 111 (deg)        0.39 / 0.49      0.81 / 1.41                       2.15 / 2.13      1.48 / 1.77
+sigma code 111 (deg)        0.42 / 0.63      0.65 / 0.65                       1.44 / 2.60      0.77 / 4.00
 ==========================  ===============  ===============  ===============  ===============  ===============  ===============
 
-The choice meets every row in prediction. Its settling time is 73.2 ns
-against 75 ns, and its range target at ff_cold is 46.5 deg. The second cut
-misses its settling time (145.6 ns), the ss_hot steps and sensitivity, the y
-rows and the sigma rows in prediction.
+The choice meets every row in prediction, with its least margin (11%) on the
+supply current at tt and the ss_hot sensitivity. Its settling time is
+60.4 ns against 75 ns, and its range target at ff_cold is 46.9 deg. The second
+cut misses its settling time (145.6 ns), the ff_cold range target, the ss_hot
+steps and y reach, the y rows and the sigma rows in prediction.
 
 Check by simulation
 -------------------
@@ -154,8 +164,8 @@ Check by simulation
 with the wiring allowance added to a copy, a 30 ps clk_in edge, a 10 fF load,
 and the mean of 8 cycles read after a settling time (``sized_delay.sp``). It
 pairs each input edge with the first output edge after it. It is a study deck,
-not the phase bench of the next stage, and checks no settling. We ran it on
-both designs with 80 ns of settling,
+not the phase bench of the next stage, and checks no settling. We ran both
+designs with 80 ns of settling,
 
 ::
 
@@ -168,45 +178,60 @@ in ``build/study/sized`` (run folders ``run/phase_shifter-CORNER-CODE`` and
 ==========================  ===============  ===============  ===============  ===============  ===============  ===============
 simulated                   choice tt        choice ss_hot    choice ff_cold   second cut tt    second cut ss    second cut ff
 ==========================  ===============  ===============  ===============  ===============  ===============  ===============
-range (deg)                 53.5 / 53.4      80.3 / 79.8      32.6 / 31.7      86.4 / 86.6      109.5 / 112.4    56.5 / 56.2
-smallest step (LSB)         0.84 / 0.85      0.67 / 0.63      0.86 / 0.88      0.66 / 0.66      0.46 / 0.48      0.75 / 0.78
-largest step (LSB)          1.18 / 1.12      1.31 / 1.28      1.22 / 1.18      1.26 / 1.30      1.59 / 1.53      1.18 / 1.20
-lowest and highest y (V)    -0.08, 1.91      -0.02, 1.65      -0.05, 2.08      -0.44, 1.93      -0.07, 1.64      -0.54, 2.22
-supply current (mA)         0.955            0.828            0.976            0.744            0.596            0.808
+range (deg)                 75.2 / 75.7      104.9 / 103.7    47.6 / 46.9      86.4 / 86.6      109.5 / 112.4    56.5 / 56.2
+smallest step (LSB)         0.68 / 0.69      0.60 / 0.60      0.79 / 0.82      0.66 / 0.66      0.46 / 0.48      0.75 / 0.78
+largest step (LSB)          1.18 / 1.21      1.44 / 1.49      1.16 / 1.14      1.26 / 1.30      1.59 / 1.53      1.18 / 1.20
+lowest and highest y (V)    -0.23, 1.96      -0.05, 1.71      -0.24, 2.16      -0.44, 1.93      -0.07, 1.64      -0.54, 2.22
+supply current (mA)         1.210            0.917            1.290            0.744            0.596            0.808
 ==========================  ===============  ===============  ===============  ===============  ===============  ===============
 
-The predictor tracks the second cut: the tt range is 3% low for the mean edge
-and 2% high for the rising edge, and the ff_cold range is 11% and 1% low.
-Before the choice was made, the same study ran nine variants of the second
-cut that each change one thing, written by ``skew::size::netlist`` from a
-scratch script that is not kept (netlists ``build/var_NAME.spice``, runs in
-``build/study/sized/run/var_NAME-CORNER-CODE``, 60 ns of settling) (sizing 4 and 12, gain 1 and 3, Cde 24, bank
-2, 4, 8, buffers 2 and 4, two switches per unit, two neutralising units).
-Their tt ranges came within 20% of the prediction, except the 2, 4, 8 bank
-(25% high for the mean edge), and at ss_hot the predictor doubles the range
-of the 2, 4, 8 bank and of the 1-unit gain inverter, whose y no longer
-finishes its swing.
+In this deck the choice gives more than 45 deg at ff_cold on both edges,
+keeps its steps between 0.60 and 1.49 LSB, and keeps y within 0.24 V of both
+rails at every corner, which no point of the plan's runs did. Its ss_hot
+rising-edge step of 1.49 LSB leaves almost nothing against 1.5 LSB, and its
+ff_cold range is 13% (mean) and 19% (rise) below the prediction. Supply
+sensitivity and Monte Carlo are not in this deck, and the phase bench of the
+next stage settles and checks its records, so these figures are a check of
+the predictor, not a sign-off.
 
-The choice lies outside that set, with a 6-unit gain inverter, and there the
-predictor is far off. Its simulated ff_cold range is 32.6 deg mean and
-31.7 deg rise, against a prediction of 47.5 and 59.1 deg, so it misses the
-45 deg row by a wide margin, and at tt the prediction is 29% high for the
-mean edge. This miss stands in ``signoff/pending`` as
-``misses:size:range_prediction``. The simulation does confirm what the
-neutralising unit and the strong gain inverter were chosen for: y stays
-within 0.11 V of both rails at every corner, and the steps stay between 0.63
-and 1.31 LSB. The confirmation step that comes next runs the ranked
-candidates through the phase deck and chooses from simulated figures.
+``benches/study/prediction.tcl`` prints the predicted against the simulated
+range for every design the study ran (``build/study/prediction.txt``, reading
+the delay tables of ``sized_delay.tcl`` copied into
+``build/study/sized_tables``). Besides the two above they are nine variants of
+the second cut that each change one thing (sizing 4 and 12, gain 1 and 3,
+Cde 24, bank 2, 4, 8, buffers 2 and 4, two switches per unit, two
+neutralising units; 60 ns of settling), eight variants of the choice of an
+earlier version of this predictor (input 3, sizing 6, gain 6, output 4,
+Cde 56, bank 1, 2, 4 with two switches per unit, Rf 3 segments, one
+neutralising unit), and that earlier choice itself, whose 80 ns run gave only
+32.6 deg at ff_cold. Their netlists came from ``skew size -counts`` or from
+``skew::size::netlist`` in a scratch script that is not kept, and the runs
+were later overwritten in ``build/study/sized`` except the choice's and the
+second cut's. Over tt and ff_cold the rms error is 14%. Three designs miss by
+more than 25% at tt: the 2, 4, 8 bank on the second cut (+37%, mean edge), the
+1-unit gain inverter (+27%, mean edge) and the earlier choice with a 3-unit
+sizing inverter (+37%, rising edge). At ss_hot the predictor doubles the
+range of the first two, whose y no longer finishes its swing, and is 40% low
+for two neutralising units. These stand in ``signoff/pending`` as
+``misses:size:range_prediction``. The choice sits where the predictor ran
+4% to 19% high, so the ff_cold range is the row to watch in the confirmation
+step that comes next.
 
-The mismatch sigma is over-predicted. Twelve tt_mm seeds of the second cut in
-the same deck (codes 000 and 111, 52 ns settling, ``.option seed`` 1 to 12,
-``tclsh benches/study/sized_mc.tcl build/netlist/phase_shifter-second_cut.spice SEED``
-in ``build/study/mcprobe``) gave 0.60 deg for the mean edge and 0.95 deg for the
-rising edge, against a prediction of 2.15 and 2.13 deg. The fitted NMOS VT
-spreads about twice as far as the kit's threshold draw
-(``doc/characterisation.rst``), and moving k' with it does not bring the
-stage currents back in line. This miss stands as
-``misses:size:sigma_prediction``.
+The mismatch sigma was checked with twelve tt_mm seeds of each design in the
+same deck (codes 000 and 111, 52 ns settling, ``.option seed`` 1 to 12):
+
+::
+
+    tclsh benches/study/sized_mc.tcl build/netlist/phase_shifter-second_cut.spice SEED
+    RUN_DIR=build/study/mcchoice tclsh benches/study/sized_mc.tcl build/netlist/phase_shifter.spice SEED
+
+in ``build/study/mcprobe`` and ``build/study/mcchoice``. The choice gives
+0.56 deg (mean edge) and 0.72 deg (rising edge) against a prediction of 0.42
+and 0.63 deg. The second cut gives 0.60 and 0.95 deg against 1.44 and
+2.60 deg, so the prediction is more than twice the simulation there. Its y
+stops short at ss_hot in the model, where the shift moves in steps, and at tt
+the shift follows the gain NMOS current more closely in the model than in the
+circuit. This stands as ``misses:size:sigma_prediction``.
 
 Tests
 -----

@@ -210,7 +210,7 @@ test mismatch-read-1 {the good file reads back} -body {
     lassign [mismatch_read {}] code result
     list $code [dict keys $result] [dict get $result samples] \
         [expr {[dict get $result pelgrom_vt_v_um] == [dict get $::mismatch_fits(nfet_01v8) pelgrom_vt_v_um]}]
-} -result {0 {pelgrom_vt_v_um pelgrom_k_um samples correlation} 256 1}
+} -result {0 {pelgrom_vt_v_um pelgrom_k_um samples correlation pelgrom_id_um} 256 1}
 
 test mismatch-read-2 {a k' coefficient of zero is accepted, and so is a VT coefficient at the floor} -body {
     lindex [mismatch_read {{"pelgrom_k_um" *: [^,]+} {"pelgrom_k_um" : 0}
@@ -254,6 +254,12 @@ foreach {number description edits text} {
         {{,\s*"mismatch_seeds".*\}} "\n\}"} {has no pelgrom_vt_v_um.}
     20 {a correlation just past 1}
         {{"mismatch_correlation" *: \[[^,]*,} {"mismatch_correlation" : [1.0001,}} {where each must lie from -1 to 1.}
+    22 {a missing current coefficient}
+        {{"pelgrom_id_um" *: [^,]+,} {}} {has no pelgrom_id_um.}
+    23 {a current coefficient of zero}
+        {{"pelgrom_id_um" *: [^,]+} {"pelgrom_id_um" : 0}} {gives pelgrom_id_um as 0, which must be positive.}
+    24 {a current sigma missing at one area}
+        {{"mismatch_sigma_id_rel" *: \[[^,]*,} {"mismatch_sigma_id_rel" : [}} {where it needs 2 numbers.}
     21 {a missing correlation}
         {{"mismatch_correlation" *: \[[^]]*\],} {}} {has no mismatch_correlation.}
 } {

@@ -303,11 +303,17 @@ proc size_hand_shift {context} {
         set gate [expr {$vdd / 2 + $swing / 2}]
         set c_ramp [expr {$c_y + $coupled}]
         set c_kick [expr {$c_x1 + $cde * ($c_x2 + $coupled) / ($cde + $c_x2 + $coupled)}]
-        set kick [expr {$ln2 * $req_p / 8 * $c_kick * (1 + (log(10) / $ln2 - 1) * $coupled / $c_ramp)}]
         set current [expr {2 * [dict get $n kprime] / 2 / 0.15 * ($gate - [dict get $n vt]) ** 2 * (1 + [dict get $n lambda] * 0.75 * $vdd)}]
+        set step [expr {$ln2 * $req_p / 8 * $c_kick}]
+        set feed_through [expr {$coupled * 0.8 * $swing / ($step * log(9) / $ln2)}]
+        set kick [expr {$step * (1 + (log(10) / $ln2 - 1) * min(1.0, $feed_through / $current))}]
         set gain_slope [expr {$current / $c_ramp}]
-        set sizing_slope [expr {$vdd / (2 * $req_p / 8) / $coupled}]
-        set slope [expr {1 / sqrt(1 / $gain_slope ** 2 + 1 / $sizing_slope ** 2)}]
+
+        # the sizing PMOS with x1 halfway, in its triode region at 1.8 V
+        set overdrive [expr {$vdd - [dict get $p vt]}]
+        set feed [expr {8 * [dict get $p kprime] * 2 / 0.15 * ($overdrive - $vdd / 4) * $vdd / 2 * (1 + $lambda_p * $vdd / 2)}]
+        set sizing_slope [expr {$feed / $coupled}]
+        set slope [expr {(1 / $gain_slope ** 4 + 1 / $sizing_slope ** 4) ** -0.25}]
         set bump [expr {max(0.0, $swing * $coupled / $c_ramp - $slope * $kick)}]
         set peak [expr {min($gate + [dict get $p vt], $vdd + $bump)}]
         set ramp [expr {($peak - $trip) / $slope}]
@@ -324,38 +330,39 @@ test size-hand-1 {the predicted code-111 shift of the rising edge at tt against 
     list [expr {abs($predicted / $hand - 1) < 0.05}] [expr {$hand > 20}]
 } -result {1 1}
 
-# Pelgrom: a stage of N unit fingers has sigma VT = A / sqrt(N W L). The parts
-# of the rising edge's shift that go as one over the gain NMOS current (the
-# ramp at y and the output inverter's share of it) move by 2 dVT / (Vgs - VT)
-# less the correlated k' share.
+# Pelgrom: a stage of N unit fingers spreads its drain current by
+# A / sqrt(N W L). The parts of the rising edge's shift that go as one over
+# the gain NMOS current (the ramp at y, the output inverter's share of it and
+# the wait for the kick where the bank's feed is below that current) move by
+# that share.
 test size-hand-2 {the predicted sigma against a hand calculation from the Pelgrom coefficients} -body {
     set context [dict set ::size_context units r_switch 1e-3]
-    set pelgrom {n {vt 0.015 k 0.0095 correlation 0.9} p {vt 0.0055 k 0.0006 correlation 0.9}}
+    set pelgrom {n {id 0.013} p {id 0.0085}}
     set sigma [skew::predict::sigma $context $::second_candidate $pelgrom]
     set terms [dict get $sigma terms]
-    set step [dict get $terms gain n together step]
     set sum 0.0
     dict for {stage polarities} $terms {
-        dict for {polarity moves} $polarities {
-            dict for {move values} $moves {
-                set sum [expr {$sum + [dict get $values rise] ** 2}]
-            }
+        dict for {polarity values} $polarities {
+            set sum [expr {$sum + [dict get $values rise] ** 2}]
         }
     }
 
     # the gain NMOS term by hand
     set n [dict get $context devices n]
-    set shift [dict get [skew::predict::shift $context $::second_candidate] rise]
-    set stage_vt [expr {0.015 / sqrt(2 * 1.0 * 0.15)}]
-    set stage_k [expr {0.9 * 0.0095 / sqrt(2 * 1.0 * 0.15)}]
+    set spread [expr {0.013 / sqrt(2 * 1.0 * 0.15)}]
     set result [skew::predict::delays $context $::second_candidate]
-    set gate [lindex [dict get $result stall 7 x2] 1]
     set slope_7 [dict get $result stall 7 rise slope]
     set slope_0 [dict get $result stall 0 rise slope]
-    set ramp_share [expr {([dict get $result stall 7 rise ramp] - [dict get $result stall 0 rise ramp]
-        + 0.4 * 0.8 * 1.8 * (1 / $slope_7 - 1 / $slope_0)) * 1.25e9 * 360}]
-    set hand [expr {$ramp_share * (2 * $stage_vt / ($gate - [dict get $n vt]) - $stage_k)}]
-    list [format %.6f [lindex $step 0]] [format %.6f $stage_vt] \
+    set waits 0.0
+    foreach code {7 0} sign {1 -1} {
+        if {[dict get $result stall $code rise fed]} {
+            set waits [expr {$waits + $sign * [dict get $result stall $code rise wait]}]
+        }
+    }
+    set share [expr {([dict get $result stall 7 rise ramp] - [dict get $result stall 0 rise ramp]
+        + 0.4 * 0.8 * 1.8 * (1 / $slope_7 - 1 / $slope_0) + $waits) * 1.25e9 * 360}]
+    set hand [expr {-$share * $spread}]
+    list [format %.6g [dict get $terms gain n step]] [format %.6g [expr {$spread * [dict get $n kprime]}]] \
         [expr {abs(sqrt($sum) / [dict get $sigma rise] - 1) < 1e-9}] \
-        [expr {abs([dict get $terms gain n together rise] / $hand - 1) < 0.25}]
-} -result {0.027386 0.027386 1 1}
+        [expr {abs([dict get $terms gain n rise] / $hand - 1) < 0.25}]
+} -result [list [format %.6g [expr {0.013 / sqrt(0.3) * 4.52868e-05}]] [format %.6g [expr {0.013 / sqrt(0.3) * 4.52868e-05}]] 1 1]

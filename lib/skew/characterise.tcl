@@ -58,8 +58,9 @@ proc skew::characterise::command {arguments} {
         [expr {[dict get $result cgd_per_um] * 1e15}] [expr {[dict get $result cgs_per_um] * 1e15}] $path]
     if {$mismatch} {
         set spread [dict get $result mismatch]
-        puts [format "mismatch %s %s L=%g: A_VT %.4g mV um, A_k %.4g %% um, sigma VT %s mV, %d samples per area -> %s" \
+        puts [format "mismatch %s %s L=%g: A_VT %.4g mV um, A_k %.4g %% um, A_Id %.4g %% um, sigma VT %s mV, %d samples per area -> %s" \
             $corner $dev $L [expr {[dict get $spread pelgrom_vt] * 1e3}] [expr {[dict get $spread pelgrom_k] * 100}] \
+            [expr {[dict get $spread pelgrom_id] * 100}] \
             [join [lmap sigma [dict get $spread sigma_vt] {format %.3g [expr {$sigma * 1e3}]}] " and "] \
             [dict get $spread samples] [dict get $spread run]]
     }
@@ -228,6 +229,7 @@ proc skew::characterise::mismatch_run {library corner device polarity width leng
         for {set index 0} {$index <= $steps} {incr index} {
             lappend vgs [dict get $figures gate_$index]
         }
+        set middle [expr {$steps / 2}]
         dict for {size fingers} [dict get $mismatch_plan fingers] {
             for {set sample 0} {$sample < $count} {incr sample} {
                 set currents {}
@@ -239,6 +241,7 @@ proc skew::characterise::mismatch_run {library corner device polarity width leng
                 }
                 lappend vts($size) [dict get $law vt]
                 lappend kprimes($size) [dict get $law kprime]
+                lappend drains($size) [lindex $currents $middle]
             }
         }
     }
@@ -247,8 +250,11 @@ proc skew::characterise::mismatch_run {library corner device polarity width leng
     set sigma_vt {}
     set sigma_k {}
     set correlation {}
+    set sigma_id {}
     dict for {size fingers} [dict get $mismatch_plan fingers] {
         lappend correlation [correlation $vts($size) $kprimes($size)]
+        lassign [spread $drains($size)] mean sigma
+        lappend sigma_id [expr {$sigma / $mean}]
         lappend areas [expr {$fingers * $width * $length}]
         lappend sigma_vt [lindex [spread $vts($size)] 1]
         lassign [spread $kprimes($size)] mean sigma
@@ -259,9 +265,11 @@ proc skew::characterise::mismatch_run {library corner device polarity width leng
     }
     set pelgrom_vt [dict get [pelgrom $areas $sigma_vt "sigma VT"] coefficient]
     set pelgrom_k [dict get [pelgrom $areas $sigma_k "sigma k'"] coefficient]
+    set pelgrom_id [dict get [pelgrom $areas $sigma_id "sigma Id"] coefficient]
     return [dict create seeds $seeds samples [expr {$count * [llength $seeds]}] areas $areas \
         sigma_vt $sigma_vt sigma_k $sigma_k pelgrom_vt $pelgrom_vt pelgrom_k $pelgrom_k \
-        correlation $correlation run [skew::build_dir run $folder]]
+        correlation $correlation sigma_id $sigma_id pelgrom_id $pelgrom_id gate [lindex $vgs $middle] \
+        run [skew::build_dir run $folder]]
 }
 
 # Identical samples leave a spread of rounding noise, not zero, so the VT
@@ -397,6 +405,9 @@ proc skew::characterise::to_json {result} {
             mismatch_sigma_k_rel [{*}$pair [dict get $spread sigma_k]] \
             pelgrom_vt_v_um [{*}$number [dict get $spread pelgrom_vt]] \
             pelgrom_k_um [{*}$number [dict get $spread pelgrom_k]] \
+            mismatch_id_gate_v [{*}$number [dict get $spread gate]] \
+            mismatch_sigma_id_rel [{*}$pair [dict get $spread sigma_id]] \
+            pelgrom_id_um [{*}$number [dict get $spread pelgrom_id]] \
             mismatch_correlation [{*}$pair [dict get $spread correlation]] \
             mismatch_run [json::write string [dict get $spread run]]
     }
@@ -462,7 +473,8 @@ proc skew::characterise::mismatch {corner device length} {
     set text [skew::read_text $path "the characterisation"]
     lassign [skew::read_json $path "the characterisation"] values quoted
 
-    foreach {key sign} {pelgrom_vt_v_um positive pelgrom_k_um not_negative mismatch_samples whole} {
+    foreach {key sign} {pelgrom_vt_v_um positive pelgrom_k_um not_negative pelgrom_id_um positive
+            mismatch_id_gate_v positive mismatch_samples whole} {
         set value [member $path $values $key]
         if {$key in $quoted || ![finite $value]} {
             skew::run_error "$path gives $key as \"$value\", which is not a finite number. Run make char."
@@ -498,7 +510,8 @@ proc skew::characterise::mismatch {corner device length} {
         skew::run_error "$path gives $samples samples for [llength $seeds] seeds, which is not the same number for each seed. Run make char."
     }
     set fingers [dict values [dict get $mismatch_plan fingers]]
-    foreach {key sign} {mismatch_areas_um2 positive mismatch_sigma_vt_v positive mismatch_sigma_k_rel not_negative} {
+    foreach {key sign} {mismatch_areas_um2 positive mismatch_sigma_vt_v positive mismatch_sigma_k_rel not_negative
+            mismatch_sigma_id_rel positive} {
         set list [numbers $path $text $values $quoted $key]
         if {[llength $list] != [llength $fingers]} {
             skew::run_error "$path gives $key as \"$list\", where it needs [llength $fingers] numbers. Run make char."
@@ -533,7 +546,8 @@ proc skew::characterise::mismatch {corner device length} {
     }
 
     return [dict create pelgrom_vt_v_um [dict get $values pelgrom_vt_v_um] \
-        pelgrom_k_um [dict get $values pelgrom_k_um] samples $samples correlation [lindex $correlation 0]]
+        pelgrom_k_um [dict get $values pelgrom_k_um] samples $samples correlation [lindex $correlation 0] \
+        pelgrom_id_um [dict get $values pelgrom_id_um]]
 }
 
 proc skew::characterise::member {path values key} {

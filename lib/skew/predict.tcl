@@ -172,8 +172,9 @@ proc skew::predict::delays {context candidate {vdd {}} {vdda {}}} {
             $c_x1 $c_x2 $c_y $cde_total $cgd_gain $c_bank 1.0]
         set shield 1.0
         if {$c_bank > 0} {
-            set ramp [expr {max([dict get $stall rise ramp], [dict get $stall fall ramp])}]
-            set shield [expr {1.0 / (1.0 + $unit_switch * $cmim / max($ramp, 1e-15))}]
+            set stalled [expr {max([dict get $stall rise kick] + [dict get $stall rise ramp],
+                [dict get $stall fall kick] + [dict get $stall fall ramp])}]
+            set shield [expr {1.0 / (1.0 + $unit_switch * $cmim / max($stalled, 1e-15))}]
             set stall [stall $stage $candidate $vdda $trip $trip_output $period \
                 $c_x1 $c_x2 $c_y $cde_total $cgd_gain $c_bank $shield]
         }
@@ -225,9 +226,9 @@ proc skew::predict::drive {device units vgs vds} {
 # the bank is not yet multiplied). Then x2 stays near the top of its kick and
 # y ramps at the gain device's current at that gate voltage (eq. 6) into the
 # bank and y, while the sizing stage feeds the bank's Miller current through
-# Cde from x1's remaining headroom. The slower of the two sets the ramp. y
-# starts from where the previous half period left it, plus the kick that the
-# bank carries through from x2.
+# Cde. The slower of the two sets the ramp, joined by a fourth-power norm so
+# that the change of regime is smooth. y starts from where the previous half
+# period left it, plus the kick that the bank carries through from x2.
 proc skew::predict::stall {stage candidate vdda trip trip_output period c_x1 c_x2 c_y cde cgd_gain c_bank shield} {
     variable ln2
     set gain [dict get $candidate gain]
@@ -247,10 +248,6 @@ proc skew::predict::stall {stage candidate vdda trip trip_output period c_x1 c_x
 
     set figures {}
     foreach {edge gate driver} [list rise $high p fall $low n] {
-        # y cannot turn round before x2 has finished its kick, up to the
-        # kick's 90% point, for the bank's share of the capacitance at y
-        set kick [expr {$ln2 * [dict get $stage sizing req_$driver] / $sizing * $c_kick
-            * (1 + (log(10) / $ln2 - 1) * $coupled / $c_ramp)}]
         if {$edge eq "rise"} {
             set current [expr {[drive $nmos $gain $gate [expr {0.75 * $vdda}]]
                 - [drive $pmos $gain [expr {$vdda - $gate}] [expr {0.25 * $vdda}]]}]
@@ -258,15 +255,24 @@ proc skew::predict::stall {stage candidate vdda trip trip_output period c_x1 c_x
             set current [expr {[drive $pmos $gain [expr {$vdda - $gate}] [expr {0.75 * $vdda}]]
                 - [drive $nmos $gain $gate [expr {0.25 * $vdda}]]}]
         }
+
+        # While x2 is kicked, the bank feeds y the wrong way with coupled
+        # dx2/dt, and y turns round only once the gain device outpulls that.
+        # The wait runs up to the kick's 90% point when the feed matches
+        # the gain device's current, and shrinks in proportion below it.
+        set step [expr {$ln2 * [dict get $stage sizing req_$driver] / $sizing * $c_kick}]
+        set feed_through [expr {$coupled * 0.8 * $swing / ($step * log(9) / $ln2)}]
+        set kick [expr {$step * (1 + (log(10) / $ln2 - 1) * min(1.0, $feed_through / max($current, 1e-9)))}]
         set gain_slope [expr {max($current, 1e-9) / $c_ramp}]
 
-        # the sizing stage feeds the bank's Miller current at its average
-        # current over a half swing, vdda / 2 Req
-        set feed [expr {$vdda / (2.0 * [dict get $stage sizing req_$driver] / $sizing)}]
+        # the sizing stage feeds the bank's Miller current at its saturation
+        # current, with x1 halfway to its rail
+        set feed [drive [dict get $stage sizing [expr {$driver eq "p" ? "pmos" : "nmos"}]] $sizing $vdda [expr {$vdda / 2}]]
         set sizing_slope [expr {$coupled > 0 ? $feed / $coupled : Inf}]
         set slope [expr {$sizing_slope == Inf ? $gain_slope
-            : 1.0 / sqrt(1.0 / $gain_slope ** 2 + 1.0 / $sizing_slope ** 2)}]
-        dict set figures $edge [dict create kick $kick slope $slope gain_slope $gain_slope \
+            : (1.0 / $gain_slope ** 4 + 1.0 / $sizing_slope ** 4) ** -0.25}]
+        dict set figures $edge [dict create kick $kick wait [expr {$kick - $step}] \
+            fed [expr {$feed_through < $current}] slope $slope gain_slope $gain_slope \
             sizing_slope $sizing_slope limit [expr {$sizing_slope < $gain_slope ? "sizing" : "gain"}] \
             bump [expr {max(0.0, $divided - $slope * $kick)}] current $current]
     }
@@ -449,11 +455,11 @@ proc skew::predict::shift {context candidate} {
     return [dict create mean [phase [expr {($rise + $fall) / 2.0}] $freq] rise [phase $rise $freq]]
 }
 
-# Mismatch sigma of the code-111 shift. Each stage's devices move by one
-# Pelgrom sigma of their own area (units x W x L), one stage and device at a
-# time, and the shifts add in quadrature. The kit draws one threshold shift
-# per device, which moves the fitted VT and k' together, so VT moves with its
-# correlated share of k', and the rest of k' moves alone.
+# Mismatch sigma of the code-111 shift. The kit draws one threshold shift per
+# device, and what the delay sees of it is the spread of the drain current
+# near x2's level, so each stage's devices move by one Pelgrom sigma of that
+# current for their own area (units x W x L), as a change of k', one stage
+# and device at a time, and the shifts add in quadrature.
 proc skew::predict::sigma {context candidate pelgrom} {
     variable stages
     set terms {}
@@ -463,32 +469,19 @@ proc skew::predict::sigma {context candidate pelgrom} {
         foreach polarity {n p} {
             set device [dict get $context devices $polarity]
             set area [expr {$count * [dict get $device w] * [dict get $device l]}]
-            set correlation [dict get $pelgrom $polarity correlation]
-            set spread_vt [expr {[dict get $pelgrom $polarity vt] / sqrt($area)}]
-            set spread_k [expr {[dict get $pelgrom $polarity k] / sqrt($area) * [dict get $device kprime]}]
-            set moves [dict create \
-                together [list $spread_vt [expr {$correlation * $spread_k}]] \
-                kprime [list 0.0 [expr {sqrt(max(0.0, 1 - $correlation ** 2)) * $spread_k}]]]
-            dict for {move amounts} $moves {
-                lassign $amounts step_vt step_k
-                if {$step_vt == 0 && $step_k == 0} {
-                    continue
-                }
-                set shifts {}
-                foreach sign {1 -1} {
-                    set moved [dict replace $device \
-                        vt [expr {[dict get $device vt] + $sign * $step_vt}] \
-                        kprime [expr {[dict get $device kprime] + $sign * $step_k}]]
-                    set trial [dict replace $context stage_devices [dict create $stage [dict create $polarity $moved]]]
-                    lappend shifts [shift $trial $candidate]
-                }
-                foreach edge {mean rise} {
-                    set change [expr {([dict get [lindex $shifts 0] $edge] - [dict get [lindex $shifts 1] $edge]) / 2.0}]
-                    dict set terms $stage $polarity $move $edge $change
-                    dict set sums $edge [expr {[dict get $sums $edge] + $change ** 2}]
-                }
-                dict set terms $stage $polarity $move step [list $step_vt $step_k]
+            set step [expr {[dict get $pelgrom $polarity id] / sqrt($area) * [dict get $device kprime]}]
+            set shifts {}
+            foreach sign {1 -1} {
+                set moved [dict replace $device kprime [expr {[dict get $device kprime] + $sign * $step}]]
+                set trial [dict replace $context stage_devices [dict create $stage [dict create $polarity $moved]]]
+                lappend shifts [shift $trial $candidate]
             }
+            foreach edge {mean rise} {
+                set change [expr {([dict get [lindex $shifts 0] $edge] - [dict get [lindex $shifts 1] $edge]) / 2.0}]
+                dict set terms $stage $polarity $edge $change
+                dict set sums $edge [expr {[dict get $sums $edge] + $change ** 2}]
+            }
+            dict set terms $stage $polarity step $step
         }
     }
     return [dict create mean [expr {sqrt([dict get $sums mean])}] rise [expr {sqrt([dict get $sums rise])}] terms $terms]

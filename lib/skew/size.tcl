@@ -200,8 +200,7 @@ proc skew::size::pelgrom {corner} {
     set figures [dict create]
     foreach {polarity device} {n nfet_01v8 p pfet_01v8} {
         set values [skew::characterise::mismatch $corner $device $length]
-        dict set figures $polarity [dict create vt [dict get $values pelgrom_vt_v_um] k [dict get $values pelgrom_k_um] \
-            correlation [dict get $values correlation]]
+        dict set figures $polarity [dict create id [dict get $values pelgrom_id_um]]
     }
     return $figures
 }
@@ -442,11 +441,23 @@ proc skew::size::rank {evaluated} {
     return $ranked
 }
 
+# The ranked list keeps the best of each core, so that the confirmation step
+# sees different designs rather than one core with other buffers.
 proc skew::size::choose {evaluated request screened} {
     variable ranked_kept
     set ranked [rank $evaluated]
     set chosen [lindex $ranked 0]
-    return [dict create chosen $chosen ranked [lrange $ranked 0 $ranked_kept-1] \
+    set distinct {}
+    set cores {}
+    foreach figures $ranked {
+        set core [dict remove [dict get $figures candidate] input output]
+        if {$core in $cores} {
+            continue
+        }
+        lappend cores $core
+        lappend distinct $figures
+    }
+    return [dict create chosen $chosen ranked [lrange $distinct 0 $ranked_kept-1] \
         screened $screened evaluated [llength $evaluated]]
 }
 
@@ -689,14 +700,11 @@ proc skew::size::json_candidate {figures bits} {
         foreach corner {tt ss_hot} {
             set terms {}
             dict for {stage polarities} [dict get $figures sigma $corner terms] {
-                dict for {polarity moves} $polarities {
-                    dict for {move values} $moves {
-                        lappend terms [json::write object stage [json::write string $stage] \
-                            device [json::write string $polarity] move [json::write string $move] \
-                            vt_step_v [format %.6g [lindex [dict get $values step] 0]] \
-                            kprime_step [format %.6g [lindex [dict get $values step] 1]] \
-                            mean_deg [format %.5f [dict get $values mean]] rise_deg [format %.5f [dict get $values rise]]]
-                    }
+                dict for {polarity values} $polarities {
+                    lappend terms [json::write object stage [json::write string $stage] \
+                        device [json::write string $polarity] \
+                        kprime_step [format %.6g [dict get $values step]] \
+                        mean_deg [format %.5f [dict get $values mean]] rise_deg [format %.5f [dict get $values rise]]]
                 }
             }
             lappend sigma $corner [json::write object mean_deg [format %.4f [dict get $figures sigma $corner mean]] \

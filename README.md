@@ -69,4 +69,4 @@ The method and the figures are in `doc/characterisation.rst` and `doc/sizing.rst
 
 ## Status
 
-All six leaf cells (`sizing_inverter`, `gain_inverter`, `buffer_inverter`, `transmission_gate`, `mim_unit`, `feedback_resistor`) pass DRC, LVS and extraction in `signoff run`. `skew characterise` fits the devices and their mismatch at the three corners, and `skew size` writes a sized netlist of the block. Its choice misses the 45 deg range at ff_cold in a check simulation (`doc/sizing.rst`). The tiled block and the benches are not built yet, so the verdict is `SIGNOFF OPEN`, and `signoff/pending` lists every open row.
+All six leaf cells (`sizing_inverter`, `gain_inverter`, `buffer_inverter`, `transmission_gate`, `mim_unit`, `feedback_resistor`) pass DRC, LVS and extraction in `signoff run`. `skew characterise` fits the devices and their mismatch at the three corners, and `skew size` writes a sized netlist of the block. A check simulation of its choice is in `doc/sizing.rst`. The tiled block and the benches are not built yet, so the verdict is `SIGNOFF OPEN`, and `signoff/pending` lists every open row.
