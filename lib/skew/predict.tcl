@@ -134,7 +134,6 @@ proc skew::predict::delays {context candidate {vdd {}} {vdda {}}} {
     set cmim [dict get $units c_mim]
     dict with candidate {}
 
-    set trip [dict get $stage gain trip]
     set trip_output [dict get $stage output trip]
     set unit_switch [expr {[dict get $units r_switch] / $gates}]
     set switches [expr {[::tcl::mathop::+ {*}$bits] * $gates}]
@@ -168,14 +167,14 @@ proc skew::predict::delays {context candidate {vdd {}} {vdda {}}} {
         }
 
         # the x1 edge kicks x2 through Cde while y still sits at its rail
-        set stall [stall $stage $candidate $vdda $trip $trip_output $period \
+        set stall [stall $stage $candidate $vdda $trip_output $period \
             $c_x1 $c_x2 $c_y $cde_total $cgd_gain $c_bank 1.0]
         set shield 1.0
         if {$c_bank > 0} {
             set stalled [expr {max([dict get $stall rise kick] + [dict get $stall rise ramp],
                 [dict get $stall fall kick] + [dict get $stall fall ramp])}]
             set shield [expr {1.0 / (1.0 + $unit_switch * $cmim / max($stalled, 1e-15))}]
-            set stall [stall $stage $candidate $vdda $trip $trip_output $period \
+            set stall [stall $stage $candidate $vdda $trip_output $period \
                 $c_x1 $c_x2 $c_y $cde_total $cgd_gain $c_bank $shield]
         }
 
@@ -229,7 +228,7 @@ proc skew::predict::drive {device units vgs vds} {
 # Cde. The slower of the two sets the ramp, joined by a fourth-power norm so
 # that the change of regime is smooth. y starts from where the previous half
 # period left it, plus the kick that the bank carries through from x2.
-proc skew::predict::stall {stage candidate vdda trip trip_output period c_x1 c_x2 c_y cde cgd_gain c_bank shield} {
+proc skew::predict::stall {stage candidate vdda trip_output period c_x1 c_x2 c_y cde cgd_gain c_bank shield} {
     variable ln2
     set gain [dict get $candidate gain]
     set sizing [dict get $candidate sizing]

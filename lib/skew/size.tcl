@@ -229,11 +229,10 @@ proc skew::size::rf_segments {context candidate} {
 }
 
 # Rows as {name corner value limit sense}, sense min or max
-proc skew::size::rows {request figures} {
+proc skew::size::rows {figures} {
     variable limits
     variable settling_budget
     set rows {}
-    set period [expr {1.0 / [dict get $request freq]}]
     set target [dict get $figures target]
     dict for {corner values} [dict get $figures corners] {
         foreach {edge suffix} {mean "" rise _rise} {
@@ -299,7 +298,7 @@ proc skew::size::evaluate {contexts pelgrom request candidate {with_sigma 0} {co
     }
     dict set figures margin $margin
     dict set figures target [expr {[dict get $request range] + $margin}]
-    set rows [rows $request $figures]
+    set rows [rows $figures]
     set missed {}
     set worst Inf
     set worst_rest Inf
@@ -318,7 +317,6 @@ proc skew::size::evaluate {contexts pelgrom request candidate {with_sigma 0} {co
     dict set figures worst $worst
     dict set figures worst_rest $worst_rest
     dict set figures excursion [worst_excursion $figures]
-    dict set figures reach [reach $figures]
     return $figures
 }
 
@@ -329,14 +327,6 @@ proc skew::size::worst_excursion {figures} {
         set worst [expr {max($worst, [dict get $values excursion over], [dict get $values excursion under])}]
     }
     return $worst
-}
-
-# the ff_cold range of the weaker of the mean and rising edge
-proc skew::size::reach {figures} {
-    if {![dict exists $figures corners ff_cold]} {
-        return 0.0
-    }
-    return [expr {min([dict get $figures corners ff_cold mean range], [dict get $figures corners ff_cold rise range])}]
 }
 
 # The search in three passes: the core at fixed buffers, then the buffers
