@@ -7,12 +7,14 @@
 namespace eval skew::predict {
     variable ln2 [expr {log(2)}]
 
-    # the transistor leaves and the supply each one sits on
+    # the transistor leaves, the supply each one sits on, and whether its
+    # trip point and gain are read (the gain stage's Miller factor, the output
+    # inverter's threshold on the ramp at y)
     variable stages {
-        input {supply vdd}
-        sizing {supply vdda}
-        gain {supply vdda}
-        output {supply vdd}
+        input {supply vdd trip 0}
+        sizing {supply vdda trip 0}
+        gain {supply vdda trip 1}
+        output {supply vdd trip 1}
     }
 
     # The benches drive clk_in with 30 ps edges. A stage's delay grows by
@@ -24,8 +26,7 @@ namespace eval skew::predict {
 # Saturation current of one unit finger, eq. 6 with the output slope
 proc skew::predict::current {device vgs vds} {
     dict with device {}
-    set overdrive [expr {max(0.0, $vgs - $vt)}]
-    return [expr {$kprime / 2.0 * $w / $l * $overdrive ** 2 * (1 + $lambda * $vds)}]
+    return [skew::fit::saturation_current $kprime $vt $lambda $w $l $vgs $vds]
 }
 
 # Equivalent resistance of one unit finger switching a full swing of vdd.
@@ -107,7 +108,8 @@ proc skew::predict::stage_figures {context vdd vdda} {
         }
         set nmos [dict get $devices n]
         set pmos [dict get $devices p]
-        dict set figures $stage [dict merge [unit_caps $nmos $pmos] [gain $nmos $pmos $supply] \
+        set trip [expr {[dict get $properties trip] ? [gain $nmos $pmos $supply] : {}}]
+        dict set figures $stage [dict merge [unit_caps $nmos $pmos] $trip \
             [dict create req_n [req $nmos $supply] req_p [req $pmos $supply] supply $supply nmos $nmos pmos $pmos]]
     }
     return $figures
