@@ -87,10 +87,15 @@ order of work that will carry them.
      - Discard five Rf(Cde + bank) time constants at the slowest corner and
        simulate one spare period. Pair edges within one period, and fail on a
        late or missing edge and on x2 drift between windows.
-     - tests of the measurement code with a late edge, a missing edge and an
-       unsettled bias, each of which must fail (planned, stage 3: ``skew
-       size`` and schematic benches)
-     - planned
+     - * ``benches/phase.sp`` discards five Rf (Cde + bank) at ss_hot,
+         written by ``skew size`` into ``build/netlist/phase_bench.spice``,
+         and simulates one spare period (``doc/phase_bench.rst``)
+       * ``tests/phase.test`` on a stand-in with known delays: an output too
+         slow to follow, an output that never moves and an x2 mean drifting
+         3.1 mV each give a failed measure, and 2.9 mV passes. A steady
+         delay just past one period is read as the delay less a period,
+         which stands as ``misses:test:phase-fail-4``
+     - partly covered
    * - R6
      - An open Rf is not caught by the rows first named
      - The DC x2 bias reads 0.498 of VDDA, inside the nominal 0.458 to 0.504.
@@ -196,11 +201,16 @@ order of work that will carry them.
      - One inverter in each buffer, and a sizer that carries the wiring
        allowance and requires y to finish its swing before the next edge.
        The second cut gave 0.57 to 1.48 LSB.
-     - * step rows on the schematic, with the allowance in the sizer's model
-         (planned, stage 3: ``skew size`` and the phase deck)
+     - * the sizer's y reach row, and the step rows of ``benches/phase.sp``
+         in the sizer's confirmation with the allowance on a copy of the
+         netlist (``make size``, run ``build/run/size-confirm-0-ss_hot``):
+         the choice gives 0.60 to 1.44 LSB (mean) and 0.60 to 1.49 LSB
+         (rise) at ss_hot. The second cut gives 0.46 to 1.59 and 0.49 to
+         1.54 LSB in the same bench (``build/run/size-confirm-second_cut-0-ss_hot``,
+         ``doc/sizing.rst``)
        * the same rows after extraction (planned, stage 4: block through
          ``signoff run``)
-     - planned
+     - partly covered
    * - W2
      - The supply sensitivity fails once wiring is counted
      - First cut with 10 fF on every node: 0.56 ps/mV for the mean edge and
@@ -208,11 +218,15 @@ order of work that will carry them.
      - high
      - The same shorter chain, and a sizer constraint from the total delay at
        ss_hot over all codes. The second cut gave 0.39 and 0.41 ps/mV.
-     - * supply bench over all codes and both edges (planned, stage 3:
-         ``skew size`` and schematic benches)
-       * sizer constraint on the predicted ss_hot sensitivity (planned,
-         stage 3)
-     - planned
+     - * the sizer's confirmation runs ``benches/phase.sp`` at ss_hot with
+         both supplies 50 mV up and down, over all codes and both edges
+         (``make size``, runs ``build/run/size-confirm-0-ss_hot_high`` and
+         ``-ss_hot_low``): 0.424 ps/mV for the choice at code 110, falling
+         edge, and 0.416 ps/mV for the second cut
+       * the sizer's constraint on the predicted ss_hot sensitivity
+         (``doc/sizing.rst``)
+       * the supply bench in ``signoff run`` (planned, the block's benches)
+     - partly covered
    * - W3
      - The rising edge alone fails the Monte Carlo sigma
      - First cut, 40 seeds: the rising-edge code-111 shift had a sigma of
@@ -221,11 +235,16 @@ order of work that will carry them.
      - medium
      - The mc bench reports both edges, each held to 1.5 deg at tt and at
        ss_hot. The shorter chain gave 0.96 and 1.12 deg.
-     - * ``mc_sigma_rise``, ``mc_sigma_ss`` and ``mc_sigma_ss_rise`` rows
-         (planned, stage 5: Monte Carlo)
-       * the sizer's predicted sigma for both edges at tt and ss_hot
-         (planned, stage 3)
-     - planned
+     - * the sizer's predicted sigma for both edges at tt and ss_hot, held to
+         1.5 deg in its rows (``make size``: 0.42 and 0.63 deg at tt, 0.65
+         and 0.65 deg at ss_hot for the choice)
+       * 12 tt_mm seeds of the choice in ``benches/study/sized_mc.tcl``
+         (run ``build/study/mcchoice``): 0.56 deg (mean) and 0.72 deg
+         (rise). The phase bench does not run mismatch, so the confirmation
+         keeps the predicted sigma
+       * ``mc_sigma_rise``, ``mc_sigma_ss`` and ``mc_sigma_ss_rise`` rows
+         with 40 seeds (planned, the block's benches)
+     - partly covered
    * - W4
      - The Miller kick drives y below ground at ff_cold
      - Every point tried drives y 0.45 to 0.57 V below ground at ff_cold,
@@ -234,11 +253,15 @@ order of work that will carry them.
      - medium
      - None found yet. The sizer holds the y rows as a constraint and reports
        the nearest candidate when nothing meets them.
-     - * ``y_over_rail`` and ``y_under_rail`` rows of the phase bench
-         (planned, stage 3: ``skew size`` and the phase deck)
-       * the sizer's y constraint and its report of the nearest candidate
-         (planned, stage 3)
-     - open
+     - * ``y_over_rail_v`` and ``y_under_rail_v`` of ``benches/phase.sp`` in
+         the sizer's confirmation (``make size``, runs
+         ``build/run/size-confirm-0-CORNER``): the choice keeps y within
+         0.24 V of both rails at every corner, where the second cut goes
+         0.54 V below VSS at ff_cold
+       * the sizer's y rows and its report of the nearest candidate
+         (``doc/sizing.rst``)
+       * the same rows after extraction (planned, stage 4)
+     - partly covered
    * - V1
      - The y constraint had no way out
      - Settled, the second cut drives y 0.49 V below VSS at tt and 0.56 V at
@@ -265,8 +288,13 @@ order of work that will carry them.
      - * ``skew::predict`` runs each stage at the shifted supplies, and the
          stall's ramp ends at the output inverter's own trip point on VDD
          (``doc/sizing.rst``)
-       * prediction against the supply bench at codes 000 and 111 at
-         ss_hot, within 25% (planned, stage 3: ``skew size`` confirmation)
+       * ``size-confirm-7`` in ``tests/size.test`` runs ``benches/phase.sp``
+         at ss_hot with both supplies 50 mV up and down on the choice, and
+         compares codes 000 and 111, both edges, with the prediction. Code
+         111 is within 5%, and code 000 is 24% (falling edge) and 26.5%
+         (rising edge) low, which stands as ``misses:test:size-confirm-7``
+       * the sizer chooses from the simulated sensitivity (``make size``:
+         predicted 0.444 ps/mV, simulated 0.424 ps/mV)
      - partly covered
    * - V3
      - The second cut's figures came from unsettled records
@@ -278,7 +306,10 @@ order of work that will carry them.
      - * the sizer picks the largest Rf whose 5 Rf (Cde + bank) at ss_hot
          stays within 75 ns, and prints the settling row
          (``doc/sizing.rst``)
-       * the x2 drift check in every deck (planned, stage 3: the phase deck)
+       * the x2 drift check of ``benches/phase.sp`` (3 mV between the 8
+         periods before the window and the window; ``phase-fail-3`` in
+         ``tests/phase.test``). The choice drifts 0.67 mV at ss_hot
+         (``build/run/size-confirm-0-ss_hot``)
        * CI wall time on a clean clone (planned, stage 4: block through
          ``signoff run``)
      - partly covered

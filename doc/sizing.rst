@@ -6,8 +6,10 @@ shifter paper (Sections 2.2 and 2.3) into unit counts, a netlist and a report.
 It reads the characterisations of both devices at tt, ss_hot and ff_cold
 (``make char``, with the mismatch coefficients), reads the switch, Rf segment
 and MIM unit from their leaf schematics at each corner with one small ngspice
-run, searches the counts, and writes ``build/size/miller.json`` and
-``build/netlist/phase_shifter.spice``. ``make size`` runs
+run, searches the counts, runs the best candidates through the phase bench,
+and writes ``build/size/miller.json``, ``build/netlist/phase_shifter.spice``
+and the bench parameters ``build/netlist/phase_bench.spice``. ``make size``
+runs
 
 ::
 
@@ -20,7 +22,10 @@ ahead of it. The wiring allowance (10 fF on a, x1, x2, y, the three bank
 nodes and clk_out, set with ``-wiring``) lives only in the predictor. A study
 or bench that wants it adds it to a copy. ``-counts`` evaluates one given
 candidate instead of searching, and ``-tag NAME`` writes its outputs beside
-the chosen ones (``miller-NAME.json``, ``phase_shifter-NAME.spice``).
+the chosen ones (``miller-NAME.json``, ``phase_shifter-NAME.spice``,
+``phase_bench-NAME.spice``). ``-predict-only`` leaves out the simulation, and
+the report and the JSON (``"rests_on": "prediction"``) then say that the
+choice rests on prediction alone.
 
 Predictor
 ---------
@@ -92,17 +97,50 @@ every row it misses. The JSON keeps the ten best with their figures for the
 confirmation step, one for each core, so that a core does not fill the list
 with its buffer variants.
 
+Confirmation by simulation
+--------------------------
+
+The predictor cannot see everything that decides this design at ss_hot, so
+the last step runs the three best candidates of the ranked list (three
+different cores) through ``benches/phase.sp`` (``doc/phase_bench.rst``). Each
+runs at tt, ss_hot and ff_cold, and at ss_hot with both supplies 50 mV up and
+down, with the wiring allowance added to a copy of its netlist and its own
+settling count. That is five runs of eight codes for each candidate, each in
+its own folder (``build/run/size-confirm-N-RUN``, with ``-TAG`` after
+``confirm`` when a tag is given), with one ngspice thread each and at most 8
+at once, or as many as the machine has cores if fewer.
+
+The simulated rows are the bench's range, steps (both edges), supply current,
+FFT agreement and y excursion at each corner, and the largest delay change per
+mV over the codes and both edges at ss_hot. The range is held to the same
+target as in prediction, 45 deg plus three predicted sigmas. A run with a
+failed measure misses a row of its own for that corner. The settling time and
+the sigma rows stay predicted, because the bench runs neither. The candidates
+are ranked again on these rows in the same way, and the first is written.
+When it misses a row, the report names each one with its figure, its limit
+and how far short it is, and the JSON says ``"meets_every_row": false``. A run
+that fails in ngspice stops the sizer with the run's folder, and nothing is
+written.
+
+The report prints the predicted and the simulated phase of every code at
+every corner for the mean and the rising edge, the prediction error at tt,
+and the figures side by side. The JSON keeps them under ``simulated`` for
+each confirmed candidate, with the per-code supply sensitivity of both.
+
 Choice
 ------
 
-Every predicted figure below comes from ``make size`` (the report and
-``build/size/miller.json``), and the second cut's from
+Every figure below comes from ``make size`` (the report,
+``build/size/miller.json`` and the runs ``build/run/size-confirm-0-RUN``), and
+the second cut's from
 
 ::
 
     bin/skew size -freq 1.25e9 -range 45 -bits 3 -vdd 1.8 -topology miller \
         -counts "sizing=8 gain=2 cde=40 gates=1 input=4 output=2 rf_segments=8 neutral=0 bit0=1 bit1=2 bit2=4" \
         -tag second_cut
+
+(runs ``build/run/size-confirm-second_cut-0-RUN``).
 
 .. list-table::
    :header-rows: 1
@@ -157,10 +195,112 @@ supply current at tt and the ss_hot sensitivity. Its settling time is
 cut misses its settling time (145.6 ns), the ff_cold range target, the ss_hot
 steps and y reach, the y rows and the sigma rows in prediction.
 
-Check by simulation
--------------------
+The phase bench gives the choice these phases from code 000, in degrees, mean
+edge and rising edge of clk_out (runs ``build/run/size-confirm-0-tt``,
+``-ss_hot`` and ``-ff_cold``):
 
-``benches/study/sized_delay.tcl`` runs a netlist at one corner, code by code,
+=====  =============  =============  =============
+code   tt             ss_hot         ff_cold
+=====  =============  =============  =============
+001    12.7 / 11.5    21.0 / 19.9    7.9 / 7.0
+010    25.7 / 24.4    42.6 / 41.9    15.6 / 14.3
+011    37.5 / 36.2    59.2 / 58.6    22.7 / 21.2
+100    49.7 / 49.3    74.4 / 74.0    30.0 / 28.8
+101    59.2 / 59.1    85.5 / 84.9    36.2 / 35.1
+110    67.9 / 68.3    96.0 / 94.9    42.3 / 41.4
+111    75.2 / 75.8    104.9 / 103.8  47.6 / 46.9
+=====  =============  =============  =============
+
+The bench's figures for both designs, mean edge and rising edge (the second
+cut's runs are ``build/run/size-confirm-second_cut-0-RUN``):
+
+==========================  ===============  ===============  ===============  ===============  ===============  ===============
+simulated                   choice tt        choice ss_hot    choice ff_cold   second cut tt    second cut ss    second cut ff
+==========================  ===============  ===============  ===============  ===============  ===============  ===============
+range (deg)                 75.2 / 75.8      104.9 / 103.8    47.6 / 46.9      86.3 / 86.5      109.5 / 111.5    56.5 / 56.2
+smallest step (LSB)         0.68 / 0.69      0.60 / 0.60      0.79 / 0.82      0.66 / 0.66      0.46 / 0.49      0.74 / 0.77
+largest step (LSB)          1.21 / 1.21      1.44 / 1.49      1.16 / 1.14      1.26 / 1.30      1.59 / 1.54      1.18 / 1.20
+supply current (mA)         1.210            0.917            1.290            0.744            0.596            0.808
+FFT agreement (deg)         1.09             2.86             0.61             1.34             3.06             0.78
+duty cycle (%)              50.8 to 51.9     51.0 to 51.7     51.2 to 52.1     51.2 to 51.7     50.2 to 51.6     51.5 to 52.0
+y over / under rail (V)     0.16 / 0.23      0.09 / 0.05      0.18 / 0.24      0.13 / 0.44      0.02 / 0.06      0.24 / 0.54
+x2 drift (mV)               0.11             0.67             0.00             0.09             0.23             0.02
+==========================  ===============  ===============  ===============  ===============  ===============  ===============
+
+At ss_hot with both supplies 50 mV up and down (runs
+``build/run/size-confirm-0-ss_hot_high`` and ``-ss_hot_low``), the largest
+delay change is 0.424 ps/mV for the choice, at code 110 on the falling edge,
+against 0.444 ps/mV predicted. The second cut gives 0.416 ps/mV at code 011, falling edge, against 0.499 ps/mV predicted.
+
+The choice meets every row of the specification in the bench but one. Its
+ff_cold range is above 45 deg on both edges, but the rising edge's 46.88 deg
+is 0.01 deg short of the sizer's target of 46.89 deg (45 deg plus three
+predicted sigmas), so the sizer marks it. Its steps stay within 0.60 to
+1.49 LSB, its sensitivity is 15% inside the limit, and y stays within
+0.24 V of both rails. It misses the FFT agreement, 1.09 deg at tt and
+2.86 deg at ss_hot against 1.0 deg. So do the other two candidates (1.63 and
+3.75 deg with a 2-unit output inverter, 1.18 and 2.95 deg with Cde 40) and
+the second cut (1.34 and 3.06 deg). The FFT reads the fundamental, which follows
+the centre of each output edge, while the crossing reads its 50% point. At
+the top codes y ramps slowly, and the single output inverter turns that ramp
+into clk_out edges of 123 ps (rising) and 92 ps (falling) from 10% to 90% at
+ss_hot, code 111, against 61 and 52 ps at code 000, with a shape that is no
+longer the same on both sides of the 50% point (the waveforms of the run
+``build/run/size-confirm-0-ss_hot`` at codes 000 and 111, read at 10%, 50%
+and 90%). The choice and two more output inverters, through the same bench
+with ``-counts "sizing=7 gain=6 cde=64 gates=1 input=3 output=N rf_segments=2
+neutral=0 bit0=2 bit1=4 bit2=8" -tag outN`` (runs
+``build/run/size-confirm-outN-0-RUN``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - output inverter
+     - FFT agreement, tt
+     - FFT agreement, ss_hot
+     - range at ff_cold, rise
+   * - 4 units (the choice)
+     - 1.09 deg
+     - 2.86 deg
+     - 46.9 deg
+   * - 6 units (``-tag out6``)
+     - 0.86 deg
+     - 2.37 deg
+     - 46.2 deg
+   * - 8 units (``-tag out8``)
+     - 0.74 deg
+     - 2.10 deg
+     - 46.1 deg
+
+A larger output inverter helps slowly and costs range at ff_cold, so the row
+stays open in ``signoff/pending`` with these figures. The predictor has no
+model of the edge shape, so the confirmation is where this row is seen.
+
+The prediction error at tt, in percent of the simulated phase from code 000,
+is below. The predictor under-reads the first codes, where the stall is short
+and the bank is small against the fixed loads, and over-reads code 111. Codes
+001 and 010 of the choice are outside 25% on both edges, and so are code 001
+and the rising edge of codes 010 and 011 of the second cut, which stands as
+``misses:size:code_prediction_tt``.
+
+=====  ==========  ==========  ===================  ===================
+code   choice      choice      second cut           second cut
+       mean        rise        mean                 rise
+=====  ==========  ==========  ===================  ===================
+001    -30.4       -25.2       -30.5                -34.3
+010    -26.2       -25.2       -22.5                -31.6
+011    -18.5       -18.1       -14.2                -25.5
+100    -13.7       -16.2       -10.8                -19.2
+101    -5.6        -8.2        -6.1                 -11.7
+110    +1.5        -1.9        -0.1                 -2.2
+111    +9.0        +6.1        +6.0                 +6.0
+=====  ==========  ==========  ===================  ===================
+
+Predictor study
+---------------
+
+Before the phase bench existed, the predictor was checked against a study
+deck. ``benches/study/sized_delay.tcl`` runs a netlist at one corner, code by code,
 with the wiring allowance added to a copy, a 30 ps clk_in edge, a 10 fF load,
 and the mean of 8 cycles read after a settling time (``sized_delay.sp``). It
 pairs each input edge with the first output edge after it. It is a study deck,
@@ -185,14 +325,8 @@ lowest and highest y (V)    -0.23, 1.96      -0.05, 1.71      -0.24, 2.16      -
 supply current (mA)         1.210            0.917            1.290            0.744            0.596            0.808
 ==========================  ===============  ===============  ===============  ===============  ===============  ===============
 
-In this deck the choice gives more than 45 deg at ff_cold on both edges,
-keeps its steps between 0.60 and 1.49 LSB, and keeps y within 0.24 V of both
-rails at every corner, which no point of the plan's runs did. Its ss_hot
-rising-edge step of 1.49 LSB leaves almost nothing against 1.5 LSB, and its
-ff_cold range is 13% (mean) and 19% (rise) below the prediction. Supply
-sensitivity and Monte Carlo are not in this deck, and the phase bench of the
-next stage settles and checks its records, so these figures are a check of
-the predictor, not a sign-off.
+The study deck gives the same ranges and steps as the phase bench to within
+0.1 deg for the choice.
 
 ``benches/study/prediction.tcl`` prints the predicted against the simulated
 range for every design the study ran (``build/study/prediction.txt``, reading
@@ -214,8 +348,8 @@ sizing inverter (+37%, rising edge). At ss_hot the predictor doubles the
 range of the first two, whose y no longer finishes its swing, and is 40% low
 for two neutralising units. These stand in ``signoff/pending`` as
 ``misses:size:range_prediction``. The choice sits where the predictor ran
-4% to 19% high, so the ff_cold range is the row to watch in the confirmation
-step that comes next.
+4% to 19% high, and its ff_cold range is the row with least margin in the
+confirmation above.
 
 The mismatch sigma was checked with twelve tt_mm seeds of each design in the
 same deck (codes 000 and 111, 52 ns settling, ``.option seed`` 1 to 12):
@@ -246,5 +380,23 @@ the limiting stage of a gain-limited and a sizing-limited candidate, the
 worst-code and worst-corner picks and the ranking with unequal values in both
 orders, the code-111 shift of the rising edge at tt against a hand
 calculation (within 5%), and the sigma against a hand calculation from the
-Pelgrom coefficients. The recorded characterisations are in
+Pelgrom coefficients. These run with ``-predict-only`` where they do not test
+the confirmation. The recorded characterisations are in
 ``tests/cases/size_char`` and the tt context in ``tests/cases/size_context.tcl``.
+
+The confirmation has its own tests. On made-up bench results, a step over its
+limit, a sensitivity over its limit, an FFT read over its limit and a failed
+measure each miss their row, and the ranking puts the better candidate first
+in both orders, for a missed step and for two sensitivities that both pass.
+The prediction error is checked just past 25% in both directions. With
+``tests/cases/fake_ngspice_phase`` in place of ngspice for the phase bench,
+one run that fails stops the sizer with exit code 1, one line naming the
+run's folder and nothing written, and recorded bench figures
+(``tests/cases/phase_recorded.out``) reach the JSON and the report.
+``size-confirm-7`` runs the bench on the choice at ss_hot with both supplies
+50 mV up and down and compares codes 000 and 111, both edges, with the
+predicted sensitivity. Code 111 is within 5%, but code 000 is 24% (falling
+edge) and 26.5% (rising edge) low, so the test fails and stands as
+``misses:test:size-confirm-7``. The plain stages carry most of code 000's
+sensitivity, and the predictor's eq. 5 current moves less with the supply
+than the kit's devices do there.

@@ -118,7 +118,7 @@ test size-run-3 {a range that no candidate reaches is refused and leaves earlier
 # still written, marked as missing them.
 test size-run-4 {a candidate that misses rows is written and marked} -body {
     set build [size_build]
-    lassign [size_run $build {*}$::size_request -counts $::second_cut -tag second] code output
+    lassign [size_run $build {*}$::size_request -counts $::second_cut -tag second -predict-only] code output
     set values [json::json2dict [skew::read_text [file join $build size miller-second.json] json]]
     list $code [string match {*written, marked as missing:*settling ss_hot*} $output] \
         [dict get $values meets_every_row] [expr {"settling ss_hot" in [dict get $values chosen missed]}] \
@@ -143,7 +143,7 @@ proc size_block_lines {path} {
 
 test size-netlist-1 {the written netlist repeats leaves, with no m=, no allowance and no ideal element} -body {
     set build [size_build]
-    size_run $build {*}$::size_request -counts $::second_cut
+    size_run $build {*}$::size_request -counts $::second_cut -predict-only
     set path [file join $build netlist phase_shifter.spice]
     set counts {}
     set other {}
@@ -161,7 +161,7 @@ test size-netlist-1 {the written netlist repeats leaves, with no m=, no allowanc
 
 test size-netlist-2 {the netlist toggles clk_out at every code in a 40-cycle transient at tt} -body {
     set build [size_build]
-    size_run $build {*}$::size_request -counts $::second_cut
+    size_run $build {*}$::size_request -counts $::second_cut -predict-only
     set library [skew::kit::library sky130A]
     set folder [file join $build toggle]
     file mkdir $folder
@@ -366,3 +366,149 @@ test size-hand-2 {the predicted sigma against a hand calculation from the Pelgro
         [expr {abs(sqrt($sum) / [dict get $sigma rise] - 1) < 1e-9}] \
         [expr {abs([dict get $terms gain n rise] / $hand - 1) < 0.25}]
 } -result [list [format %.6g [expr {0.013 / sqrt(0.3) * 4.52868e-05}]] [format %.6g [expr {0.013 / sqrt(0.3) * 4.52868e-05}]] 1 1]
+
+# The confirmation step on made-up bench results. Every run passes every
+# row unless told otherwise; the sensitivity runs move every delay by
+# change ps over 100 mV.
+proc size_bench_run {name {changes {}} {delay_shift 0}} {
+    set figures [dict create range_deg 60 step_min_lsb 0.8 step_max_lsb 1.2 range_rise_deg 60 \
+        step_min_rise_lsb 0.8 step_max_rise_lsb 1.2 fft_error_deg 0.5 idd_max_ma 1.0 duty_min_pct 50 \
+        duty_max_pct 51 y_over_rail_v 0.1 y_under_rail_v 0.1 x2_drift_max_mv 0.2]
+    set failed {}
+    foreach {key value} $changes {
+        if {$key eq "failed"} {
+            set failed $value
+        } else {
+            dict set figures $key $value
+        }
+    }
+    set rise {}
+    set fall {}
+    for {set code 0} {$code < 8} {incr code} {
+        lappend rise [expr {(200 + 20 * $code + $delay_shift) * 1e-12}]
+        lappend fall [expr {(210 + 20 * $code + $delay_shift) * 1e-12}]
+    }
+    return [dict create figures $figures failed $failed folder run/$name rise $rise fall $fall]
+}
+
+proc size_simulated {name {ss_hot {}} {change 40} {failed_at ""}} {
+    set runs [dict create]
+    foreach corner {tt ss_hot ff_cold} {
+        set changes [expr {$corner eq "ss_hot" ? $ss_hot : {}}]
+        if {$corner eq $failed_at} {
+            lappend changes failed out_rise
+        }
+        dict set runs $corner [size_bench_run $name-$corner $changes]
+    }
+    dict set runs ss_hot_high [size_bench_run $name-high {} [expr {$change / 2.0}]]
+    dict set runs ss_hot_low [size_bench_run $name-low {} [expr {-$change / 2.0}]]
+    set predicted [dict create candidate $name target 46.9 rows {{settling ss_hot 6e-8 7.5e-8 max} {mc_sigma tt 0.5 1.5 max}}]
+    return [skew::size::simulated {bits 3 freq 1.25e9} $predicted $runs]
+}
+
+test size-confirm-1 {simulated rows: a step over its limit is missed and ranks last, in both orders} -body {
+    set over [size_simulated over {step_max_lsb 1.52}]
+    set inside [size_simulated inside {step_max_lsb 1.45}]
+    list [skew::size::missed_names $over] [skew::size::missed_names $inside] \
+        [lmap entry [skew::size::rank [list $over $inside]] {dict get $entry candidate}] \
+        [lmap entry [skew::size::rank [list $inside $over]] {dict get $entry candidate}]
+} -result {{{step_max ss_hot}} {} {inside over} {inside over}}
+
+# 40 ps over 100 mV is 0.4 ps/mV, 45 ps is 0.45 ps/mV
+test size-confirm-2 {the simulated sensitivity, and full passes ranked by it, in both orders} -body {
+    set low [size_simulated low {} 40]
+    set high [size_simulated high {} 45]
+    list [format %.3f [dict get $low simulated sensitivity value]] [format %.3f [dict get $high simulated sensitivity value]] \
+        [lmap entry [skew::size::rank [list $high $low]] {dict get $entry candidate}] \
+        [lmap entry [skew::size::rank [list $low $high]] {dict get $entry candidate}]
+} -result {0.400 0.450 {low high} {low high}}
+
+test size-confirm-3 {a failed measure misses the corner's rows, and the sensitivity over its limit is missed} -body {
+    set failed [size_simulated failed {} 40 ff_cold]
+    set steep [size_simulated steep {} 51]
+    list [skew::size::missed_names $failed] [skew::size::failed_runs $failed] [skew::size::missed_names $steep]
+} -result {{{measured ff_cold}} {{ff_cold: out_rise (see run/failed-ff_cold)}} {{supply_sensitivity ss_hot}}}
+
+test size-confirm-4 {the FFT read over its limit is missed} -body {
+    skew::size::missed_names [size_simulated fft {fft_error_deg 1.01}]
+} -result {{fft_agreement ss_hot}}
+
+test size-confirm-5 {a bench run that fails stops the sizer with the run's folder, and writes nothing} -body {
+    set build [size_build]
+    lassign [run_child [list SKEW_BUILD $build PATH [file join $::size_cases fake_ngspice_phase]:$::env(PATH) \
+        SKEW_REAL_NGSPICE [auto_execok ngspice] SKEW_FAKE_LOG [file join $::size_cases phase_recorded.out] \
+        SKEW_FAKE_FAIL size-confirm-broken-0-ss_hot_low] \
+        [info nameofexecutable] $::skew_program size {*}$::size_request -counts $::second_cut -tag broken] code output
+    regsub {\n?child process exited abnormally$} $output "" output
+    list $code [llength [split [string trim $output] \n]] [string match "*ngspice exited with 3*" $output] \
+        [string match "*[file join $build run size-confirm-broken-0-ss_hot_low]*" $output] [size_outputs $build]
+} -result {1 1 1 1 0}
+
+test size-confirm-6 {recorded bench figures reach the report beside the predicted ones} -body {
+    set build [size_build]
+    lassign [run_child [list SKEW_BUILD $build PATH [file join $::size_cases fake_ngspice_phase]:$::env(PATH) \
+        SKEW_REAL_NGSPICE [auto_execok ngspice] SKEW_FAKE_LOG [file join $::size_cases phase_recorded.out] \
+        SKEW_FAKE_FAIL none] \
+        [info nameofexecutable] $::skew_program size {*}$::size_request -counts $::second_cut -tag recorded] code output
+    set values [json::json2dict [skew::read_text [file join $build size miller-recorded.json] json]]
+    list $code [dict get $values rests_on] [dict get $values chosen simulated corners tt mean range_deg] \
+        [dict get $values chosen simulated corners tt rise range_deg] [string match "*phase from code 0, deg, predicted / simulated*" $output] \
+        [file exists [file join $build netlist phase_bench-recorded.spice]]
+} -result {0 simulation 70.875 63.000 1 1}
+
+# The choice of make size at the time of writing, run at ss_hot with both
+# supplies 50 mV up and down: the predicted change per mV of codes 000 and
+# 111, each edge, against the simulated one (design review V2).
+test size-confirm-7 {the predicted ss_hot supply sensitivity at codes 000 and 111 within 25% of the bench} -body {
+    set build [size_build]
+    set candidate {sizing 7 gain 6 cde 64 gates 1 input 3 output 4 rf_segments 2 neutral 0 bits {2 4 8}}
+    set request {freq 1.25e9 range 45 bits 3 vdd 1.8 topology miller wiring 10e-15 kit sky130A tag ""}
+    set ::env(SKEW_BUILD) $build
+    try {
+        set library [skew::kit::library sky130A]
+        set corners [skew::kit::corners]
+        set context [dict get [skew::size::contexts $library $corners $request] ss_hot]
+        set predicted [dict get [skew::predict::corner_figures $context $candidate] sensitivity codes]
+        set cells [skew::bench::with_allowance [skew::size::netlist $request $candidate test] 10e-15 3]
+        set parameters [skew::bench::parameters 1.25e9 [skew::predict::settling $context $candidate] test]
+        set vdd [dict get $corners ss_hot vdd]
+        set jobs {}
+        foreach {name level} [list high [expr {$vdd + 0.05}] low [expr {$vdd - 0.05}]] {
+            lappend jobs [skew::bench::phase_job size-sensitivity-$name $library [dict get $corners ss_hot] $level \
+                $cells $parameters]
+        }
+        set runs [lmap result [skew::spice::run_jobs $jobs 2] {skew::bench::phase_result $result}]
+    } finally {
+        unset ::env(SKEW_BUILD)
+    }
+    set moved {}
+    foreach name {high low} run $runs {
+        foreach edge {rise fall} {
+            set delays {}
+            foreach delay [dict get $run $edge] code {0 1 2 3 4 5 6 7} {
+                dict set delays $code $delay
+            }
+            dict set moved $name $edge $delays
+        }
+    }
+    set simulated [skew::predict::changes [dict get $moved high] [dict get $moved low] 0.1]
+    set found {}
+    foreach code {0 7} {
+        foreach edge {rise fall} index {0 1} {
+            set ratio [expr {[lindex [dict get $predicted $code] $index] / [lindex [dict get $simulated $code] $index]}]
+            puts [format "sensitivity ss_hot code %d %s: predicted %.3f, simulated %.3f ps/mV, ratio %.3f" $code $edge \
+                [lindex [dict get $predicted $code] $index] [lindex [dict get $simulated $code] $index] $ratio]
+            lappend found [expr {abs($ratio - 1) <= 0.25}]
+        }
+    }
+    set found
+} -result {1 1 1 1}
+
+test size-confirm-8 {prediction errors at tt, and those just past 25% in both directions} -body {
+    set figures [dict create \
+        corners [dict create tt [dict create mean [dict create phases {0 12.6 20 30}] rise [dict create phases {0 7.4 15.2 30}]]] \
+        simulated [dict create corners [dict create tt [dict create mean [dict create phases {0 10 20 30}] \
+            rise [dict create phases {0 10 20 40}]]]]]
+    set errors [skew::size::prediction_errors $figures tt]
+    list [lmap pair $errors {lmap value $pair {format %.1f $value}}] [skew::size::prediction_outside $errors 2]
+} -result {{{26.0 -26.0} {0.0 -24.0} {0.0 -25.0}} {{01 mean +26.0%} {01 rise -26.0%}}}

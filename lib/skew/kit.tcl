@@ -153,8 +153,10 @@ proc skew::kit::section {library corner} {
 }
 
 # The kit asks for its spinit as .spiceinit in the folder where ngspice runs.
+# Every run keeps to one thread, as signoff runs it.
 proc skew::kit::spinit {library} {
-    return [skew::read_text [file join [file dirname $library] spinit] "the kit's ngspice start-up file"]
+    set text [skew::read_text [file join [file dirname $library] spinit] "the kit's ngspice start-up file"]
+    return "[string trimright $text]\nset num_threads=1\n"
 }
 
 # Model bins of a device as {lmin lmax wmin wmax} in um, from the kit's model file

@@ -413,6 +413,7 @@ proc skew::predict::corner_figures {context candidate {supply_step 0.05}} {
     set high [delays $context $candidate [expr {$vdd + $supply_step}] [expr {$vdd + $supply_step}]]
     set low [delays $context $candidate [expr {$vdd - $supply_step}] [expr {$vdd - $supply_step}]]
     set worst [largest_change $high $low [expr {2 * $supply_step}]]
+    dict set worst codes [changes $high $low [expr {2 * $supply_step}]]
 
     dict set figures sensitivity $worst
     dict set figures current [supply_current $context $candidate $result]
@@ -444,6 +445,19 @@ proc skew::predict::largest_change {high low step} {
         }
     }
     return $worst
+}
+
+# |change| per mV of every code, as {code {rise fall}}
+proc skew::predict::changes {high low step} {
+    set codes {}
+    dict for {code delay} [dict get $high rise] {
+        set values {}
+        foreach edge {rise fall} {
+            lappend values [expr {abs([dict get $high $edge $code] - [dict get $low $edge $code]) / ($step * 1000) * 1e12}]
+        }
+        dict set codes $code $values
+    }
+    return $codes
 }
 
 # Shift of code 111 against code 000 for the mean and rising edge, in degrees

@@ -10,7 +10,7 @@ namespace eval skew::size {
     # limits of the specification and of the project's own rows
     variable limits {
         step_min 0.5 step_max 1.5 supply_current 1.5e-3 supply_sensitivity 0.5
-        mc_sigma 1.5 y_rail 0.3
+        mc_sigma 1.5 y_rail 0.3 fft_agreement 1.0
     }
 
     # y must cover this share of its swing before the next edge; the plan's
@@ -58,8 +58,10 @@ proc skew::size::command {arguments} {
     variable length
     set values [skew::options $arguments {
         {freq {}} {range {}} {bits {}} {vdd {}} {topology {}} {wiring 10} {kit sky130A} {counts "" optional} {tag "" optional}
+        {predict-only 0 flag}
     }]
     dict with values {}
+    set simulate [expr {![dict get $values predict-only]}]
     skew::positive freq $freq
     skew::positive range $range
     skew::positive vdd $vdd
@@ -98,16 +100,21 @@ proc skew::size::command {arguments} {
         dict set pelgrom $corner [pelgrom $corner]
     }
 
-    set search [search $contexts $pelgrom $request $fixed]
-    set chosen [dict get $search chosen]
     set command [join [concat skew size $arguments]]
+    set search [search $contexts $pelgrom $request $fixed]
+    if {$simulate} {
+        set search [confirm $library $corners $request $search $command]
+    }
+    set chosen [dict get $search chosen]
     set report [report $request $contexts $search]
     set json [to_json $request $contexts $search $command]
     set netlist [netlist $request [dict get $chosen candidate] $command]
+    set parameters [skew::bench::parameters $freq [dict get $chosen settling] $command]
 
     set suffix [expr {$tag eq "" ? "" : "-$tag"}]
     skew::write_atomic [skew::build_dir size $topology$suffix.json] $json
     skew::write_atomic [skew::build_dir netlist phase_shifter$suffix.spice] $netlist
+    skew::write_atomic [skew::build_dir netlist phase_bench$suffix.spice] $parameters
     puts $report
 }
 
@@ -298,35 +305,30 @@ proc skew::size::evaluate {contexts pelgrom request candidate {with_sigma 0} {co
     }
     dict set figures margin $margin
     dict set figures target [expr {[dict get $request range] + $margin}]
-    set rows [rows $figures]
+    dict set figures rows [rows $figures]
+    return [judge $figures]
+}
+
+# The rows a candidate misses, its least margin over every row and over the
+# rows other than y's, and its largest y excursion
+proc skew::size::judge {figures} {
     set missed {}
     set worst Inf
     set worst_rest Inf
-    foreach row $rows {
+    set excursion 0.0
+    foreach row [dict get $figures rows] {
         set slack [slack $row]
         if {$slack < 0} {
             lappend missed $row
         }
         set worst [expr {min($worst, $slack)}]
-        if {![y_row $row]} {
+        if {[y_row $row]} {
+            set excursion [expr {max($excursion, [lindex $row 2])}]
+        } else {
             set worst_rest [expr {min($worst_rest, $slack)}]
         }
     }
-    dict set figures rows $rows
-    dict set figures missed $missed
-    dict set figures worst $worst
-    dict set figures worst_rest $worst_rest
-    dict set figures excursion [worst_excursion $figures]
-    return $figures
-}
-
-# the larger excursion past either rail, over the corners
-proc skew::size::worst_excursion {figures} {
-    set worst 0.0
-    dict for {corner values} [dict get $figures corners] {
-        set worst [expr {max($worst, [dict get $values excursion over], [dict get $values excursion under])}]
-    }
-    return $worst
+    return [dict merge $figures [dict create missed $missed worst $worst worst_rest $worst_rest excursion $excursion]]
 }
 
 # The search in three passes: the core at fixed buffers, then the buffers
@@ -627,23 +629,72 @@ proc skew::size::report {request contexts search} {
         [dict get $chosen target] [dict get $request range] [dict get $chosen margin]]
     lappend lines ""
 
-    set worst [worst_rows [dict get $chosen rows]]
-    lappend lines [format "%-20s %-8s %12s %12s %8s  %s" row corner predicted limit margin state]
-    dict for {name entry} $worst {
-        lassign $entry slack corner value limit sense
-        set scale [expr {$name in {supply_current} ? 1e3 : ($name eq "settling" ? 1e9 : 1.0)}]
-        lappend lines [format "%-20s %-8s %12.4g %12s %7.0f%%  %s" $name $corner [expr {$value * $scale}] \
-            "[expr {$sense eq "min" ? ">=" : "<="}] [format %.4g [expr {$limit * $scale}]]" [expr {100 * $slack}] \
-            [expr {$slack >= 0 ? "met" : "MISSED"}]]
-    }
+    set predicted [expr {[dict exists $chosen predicted_rows] ? [dict get $chosen predicted_rows] : [dict get $chosen rows]}]
+    lappend lines {*}[row_table $predicted predicted]
     lappend lines ""
-    set missed [missed_names $chosen]
-    if {[llength $missed] == 0} {
-        lappend lines "every row is met in prediction"
+    if {[dict exists $search confirmed]} {
+        lappend lines {*}[confirm_report $request $search]
+        lappend lines ""
+        set missed [dict get $chosen missed]
+        if {[llength $missed] == 0} {
+            lappend lines "every row is met in simulation, with settling and sigma from prediction"
+        } else {
+            lappend lines "written, marked as missing in simulation:"
+            foreach row [missed_worst $missed] {
+                lappend lines "  [miss_text $row]"
+            }
+        }
     } else {
-        lappend lines "written, marked as missing: [join $missed {, }]"
+        set missed [missed_names $chosen]
+        if {[llength $missed] == 0} {
+            lappend lines "every row is met in prediction"
+        } else {
+            lappend lines "written, marked as missing: [join $missed {, }]"
+        }
+        lappend lines "not simulated (-predict-only): the choice rests on prediction alone"
     }
     return [join $lines \n]
+}
+
+# Each row at its worst corner, with its margin
+proc skew::size::row_table {rows label} {
+    set lines {}
+    lappend lines [format "%-20s %-11s %12s %12s %8s  %s" row corner $label limit margin state]
+    dict for {name entry} [worst_rows $rows] {
+        lassign $entry slack corner value limit sense
+        lappend lines [format "%-20s %-11s %12s %12s %7.0f%%  %s" $name $corner [row_value $name $value] \
+            "[expr {$sense eq "min" ? ">=" : "<="}] [row_value $name $limit]" [expr {100 * $slack}] \
+            [expr {$slack >= 0 ? "met" : "MISSED"}]]
+    }
+    return $lines
+}
+
+proc skew::size::row_value {name value} {
+    if {$name eq "measured"} {
+        return [expr {$value >= 1 ? "measured" : "failed"}]
+    }
+    set scale [expr {$name in {supply_current} ? 1e3 : ($name eq "settling" ? 1e9 : 1.0)}]
+    return [format %.4g [expr {$value * $scale}]]
+}
+
+# A missed row, and how far it is from its limit
+proc skew::size::miss_text {row} {
+    lassign $row name corner value limit sense
+    if {$name eq "measured"} {
+        return "$corner: a measure of the phase bench failed (a late or missing edge, or x2 still settling)"
+    }
+    return [format "%s %s: %s against %s %s, %.1f%% short" $name $corner [row_value $name $value] \
+        [expr {$sense eq "min" ? ">=" : "<="}] [row_value $name $limit] [expr {-100 * [slack $row]}]]
+}
+
+# The missed rows, each once at its worst corner
+proc skew::size::missed_worst {missed} {
+    set rows {}
+    dict for {name entry} [worst_rows $missed] {
+        lassign $entry slack corner value limit sense
+        lappend rows [list $name $corner $value $limit $sense]
+    }
+    return $rows
 }
 
 proc skew::size::json_candidate {figures bits} {
@@ -670,6 +721,7 @@ proc skew::size::json_candidate {figures bits} {
             sensitivity_ps_per_mv [format %.4f [dict get $values sensitivity value]] \
             sensitivity_code [json::write string [code_name [dict get $values sensitivity code] $bits]] \
             sensitivity_edge [json::write string [dict get $values sensitivity edge]] \
+            sensitivity_codes [json_changes [dict get $values sensitivity codes] $bits] \
             y_over_rail_v [format %.4f [dict get $values excursion over]] \
             y_under_rail_v [format %.4f [dict get $values excursion under]] \
             y_reach [format %.4f [dict get $values y_reach]] \
@@ -685,6 +737,22 @@ proc skew::size::json_candidate {figures bits} {
         range_target_deg [format %.3f [dict get $figures target]] \
         worst_margin [format %.4f [dict get $figures worst]] \
         missed [json::write array {*}[lmap name [missed_names $figures] {json::write string $name}]]]
+    if {[dict exists $figures simulated]} {
+        set missed {}
+        foreach row [dict get $figures predicted_rows] {
+            if {[slack $row] < 0 && "[lindex $row 0] [lindex $row 1]" ni $missed} {
+                lappend missed "[lindex $row 0] [lindex $row 1]"
+            }
+        }
+        lappend members predicted_missed [json::write array {*}[lmap name $missed {json::write string $name}]]
+        lappend members simulated [json_simulated [dict get $figures simulated] $bits]
+        set errors {}
+        foreach pair [prediction_errors $figures tt] code [lrange [lseq [expr {1 << $bits}]] 1 end] {
+            lappend errors [code_name $code $bits] [json::write object mean [format %.2f [lindex $pair 0]] \
+                rise [format %.2f [lindex $pair 1]]]
+        }
+        lappend members tt_prediction_error_pct [json::write object {*}$errors]
+    }
     if {[dict exists $figures sigma]} {
         set sigma {}
         foreach corner {tt ss_hot} {
@@ -701,6 +769,15 @@ proc skew::size::json_candidate {figures bits} {
                 rise_deg [format %.4f [dict get $figures sigma $corner rise]] terms [json::write array {*}$terms]]
         }
         lappend members sigma_111 [json::write object {*}$sigma]
+    }
+    return [json::write object {*}$members]
+}
+
+proc skew::size::json_changes {codes bits} {
+    set members {}
+    dict for {code values} $codes {
+        lappend members [code_name $code $bits] [json::write object rise [format %.4f [lindex $values 0]] \
+            fall [format %.4f [lindex $values 1]]]
     }
     return [json::write object {*}$members]
 }
@@ -732,5 +809,7 @@ proc skew::size::to_json {request contexts search command} {
         units [json::write object {*}$units] \
         chosen [json_candidate $chosen $bits] \
         meets_every_row [expr {[llength [dict get $chosen missed]] == 0 ? "true" : "false"}] \
+        rests_on [json::write string [expr {[dict exists $search confirmed] ? "simulation" : "prediction"}]] \
+        confirmed [json::write array {*}[lmap figures [expr {[dict exists $search confirmed] ? [dict get $search confirmed] : {}}] {json_candidate $figures $bits}]] \
         ranked [json::write array {*}[lmap figures [dict get $search ranked] {json_candidate $figures $bits}]]]\n
 }

@@ -1,0 +1,46 @@
+* Stand-in for phase_shifter with known delays, for the phase bench's tests.
+* Each code's output rises through an ideal line of delay rK and falls
+* through one of delay fK (rK > fK, so the smaller of the two lines' outputs
+* rises with the first and falls with the second). The code late_code gets
+* an output of too long a period and missing_code none. x2 and y are sources,
+* and the supplies draw a known current.
+.param r0=250p r1=268p r2=290p r3=310p r4=330p r5=350p r6=372p r7=390p
+.param f0=150p f1=175p f2=200p f3=225p f4=250p f5=275p f6=300p f7=325p
+.param x2_slope=0 y_offset=0.85 y_swing=1.1 idd_step=0.1m idd_order=1 late_code=-1 missing_code=-1
+
+.subckt standin_line in out VSS params: delay=100p
+tline in VSS out VSS z0=50 td={delay}
+rend out VSS 50
+.ends standin_line
+
+.subckt phase_shifter clk_in clk_out code0 code1 code2 VDDA VDD VSS
+xr0 clk_in r0 VSS standin_line delay={r0}
+xr1 clk_in r1 VSS standin_line delay={r1}
+xr2 clk_in r2 VSS standin_line delay={r2}
+xr3 clk_in r3 VSS standin_line delay={r3}
+xr4 clk_in r4 VSS standin_line delay={r4}
+xr5 clk_in r5 VSS standin_line delay={r5}
+xr6 clk_in r6 VSS standin_line delay={r6}
+xr7 clk_in r7 VSS standin_line delay={r7}
+xf0 clk_in f0 VSS standin_line delay={f0}
+xf1 clk_in f1 VSS standin_line delay={f1}
+xf2 clk_in f2 VSS standin_line delay={f2}
+xf3 clk_in f3 VSS standin_line delay={f3}
+xf4 clk_in f4 VSS standin_line delay={f4}
+xf5 clk_in f5 VSS standin_line delay={f5}
+xf6 clk_in f6 VSS standin_line delay={f6}
+xf7 clk_in f7 VSS standin_line delay={f7}
+bcode code VSS v = (v(code0) > 0.5*v(VDDA)) + 2*(v(code1) > 0.5*v(VDDA)) + 4*(v(code2) > 0.5*v(VDDA))
+rcode code VSS 1meg
+vslow slow VSS pulse(0 {vdd} 100p 30p 30p 570p 1.2n)
+bout clk_out VSS v = abs(v(code) - {late_code}) < 0.5 ? v(slow) : abs(v(code) - {missing_code}) < 0.5 ? 0 :
++ v(code) < 0.5 ? min(v(r0), v(f0)) : v(code) < 1.5 ? min(v(r1), v(f1)) :
++ v(code) < 2.5 ? min(v(r2), v(f2)) : v(code) < 3.5 ? min(v(r3), v(f3)) :
++ v(code) < 4.5 ? min(v(r4), v(f4)) : v(code) < 5.5 ? min(v(r5), v(f5)) :
++ v(code) < 6.5 ? min(v(r6), v(f6)) : min(v(r7), v(f7))
+vx2 x2 VSS pwl(0 {0.47*vdd} 1u {0.47*vdd + x2_slope*1u})
+vy y VSS sin({y_offset} {y_swing} 1.25g)
+rvdd VDD VSS 3.6k
+rvdda VDDA VSS 1.8k
+bidd VDDA VSS i = {idd_step}*({idd_order} > 0 ? v(code) : 7 - v(code))
+.ends phase_shifter

@@ -34,7 +34,7 @@ Then `make` runs the main job (it draws the leaf cells, characterises the device
 | `make` | `leaves`, `char`, `size`, then `signoff` |
 | `make leaves` | draws the leaf cells into `build/layout/leaf/` (`.mag` and `.gds`) |
 | `make char` | `skew characterise -mismatch` for nfet_01v8 and pfet_01v8 at L = 0.15 um at tt, ss_hot and ff_cold, into `build/char/` |
-| `make size` | `skew size -freq 1.25e9 -range 45 -bits 3 -vdd 1.8 -topology miller`, into `build/size/miller.json` and `build/netlist/phase_shifter.spice` |
+| `make size` | `skew size -freq 1.25e9 -range 45 -bits 3 -vdd 1.8 -topology miller`: the search, then the three best candidates through `benches/phase.sp` at the three corners and at ss_hot with both supplies 50 mV up and down, into `build/size/miller.json`, `build/netlist/phase_shifter.spice` and `build/netlist/phase_bench.spice` |
 | `make signoff` | `signoff run signoff/phase_shifter.toml` |
 | `make test` | `tclsh tests/all.tcl` |
 | `make lock` | copies the locked specification into `signoff/` and runs `signoff lock` |
@@ -51,6 +51,7 @@ Everything built goes into `build/`, which is never committed. `.ci/run` is what
 | `layout/leaf/` | the leaf geometry (`leaf.tcl`, plain Tcl) and its Magic side (`render.tcl`, `draw.tcl`) |
 | `cells/` | the schematic of each leaf, written apart from its layout |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
+| `benches/` | the block's benches (`phase.sp` so far, `doc/phase_bench.rst`) |
 | `benches/study/` | decks of the design studies in `doc/` |
 | `doc/` | the tile pitch, the block description, studies and the design review |
 | `tests/` | `all.tcl` and the `.test` files it runs; `tests/cases/` holds their inputs. A test named in a `misses:test:` row of `signoff/pending` is run and reported without failing the run, and fails it when it passes |
@@ -62,11 +63,13 @@ Everything built goes into `build/`, which is never committed. `.ci/run` is what
 ```
 bin/skew characterise -corner tt -dev nfet_01v8 -L 0.15   # k', VT, lambda, Cgd and Cgs into build/char/tt/nfet_01v8_0.15.json
 bin/skew show -corner tt -dev nfet_01v8 -L 0.15           # prints a characterisation
-bin/skew size -freq 1.25e9 -range 45 -bits 3 -vdd 1.8 -topology miller   # counts, netlist and report
+bin/skew size -freq 1.25e9 -range 45 -bits 3 -vdd 1.8 -topology miller   # counts, netlist and report, confirmed by the phase bench
 ```
 
-The method and the figures are in `doc/characterisation.rst` and `doc/sizing.rst`.
+`-predict-only` leaves out the phase bench runs, which take about 10 CPU-minutes a candidate, and says so in the report.
+
+The method and the figures are in `doc/characterisation.rst`, `doc/sizing.rst` and `doc/phase_bench.rst`.
 
 ## Status
 
-All six leaf cells (`sizing_inverter`, `gain_inverter`, `buffer_inverter`, `transmission_gate`, `mim_unit`, `feedback_resistor`) pass DRC, LVS and extraction in `signoff run`. `skew characterise` fits the devices and their mismatch at the three corners, and `skew size` writes a sized netlist of the block. A check simulation of its choice is in `doc/sizing.rst`. The tiled block and the benches are not built yet, so the verdict is `SIGNOFF OPEN`, and `signoff/pending` lists every open row.
+All six leaf cells (`sizing_inverter`, `gain_inverter`, `buffer_inverter`, `transmission_gate`, `mim_unit`, `feedback_resistor`) pass DRC, LVS and extraction in `signoff run`. `skew characterise` fits the devices and their mismatch at the three corners, and `skew size` writes a sized netlist of the block, chosen from the figures of the phase bench (`doc/sizing.rst`). That choice misses the specification's FFT agreement row at ss_hot in the bench. The tiled block and the benches are not built yet, so the verdict is `SIGNOFF OPEN`, and `signoff/pending` lists every open row.
