@@ -100,7 +100,7 @@ while code < codes
   let in_fft = v(clk_in)[shown,last]
   let out_fft = v(clk_out)[shown,last]
 
-  * fundamental of the window, the FFT's bin number cycles
+  * fundamental of the window, bin 8 of its FFT
   setplot new
   set fft_source = $curplot
   let time = {$uniform_plot}.t_fft

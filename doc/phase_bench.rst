@@ -61,7 +61,7 @@ ngspice error. An input edge with no output edge within one period fails
 between the two windows fails ``x2_settled`` (a ``find`` placed past the end of
 the run). Every one of these names is used again in the deck, so that
 ``signoff`` counts the figures as resting on them, and ``skew size`` reads the
-failed measures from the log and marks the corner's rows missed. ngspice keeps
+failed measures from the log and marks the run as missing a row of its own. ngspice keeps
 the last value of a failed measure, so the deck creates each name before the
 first code, and the figures it still prints after a failure are not to be
 read.

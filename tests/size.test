@@ -385,8 +385,8 @@ proc size_bench_run {name {changes {}} {delay_shift 0}} {
     set rise {}
     set fall {}
     for {set code 0} {$code < 8} {incr code} {
-        lappend rise [expr {(200 + 20 * $code + $delay_shift) * 1e-12}]
-        lappend fall [expr {(210 + 20 * $code + $delay_shift) * 1e-12}]
+        dict set rise $code [expr {(200 + 20 * $code + $delay_shift) * 1e-12}]
+        dict set fall $code [expr {(210 + 20 * $code + $delay_shift) * 1e-12}]
     }
     return [dict create figures $figures failed $failed folder run/$name rise $rise fall $fall]
 }
@@ -477,21 +477,11 @@ test size-confirm-7 {the predicted ss_hot supply sensitivity at codes 000 and 11
             lappend jobs [skew::bench::phase_job size-sensitivity-$name $library [dict get $corners ss_hot] $level \
                 $cells $parameters]
         }
-        set runs [lmap result [skew::spice::run_jobs $jobs 2] {skew::bench::phase_result $result}]
+        lassign [lmap result [skew::spice::run_jobs $jobs 2] {skew::bench::phase_result $result}] high low
     } finally {
         unset ::env(SKEW_BUILD)
     }
-    set moved {}
-    foreach name {high low} run $runs {
-        foreach edge {rise fall} {
-            set delays {}
-            foreach delay [dict get $run $edge] code {0 1 2 3 4 5 6 7} {
-                dict set delays $code $delay
-            }
-            dict set moved $name $edge $delays
-        }
-    }
-    set simulated [skew::predict::changes [dict get $moved high] [dict get $moved low] 0.1]
+    set simulated [skew::predict::changes $high $low 0.1]
     set found {}
     foreach code {0 7} {
         foreach edge {rise fall} index {0 1} {

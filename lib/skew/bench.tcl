@@ -94,15 +94,15 @@ proc skew::bench::phase_wanted {} {
 }
 
 # The figures of a phase run as {figures failed folder rise fall}, with the
-# delays of every code in seconds
+# delays of each edge as {code seconds}
 proc skew::bench::phase_result {result} {
     variable codes
     set figures [dict get $result figures]
     set rise {}
     set fall {}
     for {set code 0} {$code < $codes} {incr code} {
-        lappend rise [expr {[dict get $figures delay_rise_${code}_ps] * 1e-12}]
-        lappend fall [expr {[dict get $figures delay_fall_${code}_ps] * 1e-12}]
+        dict set rise $code [expr {[dict get $figures delay_rise_${code}_ps] * 1e-12}]
+        dict set fall $code [expr {[dict get $figures delay_fall_${code}_ps] * 1e-12}]
     }
     return [dict create figures $figures failed [dict get $result failed] folder [dict get $result folder] \
         rise $rise fall $fall]

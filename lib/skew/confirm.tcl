@@ -88,22 +88,12 @@ proc skew::size::simulated {request figures runs} {
     foreach corner {tt ss_hot ff_cold} {
         set run [dict get $runs $corner]
         set values [dict get $run figures]
-        set rise {}
-        set fall {}
-        set mean {}
-        foreach r [dict get $run rise] f [dict get $run fall] code [lseq [llength [dict get $run rise]]] {
-            dict set rise $code $r
-            dict set fall $code $f
-            dict set mean $code [expr {($r + $f) / 2.0}]
-        }
         set entry [dict create folder [dict get $run folder] failed [dict get $run failed] \
-            mean [dict merge [skew::predict::steps $mean $freq] [dict create delays [dict values $mean]]] \
-            rise [dict merge [skew::predict::steps $rise $freq] [dict create delays [dict values $rise]]] \
-            fall [dict create delays [dict values $fall]]]
-        foreach {edge suffix} {mean "" rise _rise} {
-            dict set entry $edge range [dict get $values range${suffix}_deg]
-            dict set entry $edge step_min [dict get $values step_min${suffix}_lsb]
-            dict set entry $edge step_max [dict get $values step_max${suffix}_lsb]
+            fall [dict create delays [dict values [dict get $run fall]]]]
+        foreach {edge suffix delays} [list mean "" [skew::predict::mean_delays $run] rise _rise [dict get $run rise]] {
+            dict set entry $edge [dict merge [skew::predict::steps $delays $freq] [dict create delays [dict values $delays] \
+                range [dict get $values range${suffix}_deg] step_min [dict get $values step_min${suffix}_lsb] \
+                step_max [dict get $values step_max${suffix}_lsb]]]
         }
         dict set entry current [expr {[dict get $values idd_max_ma] * 1e-3}]
         dict set entry fft_error [dict get $values fft_error_deg]
@@ -112,38 +102,19 @@ proc skew::size::simulated {request figures runs} {
         dict set entry x2_drift [dict get $values x2_drift_max_mv]
         dict set sim corners $corner $entry
 
-        foreach {edge suffix} {mean "" rise _rise} {
-            lappend rows [list phase_range$suffix $corner [dict get $entry $edge range] $target min]
-            lappend rows [list step_min$suffix $corner [dict get $entry $edge step_min] [dict get $limits step_min] min]
-            lappend rows [list step_max$suffix $corner [dict get $entry $edge step_max] [dict get $limits step_max] max]
-        }
-        lappend rows [list supply_current $corner [dict get $entry current] [dict get $limits supply_current] max]
+        lappend rows {*}[phase_rows $corner $entry $target]
         lappend rows [list fft_agreement $corner [dict get $entry fft_error] [dict get $limits fft_agreement] max]
-        lappend rows [list y_over_rail $corner [dict get $entry excursion over] [dict get $limits y_rail] max]
-        lappend rows [list y_under_rail $corner [dict get $entry excursion under] [dict get $limits y_rail] max]
-        if {[llength [dict get $run failed]] > 0} {
-            lappend rows [list measured $corner 0 1 min]
-        }
+        lappend rows {*}[rail_rows $corner $entry]
     }
 
     set high [dict get $runs ss_hot_high]
     set low [dict get $runs ss_hot_low]
-    set moved [dict create]
-    foreach {name run} [list high $high low $low] {
-        foreach edge {rise fall} {
-            set delays {}
-            foreach delay [dict get $run $edge] code [lseq [llength [dict get $run $edge]]] {
-                dict set delays $code $delay
-            }
-            dict set moved $name $edge $delays
-        }
-    }
-    set sensitivity [skew::predict::largest_change [dict get $moved high] [dict get $moved low] [expr {2 * $supply_step}]]
-    dict set sensitivity codes [skew::predict::changes [dict get $moved high] [dict get $moved low] [expr {2 * $supply_step}]]
+    set sensitivity [skew::predict::largest_change $high $low [expr {2 * $supply_step}]]
+    dict set sensitivity codes [skew::predict::changes $high $low [expr {2 * $supply_step}]]
     dict set sensitivity folders [list [dict get $high folder] [dict get $low folder]]
     dict set sim sensitivity $sensitivity
     lappend rows [list supply_sensitivity ss_hot [dict get $sensitivity value] [dict get $limits supply_sensitivity] max]
-    foreach {name run} [list ss_hot_high $high ss_hot_low $low] {
+    dict for {name run} $runs {
         if {[llength [dict get $run failed]] > 0} {
             lappend rows [list measured $name 0 1 min]
         }

@@ -242,16 +242,10 @@ proc skew::size::rows {figures} {
     set rows {}
     set target [dict get $figures target]
     dict for {corner values} [dict get $figures corners] {
-        foreach {edge suffix} {mean "" rise _rise} {
-            lappend rows [list phase_range$suffix $corner [dict get $values $edge range] $target min]
-            lappend rows [list step_min$suffix $corner [dict get $values $edge step_min] [dict get $limits step_min] min]
-            lappend rows [list step_max$suffix $corner [dict get $values $edge step_max] [dict get $limits step_max] max]
-        }
-        lappend rows [list supply_current $corner [dict get $values current] [dict get $limits supply_current] max]
+        lappend rows {*}[phase_rows $corner $values $target]
         lappend rows [list supply_sensitivity $corner [dict get $values sensitivity value] [dict get $limits supply_sensitivity] max]
         lappend rows [list y_reach $corner [dict get $values y_reach] [dict get $limits y_reach] min]
-        lappend rows [list y_over_rail $corner [dict get $values excursion over] [dict get $limits y_rail] max]
-        lappend rows [list y_under_rail $corner [dict get $values excursion under] [dict get $limits y_rail] max]
+        lappend rows {*}[rail_rows $corner $values]
     }
     lappend rows [list settling ss_hot [dict get $figures settling] $settling_budget max]
     if {[dict exists $figures sigma]} {
@@ -261,6 +255,26 @@ proc skew::size::rows {figures} {
         }
     }
     return $rows
+}
+
+# Range and steps of both edges, and the supply current, at one corner,
+# predicted or simulated
+proc skew::size::phase_rows {corner values target} {
+    variable limits
+    set rows {}
+    foreach {edge suffix} {mean "" rise _rise} {
+        lappend rows [list phase_range$suffix $corner [dict get $values $edge range] $target min]
+        lappend rows [list step_min$suffix $corner [dict get $values $edge step_min] [dict get $limits step_min] min]
+        lappend rows [list step_max$suffix $corner [dict get $values $edge step_max] [dict get $limits step_max] max]
+    }
+    lappend rows [list supply_current $corner [dict get $values current] [dict get $limits supply_current] max]
+    return $rows
+}
+
+proc skew::size::rail_rows {corner values} {
+    variable limits
+    return [list [list y_over_rail $corner [dict get $values excursion over] [dict get $limits y_rail] max] \
+        [list y_under_rail $corner [dict get $values excursion under] [dict get $limits y_rail] max]]
 }
 
 proc skew::size::slack {row} {
