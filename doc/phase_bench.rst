@@ -106,8 +106,9 @@ and y from sources and a known supply current. By hand, rising delays of 250
 to 390 ps and falling delays of 150 ps plus 25 ps a code give 70.875 deg
 (mean edge) and 63 deg (rising edge), which the deck reads within 0.02 deg,
 and a read of the wrong edge would be 78.75 deg. The FFT read agrees with the
-crossing read within 0.02 deg at code 111. The current, the duty cycle and y
-are checked with their largest value at code 111 and, in a second stand-in,
-at code 000, and y inside both rails reads 0. An output too slow to follow,
+crossing read within 0.02 deg at code 111. The current and the duty cycle are
+checked with their largest value at code 111 and, in a second stand-in, at
+code 000. y swinging 0.15 V over VDDA and 0.25 V under VSS reads so, and y
+inside both rails reads 0. An output too slow to follow,
 an output that never moves, and an x2 mean drifting 3.1 mV each give the
 failed measure, and 2.9 mV passes.

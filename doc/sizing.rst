@@ -230,7 +230,8 @@ x2 drift (mV)               0.11             0.67             0.00             0
 At ss_hot with both supplies 50 mV up and down (runs
 ``build/run/size-confirm-0-ss_hot_high`` and ``-ss_hot_low``), the largest
 delay change is 0.424 ps/mV for the choice, at code 110 on the falling edge,
-against 0.444 ps/mV predicted. The second cut gives 0.416 ps/mV at code 011, falling edge, against 0.499 ps/mV predicted.
+against 0.444 ps/mV predicted. The second cut gives 0.416 ps/mV at code 011,
+falling edge, against 0.499 ps/mV predicted.
 
 The choice meets every row of the specification in the bench but one. Its
 ff_cold range is above 45 deg on both edges, but the rising edge's 46.88 deg
@@ -245,9 +246,11 @@ the centre of each output edge, while the crossing reads its 50% point. At
 the top codes y ramps slowly, and the single output inverter turns that ramp
 into clk_out edges of 123 ps (rising) and 92 ps (falling) from 10% to 90% at
 ss_hot, code 111, against 61 and 52 ps at code 000, with a shape that is no
-longer the same on both sides of the 50% point (the waveforms of the run
-``build/run/size-confirm-0-ss_hot`` at codes 000 and 111, read at 10%, 50%
-and 90%). The choice and two more output inverters, through the same bench
+longer the same on both sides of the 50% point. These edge times were read
+at 10%, 50% and 90% from the waveforms of codes 000 and 111, written by a
+copy of the ss_hot deck of the same netlist (``-tag trial``, run
+``build/run/size-confirm-trial-0-ss_hot``) with one ``wrdata`` line added, in
+a scratch folder that is not kept. The choice and two more output inverters, through the same bench
 with ``-counts "sizing=7 gain=6 cde=64 gates=1 input=3 output=N rf_segments=2
 neutral=0 bit0=2 bit1=4 bit2=8" -tag outN`` (runs
 ``build/run/size-confirm-outN-0-RUN``):
@@ -277,8 +280,9 @@ stays open in ``signoff/pending`` with these figures. The predictor has no
 model of the edge shape, so the confirmation is where this row is seen.
 
 The prediction error at tt, in percent of the simulated phase from code 000,
-is below. The predictor under-reads the first codes, where the stall is short
-and the bank is small against the fixed loads, and over-reads code 111. Codes
+is below. The predictor under-reads the first codes and over-reads code 111,
+so its curve is straighter than the bench's, which compresses toward the top
+codes. Codes
 001 and 010 of the choice are outside 25% on both edges, and so are code 001
 and the rising edge of codes 010 and 011 of the second cut, which stands as
 ``misses:size:code_prediction_tt``.
@@ -397,6 +401,5 @@ run's folder and nothing written, and recorded bench figures
 50 mV up and down and compares codes 000 and 111, both edges, with the
 predicted sensitivity. Code 111 is within 5%, but code 000 is 24% (falling
 edge) and 26.5% (rising edge) low, so the test fails and stands as
-``misses:test:size-confirm-7``. The plain stages carry most of code 000's
-sensitivity, and the predictor's eq. 5 current moves less with the supply
-than the kit's devices do there.
+``misses:test:size-confirm-7``. Why code 000 reads low has not been
+studied yet.
