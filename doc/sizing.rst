@@ -108,7 +108,10 @@ down, with the wiring allowance added to a copy of its netlist and its own
 settling count. That is five runs of eight codes for each candidate, each in
 its own folder (``build/run/size-confirm-N-RUN``, with ``-TAG`` after
 ``confirm`` when a tag is given), with one ngspice thread each and at most 8
-at once, or as many as the machine has cores if fewer.
+at once, or as many as the machine has cores if fewer. Each candidate costs
+about 10 CPU-minutes. The whole ``.ci/run`` on a clean clone (commit
+a398dce, with ``make size`` and its three candidates) took 7 min 18 s on this
+machine's 8 cores and 14 min 47 s held to 2 cores with ``taskset``.
 
 The simulated rows are the bench's range, steps (both edges), supply current,
 FFT agreement and y excursion at each corner, and the largest delay change per
