@@ -16,11 +16,11 @@ namespace eval skew::size {
 proc skew::size::confirm {library corners request search command} {
     variable confirm_count
     variable jobs_max
-    variable supply_step
     set tag [dict get $request tag]
     set bits [dict get $request bits]
     set prefix size-confirm[expr {$tag eq "" ? "" : "-$tag"}]
     set candidates [lrange [dict get $search ranked] 0 $confirm_count-1]
+    set points [points $corners]
 
     set jobs {}
     set index 0
@@ -28,7 +28,7 @@ proc skew::size::confirm {library corners request search command} {
         set candidate [dict get $figures candidate]
         set cells [skew::bench::with_allowance [netlist $request $candidate $command] [dict get $request wiring] $bits]
         set parameters [skew::bench::parameters [dict get $request freq] [dict get $figures settling] $command]
-        foreach point [points $corners] {
+        foreach point $points {
             lassign $point name corner vdd
             lappend jobs [skew::bench::phase_job $prefix-$index-$name $library [dict get $corners $corner] $vdd \
                 $cells $parameters]
@@ -41,7 +41,7 @@ proc skew::size::confirm {library corners request search command} {
     set index 0
     foreach figures $candidates {
         set runs [dict create]
-        foreach point [points $corners] {
+        foreach point $points {
             dict set runs [lindex $point 0] [skew::bench::phase_result [lindex $results $index]]
             incr index
         }
@@ -77,7 +77,6 @@ proc skew::size::cores {} {
 proc skew::size::simulated {request figures runs} {
     variable limits
     variable supply_step
-    set bits [dict get $request bits]
     set freq [dict get $request freq]
     set target [dict get $figures target]
     set sim [dict create]
