@@ -2,12 +2,7 @@
 
 # the netlist with the wiring allowance on every internal node and the output, in a copy
 proc sized_netlist {path} {
-    set text [skew::read_text $path "the netlist"]
-    set allowance {}
-    foreach node {a x1 x2 y bank0 bank1 bank2 clk_out} {
-        lappend allowance "callow_$node $node VSS 10f"
-    }
-    return [string map [list ".ends phase_shifter" "[join $allowance \n]\n.ends phase_shifter"] $text]
+    return [skew::bench::with_allowance [skew::read_text $path "the netlist"] 10e-15 3]
 }
 
 # Runs one code, measuring the 8 cycles from clk_in's rising edge number

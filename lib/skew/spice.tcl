@@ -18,7 +18,6 @@ proc skew::spice::run {name files wanted} {
 # circuit misses an edge; any other error fails the step after every job
 # has ended, naming the first job's folder.
 proc skew::spice::run_jobs {jobs limit} {
-    variable pending
     variable running
     variable finished
     variable output
@@ -27,6 +26,7 @@ proc skew::spice::run_jobs {jobs limit} {
     }
 
     set pending {}
+    set folders {}
     foreach job $jobs {
         lassign $job name files wanted measures
         set folder [skew::build_dir run $name]
@@ -36,6 +36,7 @@ proc skew::spice::run_jobs {jobs limit} {
             skew::write_atomic [file join $folder $file] $text
         }
         lappend pending [list $folder [lindex $files 0]]
+        lappend folders $folder
     }
 
     set running 0
@@ -52,9 +53,8 @@ proc skew::spice::run_jobs {jobs limit} {
 
     set results {}
     set first ""
-    foreach job $jobs {
+    foreach job $jobs folder $folders {
         lassign $job name files wanted measures
-        set folder [skew::build_dir run $name]
         set log [file join $folder ngspice.log]
         if {[catch {
             set status [dict get $finished $folder]
