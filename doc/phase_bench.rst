@@ -109,6 +109,12 @@ and a read of the wrong edge would be 78.75 deg. The FFT read agrees with the
 crossing read within 0.02 deg at code 111. The current and the duty cycle are
 checked with their largest value at code 111 and, in a second stand-in, at
 code 000. y swinging 0.15 V over VDDA and 0.25 V under VSS reads so, and y
-inside both rails reads 0. An output too slow to follow,
+inside both rails reads 0. The FFT error, the y excursion and the x2 drift
+are checked with their largest value at code 001 and, in another run, at
+code 110. At that code alone y swings 0.2 V further past both rails, x2 ramps
+by 2.4 mV between the two windows, and a quarter of the rising edge arrives
+100 ps late. A phasor sum of that edge puts the FFT read 3.45 deg from the
+crossing read at code 001 and 3.61 deg at code 110, and the deck reads both
+within 0.01 deg. An output too slow to follow,
 an output that never moves, and an x2 mean drifting 3.1 mV each give the
 failed measure, and 2.9 mV passes.

@@ -88,6 +88,74 @@ test phase-read-4 {current, duty cycle and y, largest at code 000, and y inside 
     } 0.1] [dict get $figures y_over_rail_v] [dict get $figures y_under_rail_v]
 } -result {{} {range_rise_deg 1 range_deg 1 idd_max_ma 1 idd_0_ma 1 idd_7_ma 1} {duty_max_pct 1 duty_min_pct 1 duty_0_pct 1} 0 0}
 
+# The figures taken as the largest over the codes, each as {equal to the
+# given code's own value, every other code's at least gap below}. The deck
+# prints no x2 drift per code, so x2 is read from its means instead: moved at
+# the given code and 0.47 of VDDA at every other.
+proc phase_largest {figures code} {
+    set rows {}
+    foreach {name gap} {fft_error_deg 3.0 y_over_rail_v 0.1 y_under_rail_v 0.1} {
+        set values {}
+        for {set other 0} {$other < 8} {incr other} {
+            switch -- $name {
+                fft_error_deg {
+                    set value [expr {abs([dict get $figures phase_fft_${other}_deg] - [dict get $figures phase_${other}_deg])}]
+                }
+                y_over_rail_v {
+                    set value [expr {[dict get $figures y_max_${other}_v] - 1.8}]
+                }
+                y_under_rail_v {
+                    set value [expr {-[dict get $figures y_min_${other}_v]}]
+                }
+            }
+            lappend values $value
+        }
+        set own [lindex $values $code]
+        set rest [lreplace $values $code $code]
+        lappend rows $name [list [phase_near [dict get $figures $name] $own 0.001] \
+            [expr {[tcl::mathfunc::max {*}$rest] <= $own - $gap}]]
+    }
+
+    set moved {}
+    for {set other 0} {$other < 8} {incr other} {
+        lappend moved [expr {abs([dict get $figures x2_frac_$other] - 0.47)}]
+    }
+    lappend rows x2_drift_max_mv [list [expr {[lindex $moved $code] > 0.001}] \
+        [expr {[tcl::mathfunc::max {*}[lreplace $moved $code $code]] < 1e-6}]]
+    return $rows
+}
+
+# By hand, at the outlier code alone: y swings 1.3 V about 0.85 V, so it
+# goes 0.35 V over VDDA and 0.45 V under VSS, against 0.15 V and 0.25 V at
+# the others. x2 ramps at 0.375 mV/ns, which moves its mean 2.4 mV over the
+# 6.4 ns between the two windows and puts the window's mean (centred at
+# 9.7 ns) at 0.47202 of VDDA.
+# A quarter of the rising edge comes 100 ps after the rest. The first three
+# quarters cross half the supply two thirds of the way up their 30 ps edge,
+# so the crossing read is 5 ps late. By hand, to first order, the FFT sees
+# the rising edge at the weighted mean of its steps, 25 ps late, which is
+# 10 ps (4.5 deg) past the crossing read on the mean edge. That is rough at
+# a 100 ps lag, so the expected figure is the phasor sum at 1.25 GHz of the
+# two rising steps and the falling edge (their ramps are symmetric, so they
+# scale the phasors without turning them). It puts the fundamental 7.67 ps
+# past the crossing read at code 001 and 8.03 ps at code 110, which is
+# 3.450 and 3.615 deg.
+set ::phase_outlier ".param outlier_swing=0.2 outlier_slope=0.375meg outlier_lag=100p"
+
+test phase-read-5 {FFT error, y excursion and x2 drift each largest at code 001 alone} -body {
+    lassign [phase_standin outlier_early "$::phase_outlier outlier_code=1"] failed figures
+    list $failed [phase_check $figures {fft_error_deg 3.450 delay_rise_1_ps 273} 0.01] \
+        [phase_check $figures {y_over_rail_v 0.35 y_under_rail_v 0.45 x2_drift_max_mv 2.4} 0.003] \
+        [phase_check $figures {x2_frac_1 0.47202} 0.00001] [phase_largest $figures 1]
+} -result {{} {fft_error_deg 1 delay_rise_1_ps 1} {y_over_rail_v 1 y_under_rail_v 1 x2_drift_max_mv 1} {x2_frac_1 1} {fft_error_deg {1 1} y_over_rail_v {1 1} y_under_rail_v {1 1} x2_drift_max_mv {1 1}}}
+
+test phase-read-6 {FFT error, y excursion and x2 drift each largest at code 110 alone} -body {
+    lassign [phase_standin outlier_late "$::phase_outlier outlier_code=6"] failed figures
+    list $failed [phase_check $figures {fft_error_deg 3.615 delay_rise_6_ps 377} 0.01] \
+        [phase_check $figures {y_over_rail_v 0.35 y_under_rail_v 0.45 x2_drift_max_mv 2.4} 0.003] \
+        [phase_check $figures {x2_frac_6 0.47202} 0.00001] [phase_largest $figures 6]
+} -result {{} {fft_error_deg 1 delay_rise_6_ps 1} {y_over_rail_v 1 y_under_rail_v 1 x2_drift_max_mv 1} {x2_frac_6 1} {fft_error_deg {1 1} y_over_rail_v {1 1} y_under_rail_v {1 1} x2_drift_max_mv {1 1}}}
+
 # failures of the circuit are failed measures, never an ngspice error
 test phase-fail-1 {an output too slow to follow leaves an input edge without an output edge within a period} -body {
     lindex [phase_standin late {.param late_code=5}] 0

@@ -4,9 +4,13 @@
 * rises with the first and falls with the second). The code late_code gets
 * an output of too long a period and missing_code none. x2 and y are sources,
 * and the supplies draw a known current.
+* At outlier_code alone y swings outlier_swing further, x2 ramps by
+* outlier_slope, and a quarter of the rising edge comes outlier_lag late, so
+* the FFT read of that code moves from its crossing read.
 .param r0=250p r1=268p r2=290p r3=310p r4=330p r5=350p r6=372p r7=390p
 .param f0=150p f1=175p f2=200p f3=225p f4=250p f5=275p f6=300p f7=325p
 .param x2_slope=0 y_offset=0.85 y_swing=1.1 idd_step=0.1m idd_order=1 late_code=-1 missing_code=-1
+.param outlier_code=-1 outlier_swing=0.2 outlier_slope=0.375meg outlier_lag=100p
 
 .subckt standin_line in out VSS params: delay=100p
 tline in VSS out VSS z0=50 td={delay}
@@ -32,14 +36,25 @@ xf6 clk_in f6 VSS standin_line delay={f6}
 xf7 clk_in f7 VSS standin_line delay={f7}
 bcode code VSS v = (v(code0) > 0.5*v(VDDA)) + 2*(v(code1) > 0.5*v(VDDA)) + 4*(v(code2) > 0.5*v(VDDA))
 rcode code VSS 1meg
+boutlier outlier VSS v = abs(v(code) - {outlier_code}) < 0.5
+
+* this code's lines
+brising rising VSS v = v(code) < 0.5 ? v(r0) : v(code) < 1.5 ? v(r1) : v(code) < 2.5 ? v(r2) :
++ v(code) < 3.5 ? v(r3) : v(code) < 4.5 ? v(r4) : v(code) < 5.5 ? v(r5) : v(code) < 6.5 ? v(r6) : v(r7)
+bfalling falling VSS v = v(code) < 0.5 ? v(f0) : v(code) < 1.5 ? v(f1) : v(code) < 2.5 ? v(f2) :
++ v(code) < 3.5 ? v(f3) : v(code) < 4.5 ? v(f4) : v(code) < 5.5 ? v(f5) : v(code) < 6.5 ? v(f6) : v(f7)
+
+* The late quarter's line is fed only at outlier_code, so that at every
+* other code it adds no breakpoints to the run.
+blag_in lag_in VSS v = v(outlier) > 0.5 ? v(rising) : 0
+xlag lag_in lag VSS standin_line delay={outlier_lag}
+
 vslow slow VSS pulse(0 {vdd} 100p 30p 30p 570p 1.2n)
 bout clk_out VSS v = abs(v(code) - {late_code}) < 0.5 ? v(slow) : abs(v(code) - {missing_code}) < 0.5 ? 0 :
-+ v(code) < 0.5 ? min(v(r0), v(f0)) : v(code) < 1.5 ? min(v(r1), v(f1)) :
-+ v(code) < 2.5 ? min(v(r2), v(f2)) : v(code) < 3.5 ? min(v(r3), v(f3)) :
-+ v(code) < 4.5 ? min(v(r4), v(f4)) : v(code) < 5.5 ? min(v(r5), v(f5)) :
-+ v(code) < 6.5 ? min(v(r6), v(f6)) : min(v(r7), v(f7))
-vx2 x2 VSS pwl(0 {0.47*vdd} 1u {0.47*vdd + x2_slope*1u})
-vy y VSS sin({y_offset} {y_swing} 1.25g)
++ min(v(outlier) > 0.5 ? 0.75*v(rising) + 0.25*v(lag) : v(rising), v(falling))
+
+bx2 x2 VSS v = {0.47*vdd} + ({x2_slope} + {outlier_slope}*v(outlier))*time
+by y VSS v = {y_offset} + ({y_swing} + {outlier_swing}*v(outlier))*sin(2*pi*1.25g*time)
 rvdd VDD VSS 3.6k
 rvdda VDDA VSS 1.8k
 bidd VDDA VSS i = {idd_step}*({idd_order} > 0 ? v(code) : 7 - v(code))
