@@ -34,12 +34,13 @@ set ::ran_tests {}
 rename test tcltest_test
 proc test {name args} {
     set before $::tcltest::numTests(Failed)
-    set total $::tcltest::numTests(Total)
+    set passed $::tcltest::numTests(Passed)
     uplevel 1 [list tcltest_test $name {*}$args]
     if {$::tcltest::numTests(Failed) > $before} {
         lappend ::failed_tests $name
     }
-    if {$::tcltest::numTests(Total) > $total} {
+    # a test that -match or a constraint skips has not run
+    if {$::tcltest::numTests(Failed) > $before || $::tcltest::numTests(Passed) > $passed} {
         lappend ::ran_tests $name
     }
 }
