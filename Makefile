@@ -40,6 +40,13 @@ $(LEAF_DIR)/.drawn: $(LEAF_SOURCES)
 
 char: $(CHAR_FILES)
 
+# A characterisation made without -mismatch has no pelgrom_id_um, which size
+# needs, so it is made again however new it is.
+CHAR_WITHOUT_MISMATCH := $(foreach file,$(wildcard $(CHAR_FILES)),$(if $(shell grep -s -l -F '"pelgrom_id_um"' $(file)),,$(file)))
+.PHONY: char_without_mismatch
+char_without_mismatch:
+$(CHAR_WITHOUT_MISMATCH): char_without_mismatch
+
 build/char/%_$(CHAR_LENGTH).json: $(SKEW_SOURCES)
 	bin/skew characterise -corner $(patsubst %/,%,$(dir $*)) -dev $(notdir $*) -L $(CHAR_LENGTH) -mismatch
 

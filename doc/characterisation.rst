@@ -8,11 +8,13 @@ of each device, together with the gate capacitances that eq. 9 needs.
 ``skew characterise`` fits them for one device, one length and one corner of
 the specification, from ngspice runs of the kit's models, and writes them to
 ``build/char/CORNER/DEVICE_L.json``. ``make char`` runs it for nfet_01v8 and
-pfet_01v8 at L = 0.15 um at tt, ss_hot and ff_cold.
+pfet_01v8 at L = 0.15 um at tt, ss_hot and ff_cold, with ``-mismatch``
+(see Mismatch below), and makes a file again when it lacks the mismatch
+coefficients, however new it is.
 
 ::
 
-    bin/skew characterise -corner tt -dev nfet_01v8 -L 0.15
+    bin/skew characterise -corner tt -dev nfet_01v8 -L 0.15 -mismatch
     bin/skew show -corner tt -dev nfet_01v8 -L 0.15
 
 The corners are read from ``signoff/phase_shifter.limits.toml``: process,
@@ -362,8 +364,11 @@ cases nothing is written to ``build/char``.
 A later command reads a characterisation through ``skew show``'s reader, which
 ends with one line naming the file, exit code 1 and ``Run make char.`` when the
 file is missing or is not the one asked for. The file must be one JSON object
-with nothing after it and no member given twice. Its device, polarity and
-corner must be the ones asked for, its length must be the one asked for and
+with nothing after it and no member given twice, and an empty file, or one of
+white space only, is refused as empty. Its device, polarity, corner and kit
+must be the ones asked for (``skew show -kit`` defaults to sky130A and checks
+the kit as ``skew characterise`` does), its process and resistor and capacitor
+levels must be the corner's, its length must be the one asked for and
 its width the unit width, and its supply and temperature must be the corner's
 in the specification (each within one part in a million). Every figure must be
 a finite number, not a string. k', lambda, Cgs, W, L and the supply must be

@@ -203,10 +203,10 @@ order of work that will carry them.
        The second cut gave 0.57 to 1.48 LSB.
      - * the sizer's y reach row, and the step rows of ``benches/phase.sp``
          in the sizer's confirmation with the allowance on a copy of the
-         netlist (``make size``, run ``build/run/size-confirm-0-ss_hot``):
+         netlist (``make size``, run ``build/run/size-confirm-input3_sizing7_gain6_output4_cde64_rf2_bank2-4-8_gates1_neutral0_wiring10f-ss_hot``):
          the choice gives 0.60 to 1.44 LSB (mean) and 0.60 to 1.49 LSB
          (rise) at ss_hot. The second cut gives 0.46 to 1.59 and 0.49 to
-         1.54 LSB in the same bench (``build/run/size-confirm-second_cut-0-ss_hot``,
+         1.54 LSB in the same bench (``build/run/size-confirm-input4_sizing8_gain2_output2_cde40_rf8_bank1-2-4_gates1_neutral0_wiring10f-ss_hot``,
          ``doc/sizing.rst``)
        * the same rows after extraction (planned, stage 4: block through
          ``signoff run``)
@@ -220,7 +220,7 @@ order of work that will carry them.
        ss_hot over all codes. The second cut gave 0.39 and 0.41 ps/mV.
      - * the sizer's confirmation runs ``benches/phase.sp`` at ss_hot with
          both supplies 50 mV up and down, over all codes and both edges
-         (``make size``, runs ``build/run/size-confirm-0-ss_hot_high`` and
+         (``make size``, runs ``build/run/size-confirm-input3_sizing7_gain6_output4_cde64_rf2_bank2-4-8_gates1_neutral0_wiring10f-ss_hot_high`` and
          ``-ss_hot_low``): 0.424 ps/mV for the choice at code 110, falling
          edge, and 0.416 ps/mV for the second cut
        * the sizer's constraint on the predicted ss_hot sensitivity
@@ -255,7 +255,7 @@ order of work that will carry them.
        the nearest candidate when nothing meets them.
      - * ``y_over_rail_v`` and ``y_under_rail_v`` of ``benches/phase.sp`` in
          the sizer's confirmation (``make size``, runs
-         ``build/run/size-confirm-0-CORNER``): the choice keeps y within
+         ``build/run/size-confirm-input3_sizing7_gain6_output4_cde64_rf2_bank2-4-8_gates1_neutral0_wiring10f-CORNER``): the choice keeps y within
          0.24 V of both rails at every corner, where the second cut goes
          0.54 V below VSS at ff_cold
        * the sizer's y rows and its report of the nearest candidate
@@ -309,7 +309,7 @@ order of work that will carry them.
        * the x2 drift check of ``benches/phase.sp`` (3 mV between the 8
          periods before the window and the window; ``phase-fail-3`` in
          ``tests/phase.test``). The choice drifts 0.67 mV at ss_hot
-         (``build/run/size-confirm-0-ss_hot``)
+         (``build/run/size-confirm-input3_sizing7_gain6_output4_cde64_rf2_bank2-4-8_gates1_neutral0_wiring10f-ss_hot``)
        * CI wall time on a clean clone (planned, stage 4: block through
          ``signoff run``)
      - partly covered

@@ -25,7 +25,19 @@ candidate instead of searching, and ``-tag NAME`` writes its outputs beside
 the chosen ones (``miller-NAME.json``, ``phase_shifter-NAME.spice``,
 ``phase_bench-NAME.spice``). ``-predict-only`` leaves out the simulation, and
 the report and the JSON (``"rests_on": "prediction"``) then say that the
-choice rests on prediction alone.
+choice rests on prediction alone. It needs a ``-tag``, because make cannot
+tell a predicted netlist from a simulated one, and the untagged netlist is
+the one that ``signoff`` reads. The JSON, the netlist's second line and the
+bench parameters record the command in a form that a shell reads back into
+the same words.
+
+The phase bench drives three code pins and is set for the specification's
+1.25 GHz (its 30 ps clock edge, its 5 ps largest step and the settling
+budget), so ``-bits`` other than 3 and ``-freq`` other than 1.25 GHz are
+refused before anything is written. Each count of ``-counts`` must lie in the
+span of the search below (for example sizing 2 to 12, output 1 to 4, bit2 4
+to 9), a count may be given once only, and a refused word is answered with
+the list of the counts that the option takes.
 
 Predictor
 ---------
@@ -64,12 +76,24 @@ at a time, by one Pelgrom sigma of their drain current at 0.85 VDD for their
 own area (``pelgrom_id_um`` of ``doc/characterisation.rst``), and adds the
 shifts in quadrature. We use the current rather than the fitted VT and k',
 because the kit draws only a threshold shift and the fitted pair moves
-together. The temperature form of eq. 11 is printed for each corner as the
-paper's large-gain figure for the whole bank.
+together.
+
+The paper's eq. 11 finds, for a large gain, that k' cancels and the phase
+goes as (Vgs - VT) / (VDD - VT)^2, which it uses for the temperature
+dependence. The report prints that form for the gain stage at each corner
+(Vgs is its trip point, VT the NMOS threshold), relative to tt, beside the
+predicted range relative to tt. For the choice (``make size``) it gives 1.19
+at ss_hot and 0.89 at ff_cold, where the full prediction gives 1.33 and 0.66,
+so the large-gain form accounts for about 60% of the rise to ss_hot and a
+third of the fall to ff_cold.
 
 The y excursion is the kick carried to y before the ramp turns it round,
-without the backward conduction of the gain device that clamps it in
-simulation, so it is an upper bound.
+without the backward conduction of the gain device. It is an estimate, and
+it has read below the bench (0.00 / 0.00 V over and under the rails at tt
+for the choice, where the bench gives 0.16 / 0.23 V), so the y rows of the
+choice are judged on the bench, and in prediction they only rank the
+candidates. ``size-y-1`` holds the prediction to the bench within 0.1 V and
+fails, which stands as ``misses:test:size-y-1``.
 
 Search and choice
 -----------------
@@ -86,16 +110,20 @@ mismatch sigma, and the best 8 are tried with one and two neutralising MIM
 units from a to y.
 
 The rows are the specification's at every corner for the mean and the rising
-edge, with the ff_cold range raised by three predicted sigmas of the tt
-code-111 shift, the supply current and sensitivity at every corner, y within
-0.3 V of both rails and reaching 0.9 of its swing before the next edge, the
-settling time, and the four sigma rows. A candidate that meets every row
-ranks by its least margin. When none does, one that misses only the y rows
-ranks by its excursion, and after those the rest rank by how many rows they
-miss and then their least margin. The first is written, and the report names
-every row it misses. The JSON keeps the ten best with their figures for the
-confirmation step, one for each core, so that a core does not fill the list
-with its buffer variants.
+edge (``phase_range`` at the requested 45 deg, and ``range_target`` at the
+sizer's own target, 45 deg plus three predicted sigmas of the tt code-111
+shift), the supply current and sensitivity at every corner, y within 0.3 V of
+both rails and reaching 0.9 of its swing before the next edge, the settling
+time, and the four sigma rows. A candidate that meets every row ranks by its
+least margin. When none does, one that misses only the y rows ranks by its
+excursion, and after those the rest rank by how many rows they miss, each row
+counted once at each corner where it is missed, and among equal counts by
+their least margin outside the y rows. The count comes first because a
+candidate that misses fewer rows leaves less to the next design step, while
+a margin alone lets one far miss hide many near ones. The first is written,
+and the report names every row it misses. The JSON keeps the ten best with
+their figures for the confirmation step, one for each core, so that a core
+does not fill the list with its buffer variants.
 
 Confirmation by simulation
 --------------------------
@@ -106,24 +134,33 @@ different cores) through ``benches/phase.sp`` (``doc/phase_bench.rst``). Each
 runs at tt, ss_hot and ff_cold, and at ss_hot with both supplies 50 mV up and
 down, with the wiring allowance added to a copy of its netlist and its own
 settling count. That is five runs of eight codes for each candidate, each in
-its own folder (``build/run/size-confirm-N-RUN``, with ``-TAG`` after
-``confirm`` when a tag is given), with one ngspice thread each and at most 8
-at once, or as many as the machine has cores if fewer. Each candidate costs
+its own folder, with one ngspice thread each and at most 8 at once, or as
+many as the machine has cores if fewer. A folder is named by the design and
+the allowance, ``build/run/size-confirm-DESIGN-RUN`` with DESIGN, for
+example, ``input3_sizing7_gain6_output4_cde64_rf2_bank2-4-8_gates1_neutral0_wiring10f``,
+so that a later run of another candidate or tag never replaces the runs that
+an earlier choice names. Its ``cells.spice`` names the command that ran it. Each candidate costs
 about 10 CPU-minutes. The whole ``.ci/run`` on a clean clone (commit
 a398dce, with ``make size`` and its three candidates) took 7 min 18 s on this
 machine's 8 cores and 14 min 47 s held to 2 cores with ``taskset``.
 
-The simulated rows are the bench's range, steps (both edges), supply current,
-FFT agreement and y excursion at each corner, and the largest delay change per
-mV over the codes and both edges at ss_hot. The range is held to the same
-target as in prediction, 45 deg plus three predicted sigmas. A run with a
-failed measure misses a row of its own for that corner. The settling time and
-the sigma rows stay predicted, because the bench runs neither. The candidates
+After the bench, each row of a candidate is judged on the bench's figure
+where the bench gives one, and on the predicted figure everywhere else. The
+bench gives the range and the range target, the steps (both edges), the
+supply current, the FFT agreement and the y excursion at each corner, and the
+largest delay change per mV over the codes and both edges at ss_hot. The
+supply sensitivity at tt and ff_cold, y reach, the settling time and the four
+sigma rows stay predicted, because the bench runs none of them. A run with a
+failed measure misses a row of its own for that corner. The report's row
+table gives every row at its worst corner once for each of the two, marked
+``simulated`` or ``predicted``, and lists the rows that rest on prediction
+alone. The JSON gives every row at every corner with ``rests_on``, and
+``"rests_on": "simulation and prediction"`` for the whole. The candidates
 are ranked again on these rows in the same way, and the first is written.
-When it misses a row, the report names each one with its figure, its limit
-and how far short it is, and the JSON says ``"meets_every_row": false``. A run
-that fails in ngspice stops the sizer with the run's folder, and nothing is
-written.
+When it misses a row, the report names each one with its figure, its limit,
+what it rests on and how far short it is, and the JSON says
+``"meets_every_row": false``. A run that fails in ngspice stops the sizer
+with the run's folder, and nothing is written.
 
 The report prints the predicted and the simulated phase of every code at
 every corner for the mean and the rising edge, the prediction error at tt,
@@ -134,8 +171,8 @@ Choice
 ------
 
 Every figure below comes from ``make size`` (the report,
-``build/size/miller.json`` and the runs ``build/run/size-confirm-0-RUN``), and
-the second cut's from
+``build/size/miller.json`` and the runs
+``build/run/size-confirm-input3_sizing7_gain6_output4_cde64_rf2_bank2-4-8_gates1_neutral0_wiring10f-RUN``), and the second cut's from
 
 ::
 
@@ -143,7 +180,7 @@ the second cut's from
         -counts "sizing=8 gain=2 cde=40 gates=1 input=4 output=2 rf_segments=8 neutral=0 bit0=1 bit1=2 bit2=4" \
         -tag second_cut
 
-(runs ``build/run/size-confirm-second_cut-0-RUN``).
+(runs ``build/run/size-confirm-input4_sizing8_gain2_output2_cde40_rf8_bank1-2-4_gates1_neutral0_wiring10f-RUN``).
 
 .. list-table::
    :header-rows: 1
@@ -199,8 +236,8 @@ cut misses its settling time (145.6 ns), the ff_cold range target, the ss_hot
 steps and y reach, the y rows and the sigma rows in prediction.
 
 The phase bench gives the choice these phases from code 000, in degrees, mean
-edge and rising edge of clk_out (runs ``build/run/size-confirm-0-tt``,
-``-ss_hot`` and ``-ff_cold``):
+edge and rising edge of clk_out (runs ``build/run/size-confirm-DESIGN-tt``,
+``-ss_hot`` and ``-ff_cold``, with DESIGN the choice's as above):
 
 =====  =============  =============  =============
 code   tt             ss_hot         ff_cold
@@ -214,8 +251,7 @@ code   tt             ss_hot         ff_cold
 111    75.2 / 75.8    104.9 / 103.8  47.6 / 46.9
 =====  =============  =============  =============
 
-The bench's figures for both designs, mean edge and rising edge (the second
-cut's runs are ``build/run/size-confirm-second_cut-0-RUN``):
+The bench's figures for both designs, mean edge and rising edge:
 
 ==========================  ===============  ===============  ===============  ===============  ===============  ===============
 simulated                   choice tt        choice ss_hot    choice ff_cold   second cut tt    second cut ss    second cut ff
@@ -231,20 +267,62 @@ x2 drift (mV)               0.11             0.67             0.00             0
 ==========================  ===============  ===============  ===============  ===============  ===============  ===============
 
 At ss_hot with both supplies 50 mV up and down (runs
-``build/run/size-confirm-0-ss_hot_high`` and ``-ss_hot_low``), the largest
+``build/run/size-confirm-DESIGN-ss_hot_high`` and ``-ss_hot_low``), the largest
 delay change is 0.424 ps/mV for the choice, at code 110 on the falling edge,
 against 0.444 ps/mV predicted. The second cut gives 0.416 ps/mV at code 011,
 falling edge, against 0.499 ps/mV predicted.
 
-The choice meets every row of the specification in the bench but one. Its
+The rows of the choice rest on these runs as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rows
+     - rests on
+     - the choice
+   * - range (45 deg) and steps, both edges, every corner
+     - the phase bench
+     - met: 47.6 / 46.9 deg at ff_cold, steps 0.60 to 1.49 LSB (ss_hot)
+   * - range target (46.89 deg), both edges, every corner
+     - the phase bench
+     - missed on the rising edge at ff_cold, 46.88 deg
+   * - supply current, every corner
+     - the phase bench
+     - met: 1.290 mA at most (ff_cold)
+   * - FFT agreement, every corner
+     - the phase bench
+     - missed: 1.09 deg at tt and 2.86 deg at ss_hot; 0.61 deg at ff_cold
+   * - y over and under the rails, every corner
+     - the phase bench
+     - met: 0.18 and 0.24 V at most (ff_cold)
+   * - supply sensitivity at ss_hot
+     - the phase bench, supplies 50 mV up and down
+     - met: 0.424 ps/mV
+   * - supply sensitivity at tt and ff_cold
+     - prediction alone
+     - met: 0.337 and 0.159 ps/mV
+   * - y reach, every corner
+     - prediction alone
+     - met: 1.00
+   * - settling, ss_hot
+     - prediction alone
+     - met: 60.4 ns against 75 ns
+   * - the four sigma rows, tt and ss_hot
+     - prediction alone
+     - met: 0.42 / 0.63 deg at tt, 0.65 / 0.65 deg at ss_hot (mean / rise)
+
+So the choice meets every row of the specification in the bench but one. Its
 ff_cold range is above 45 deg on both edges, but the rising edge's 46.88 deg
 is 0.01 deg short of the sizer's target of 46.89 deg (45 deg plus three
-predicted sigmas), so the sizer marks it. Its steps stay within 0.60 to
-1.49 LSB, its sensitivity is 15% inside the limit, and y stays within
-0.24 V of both rails. It misses the FFT agreement, 1.09 deg at tt and
-2.86 deg at ss_hot against 1.0 deg. So do the other two candidates (1.63 and
-3.75 deg with a 2-unit output inverter, 1.18 and 2.95 deg with Cde 40) and
-the second cut (1.34 and 3.06 deg). The FFT reads the fundamental, which follows
+predicted sigmas), so the sizer marks ``range_target_rise``. Its steps stay
+within 0.60 to 1.49 LSB, its sensitivity is 15% inside the limit, and y stays
+within 0.24 V of both rails. It misses the FFT agreement, 1.09 deg at tt and
+2.86 deg at ss_hot against 1.0 deg. So do the other two candidates (1.63,
+3.75 and 1.0005 deg at tt, ss_hot and ff_cold with a 2-unit output inverter;
+1.18 and 2.95 deg with Cde 40, which also falls to 44.8 / 43.9 deg at
+ff_cold) and the second cut (1.34 and 3.06 deg). The choice and the
+candidate with a 2-unit output inverter each miss three rows, counting a row
+once at each corner, and the choice ranks first by its margin. The FFT reads the fundamental, which follows
 the centre of each output edge, while the crossing reads its 50% point. At
 the top codes y ramps slowly, and the single output inverter turns that ramp
 into clk_out edges of 123 ps (rising) and 92 ps (falling) from 10% to 90% at
@@ -252,11 +330,14 @@ ss_hot, code 111, against 61 and 52 ps at code 000, with a shape that is no
 longer the same on both sides of the 50% point. These edge times were read
 at 10%, 50% and 90% from the waveforms of codes 000 and 111, written by a
 copy of the ss_hot deck of the same netlist (``-tag trial``, run
-``build/run/size-confirm-trial-0-ss_hot``) with one ``wrdata`` line added, in
-a scratch folder that is not kept. The choice and two more output inverters, through the same bench
-with ``-counts "sizing=7 gain=6 cde=64 gates=1 input=3 output=N rf_segments=2
+``build/run/size-confirm-trial-0-ss_hot`` of commit 9ffab89) with one
+``wrdata`` line added, in a scratch folder that is not kept. The choice and
+two more output inverters went through the same bench at commit 9ffab89 with
+``-counts "sizing=7 gain=6 cde=64 gates=1 input=3 output=N rf_segments=2
 neutral=0 bit0=2 bit1=4 bit2=8" -tag outN`` (runs
-``build/run/size-confirm-outN-0-RUN``):
+``build/run/size-confirm-outN-0-RUN`` of that commit). ``-counts`` now holds
+the output inverter to the search's 1 to 4 units, so these two runs cannot be
+repeated with it.
 
 .. list-table::
    :header-rows: 1
@@ -378,28 +459,58 @@ Tests
 -----
 
 ``tests/size.test`` holds the argument checks (each ends with one line, exit
-code 2 and nothing written), a missing characterisation and one without
-mismatch (exit code 1, naming ``make char``), ``-range 400`` refused with
-earlier outputs left as they were, the second cut written and marked as
-missing rows, the netlist's instances and the absence of ``m=`` and of any
-allowance, a 40-cycle transient at tt in which clk_out toggles at every code,
-the limiting stage of a gain-limited and a sizing-limited candidate, the
-worst-code and worst-corner picks and the ranking with unequal values in both
-orders, the code-111 shift of the rising edge at tt against a hand
-calculation (within 5%), and the sigma against a hand calculation from the
-Pelgrom coefficients. These run with ``-predict-only`` where they do not test
-the confirmation. The recorded characterisations are in
-``tests/cases/size_char`` and the tt context in ``tests/cases/size_context.tcl``.
+code 2 and nothing written): among them a count of ``-counts`` far past and
+just past the span of the search, every count at the top of its span taken,
+an unbalanced brace, an unknown count answered with the list of the counts,
+a count given twice, a frequency and bit counts that the benches do not run,
+``-predict-only`` without a tag, and a tag that is not a plain word. The
+command recorded in the JSON and the netlist is read back by a shell into the
+words it was run with. A missing characterisation, one without mismatch and
+one of another process, resistor level or kit each end with exit code 1,
+naming ``make char``. ``-range 400`` is refused with earlier outputs left as
+they were, and the second cut is written and marked as missing rows, every
+row resting on prediction. The netlist's instances and the absence of ``m=``
+and of any allowance are checked, and a 40-cycle transient at tt toggles
+clk_out at every code.
+
+Each row of the sizer is checked just inside and just past its limit on
+made-up figures: the steps, the range against the request and against the
+target, the supply current and sensitivity, y reach, both y rows, the settling
+time and the four sigma rows. A whole-number limit gives a fractional margin.
+The ranking is checked in both orders for full passes, for candidates that
+miss only the y rows, and for a candidate that misses three rows by 10%
+against one that misses two by 186%, where the one that misses two ranks
+first. The predictor's
+largest supply current and y excursion over the codes are checked against a
+hand calculation with the largest at either code, the steps of a range that
+runs backwards read negative, the limiting stage of a gain-limited and a
+sizing-limited candidate is checked, and so are the worst-code and
+worst-corner picks in both orders, the code-111 shift of the rising edge at tt
+against a hand calculation (within 5%), the sigma against a hand calculation
+from the Pelgrom coefficients, and the eq. 11 form against a hand calculation.
+These run with ``-predict-only`` where they do not test the confirmation. The
+recorded characterisations are in ``tests/cases/size_char`` and the tt context
+in ``tests/cases/size_context.tcl``.
 
 The confirmation has its own tests. On made-up bench results, a step over its
 limit, a sensitivity over its limit, an FFT read over its limit and a failed
 measure each miss their row, and the ranking puts the better candidate first
 in both orders, for a missed step and for two sensitivities that both pass.
-The prediction error is checked just past 25% in both directions. With
-``tests/cases/fake_ngspice_phase`` in place of ngspice for the phase bench,
-one run that fails stops the sizer with exit code 1, one line naming the
-run's folder and nothing written, and recorded bench figures
-(``tests/cases/phase_recorded.out``) reach the JSON and the report.
+Rows that the bench does not give (a sensitivity at tt and a y reach at
+ss_hot predicted to miss) stay missed and marked as predicted, and a step that
+the bench gives replaces the predicted one. The prediction error is checked
+just past 25% in both directions. With ``tests/cases/fake_ngspice_phase`` in
+place of ngspice for the phase bench, one run that fails stops the sizer with
+exit code 1, one line naming the run's folder and nothing written. Recorded
+bench figures (``tests/cases/phase_recorded.out``) reach the JSON and the
+report, with the runs at ss_hot 50 mV up and down given delays that differ by
+a known amount, so that the sensitivity reads 0.45 ps/mV at code 101 on the
+falling edge as a hand calculation gives, and every row in the JSON carries
+what it rests on. A tagged run of another candidate leaves the run folders of
+the first as they were.
+
+``size-y-1`` compares the predicted y excursion of the choice at tt and
+ff_cold with the bench's figures and fails, as above.
 ``size-confirm-7`` runs the bench on the choice at ss_hot with both supplies
 50 mV up and down and compares codes 000 and 111, both edges, with the
 predicted sensitivity. Code 111 is within 5%, but code 000 is 24% (falling

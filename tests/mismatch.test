@@ -203,7 +203,7 @@ proc mismatch_read {edits} {
     }
     set build [tcltest::makeDirectory mismatch_build_edited_[incr ::mismatch_runs]]
     skew::write_atomic [file join $build char tt nfet_01v8_0.15.json] $text
-    return [mismatch_in_build $build {skew::characterise::mismatch tt nfet_01v8 0.15}]
+    return [mismatch_in_build $build {skew::characterise::mismatch tt nfet_01v8 0.15 sky130A}]
 }
 
 test mismatch-read-1 {the good file reads back} -body {

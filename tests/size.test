@@ -65,10 +65,12 @@ test size-args-5 {bits just outside 1 to 6, and not whole} -body {
         [size_bad {-bits must be a whole number from 1 to 6} -freq 1.25e9 -range 45 -bits 2.5 -vdd 1.8 -topology miller]
 } -result {{2 1 1 0} {2 1 1 0} {2 1 1 0}}
 
-test size-args-6 {unknown topology, and the one not built yet} -body {
-    list [size_bad {-topology ladder is not a topology} -freq 1.25e9 -range 45 -bits 3 -vdd 1.8 -topology ladder] \
+test size-args-6 {unknown topology, and the one not built yet, which the message does not offer} -body {
+    lassign [size_run [size_build] -freq 1.25e9 -range 45 -bits 3 -vdd 1.8 -topology ladder] code output
+    list [size_bad {-topology ladder is not a topology. Use miller.} -freq 1.25e9 -range 45 -bits 3 -vdd 1.8 -topology ladder] \
+        [string match *direct* $output] \
         [size_bad {-topology direct is not built yet} -freq 1.25e9 -range 45 -bits 3 -vdd 1.8 -topology direct]
-} -result {{2 1 1 0} {2 1 1 0}}
+} -result {{2 1 1 0} 0 {2 1 1 0}}
 
 test size-args-7 {made-up kit} -body {
     size_bad {-kit nokit is not a kit} {*}$::size_request -kit nokit
@@ -87,6 +89,59 @@ test size-args-10 {negative wiring allowance} -body {
     size_bad {-wiring must be a capacitance} {*}$::size_request -wiring -1
 } -result {2 1 1 0}
 
+test size-args-11 {a count past the span of the search, huge or just outside, is refused} -body {
+    list [size_bad {-counts: sizing=99999999999999999999 is outside the search's 2 to 12} \
+            {*}$::size_request -counts [string map {sizing=8 sizing=99999999999999999999} $::second_cut]] \
+        [size_bad {-counts: sizing=13 is outside} {*}$::size_request -counts [string map {sizing=8 sizing=13} $::second_cut]] \
+        [size_bad {-counts: sizing=1 is outside} {*}$::size_request -counts [string map {sizing=8 sizing=1} $::second_cut]] \
+        [size_bad {-counts: bit2=10 is outside the search's 4 to 9} {*}$::size_request -counts [string map {bit2=4 bit2=10} $::second_cut]] \
+        [size_bad {-counts: rf_segments=17 is outside the search's 1 to 16} \
+            {*}$::size_request -counts [string map {rf_segments=8 rf_segments=17} $::second_cut]] \
+        [size_bad {-counts: neutral=3 is outside} {*}$::size_request -counts [string map {neutral=0 neutral=3} $::second_cut]]
+} -result {{2 1 1 0} {2 1 1 0} {2 1 1 0} {2 1 1 0} {2 1 1 0} {2 1 1 0}}
+
+test size-args-12 {every count at the top of its span is taken} -body {
+    set top {sizing=12 gain=6 cde=64 gates=2 input=6 output=4 rf_segments=16 neutral=2 bit0=2 bit1=4 bit2=9}
+    lindex [size_run [size_build] {*}$::size_request -counts $top -tag top -predict-only] 0
+} -result 0
+
+test size-args-13 {an unbalanced brace, an unknown member named with the allowed ones, and a member given twice} -body {
+    set open "\{gain=2"
+    list [size_bad "-counts: \"$open\" is not one of sizing=N, gain=N, cde=N," \
+            {*}$::size_request -counts [string map [list gain=2 $open] $::second_cut]] \
+        [size_bad {is not one of sizing=N, gain=N, cde=N, gates=N, input=N, output=N, rf_segments=N, neutral=N, bit0=N, bit1=N, bit2=N} \
+            {*}$::size_request -counts "$::second_cut speed=3"] \
+        [size_bad {-counts gives sizing twice} {*}$::size_request -counts "$::second_cut sizing=7"]
+} -result {{2 1 1 0} {2 1 1 0} {2 1 1 0}}
+
+test size-args-14 {a frequency and a bit count that the benches do not run are refused before anything is written} -body {
+    list [size_bad {-freq 1e30 is not supported} -freq 1e30 -range 45 -bits 3 -vdd 1.8 -topology miller -predict-only -tag fast] \
+        [size_bad {-freq 1.26e9 is not supported} -freq 1.26e9 -range 45 -bits 3 -vdd 1.8 -topology miller] \
+        [size_bad {-bits 2 is not supported} -freq 1.25e9 -range 45 -bits 2 -vdd 1.8 -topology miller] \
+        [size_bad {-bits 4 is not supported} -freq 1.25e9 -range 45 -bits 4 -vdd 1.8 -topology miller]
+} -result {{2 1 1 0} {2 1 1 0} {2 1 1 0} {2 1 1 0}}
+
+test size-args-15 {prediction alone never writes the untagged outputs that make and signoff read} -body {
+    size_bad {-predict-only needs a -tag} {*}$::size_request -counts $::second_cut -predict-only
+} -result {2 1 1 0}
+
+test size-args-16 {a tag that is not a plain word} -body {
+    list [size_bad {-tag must be letters, digits and underscores} {*}$::size_request -tag ../up -predict-only] \
+        [size_bad {-tag must be letters, digits and underscores} {*}$::size_request -tag "two words" -predict-only]
+} -result {{2 1 1 0} {2 1 1 0}}
+
+# The command in the JSON and the netlist, read back by a shell, gives the
+# arguments it was run with.
+test size-args-17 {the recorded command can be pasted back} -body {
+    set build [size_build]
+    set arguments [list {*}$::size_request -counts $::second_cut -tag pasted -predict-only]
+    size_run $build {*}$arguments
+    set command [dict get [json::json2dict [skew::read_text [file join $build size miller-pasted.json] json]] command]
+    set words [split [exec sh -c "set -- $command\nprintf '%s\\n' \"\$@\""] \n]
+    set header [lindex [split [skew::read_text [file join $build netlist phase_shifter-pasted.spice] netlist] \n] 1]
+    list [string equal $words [list bin/skew size {*}$arguments]] [string equal $header "* command: $command"]
+} -result {1 1}
+
 # failed runs: exit 1, one line, nothing written
 test size-run-1 {a missing characterisation names make char} -body {
     set build [size_build]
@@ -102,6 +157,19 @@ test size-run-2 {a characterisation without mismatch names make char} -body {
     skew::write_atomic $path $text
     size_failure [size_run $build {*}$::size_request -counts $::second_cut] {Run make char}
 } -result {1 1 1 0}
+
+test size-run-5 {a characterisation of another process, resistor level or kit is refused} -body {
+    lmap {member value} {process ff res low kit other} {
+        set build [size_build]
+        set path [file join $build char ss_hot nfet_01v8_0.15.json]
+        set text [skew::read_text $path json]
+        if {![regsub "\"$member\" *: *\"\[^\"\]*\"" $text "\"$member\": \"$value\"" text]} {
+            error "no $member in $path"
+        }
+        skew::write_atomic $path $text
+        size_failure [size_run $build {*}$::size_request -counts $::second_cut -tag edited -predict-only] "is not for $member"
+    }
+} -result {{1 1 1 0} {1 1 1 0} {1 1 1 0}}
 
 test size-run-3 {a range that no candidate reaches is refused and leaves earlier outputs alone} -body {
     set build [size_build]
@@ -122,8 +190,9 @@ test size-run-4 {a candidate that misses rows is written and marked} -body {
     set values [json::json2dict [skew::read_text [file join $build size miller-second.json] json]]
     list $code [string match {*written, marked as missing:*settling ss_hot*} $output] \
         [dict get $values meets_every_row] [expr {"settling ss_hot" in [dict get $values chosen missed]}] \
-        [file exists [file join $build netlist phase_shifter-second.spice]]
-} -result {0 1 false 1 1}
+        [file exists [file join $build netlist phase_shifter-second.spice]] [dict get $values rests_on] \
+        [lsort -unique [lmap row [dict get $values chosen rows] {dict get $row rests_on}]]
+} -result {0 1 false 1 1 prediction predicted}
 
 # the netlist's own subcircuit, one instance line each
 proc size_block_lines {path} {
@@ -143,8 +212,8 @@ proc size_block_lines {path} {
 
 test size-netlist-1 {the written netlist repeats leaves, with no m=, no allowance and no ideal element} -body {
     set build [size_build]
-    size_run $build {*}$::size_request -counts $::second_cut -predict-only
-    set path [file join $build netlist phase_shifter.spice]
+    size_run $build {*}$::size_request -counts $::second_cut -predict-only -tag second
+    set path [file join $build netlist phase_shifter-second.spice]
     set counts {}
     set other {}
     foreach line [size_block_lines $path] {
@@ -161,12 +230,12 @@ test size-netlist-1 {the written netlist repeats leaves, with no m=, no allowanc
 
 test size-netlist-2 {the netlist toggles clk_out at every code in a 40-cycle transient at tt} -body {
     set build [size_build]
-    size_run $build {*}$::size_request -counts $::second_cut -predict-only
+    size_run $build {*}$::size_request -counts $::second_cut -predict-only -tag second
     set library [skew::kit::library sky130A]
     set folder [file join $build toggle]
     file mkdir $folder
     file copy [file join $::size_cases size_toggle.sp] [file join $folder deck.sp]
-    file copy [file join $build netlist phase_shifter.spice] [file join $folder netlist.spice]
+    file copy [file join $build netlist phase_shifter-second.spice] [file join $folder netlist.spice]
     skew::write_atomic [file join $folder corner.lib] [skew::kit::section $library [skew::kit::corner tt]]
     skew::write_atomic [file join $folder .spiceinit] [skew::kit::spinit $library]
     set here [pwd]
@@ -250,6 +319,106 @@ test size-pick-5 {candidates that miss only a y row rank by the least excursion,
     list [lmap entry [skew::size::rank [list $high $low $full]] {dict get $entry candidate}] \
         [lmap entry [skew::size::rank [list $full $low $high]] {dict get $entry candidate}]
 } -result {{full low high} {full low high}}
+
+test size-pick-6 {fewer missed rows rank first whatever their margin, and equal counts by margin, in both orders} -body {
+    set three [size_entry three {{a tt 1 2 min predicted} {b tt 1 2 min predicted} {c tt 1 2 min predicted}} -0.1 -0.1 0.1]
+    set two [size_entry two {{fft_agreement tt 2.86 1 max simulated} {fft_agreement ss_hot 2.86 1 max simulated}} -1.86 -1.86 0.1]
+    set near [size_entry near {{a tt 1 2 min predicted} {b tt 1 2 min predicted}} -0.2 -0.2 0.1]
+    list [lmap entry [skew::size::rank [list $three $two $near]] {dict get $entry candidate}] \
+        [lmap entry [skew::size::rank [list $near $two $three]] {dict get $entry candidate}]
+} -result {{near two three} {near two three}}
+
+# the predictor's largest current and y excursion over the codes, made-up
+# node figures: by hand, code 0 draws (20 + 10) fF x 1.8 V + 10 fF x 1.8 V
+# + 10 fF x 1 V + 10 fF x 1.8 V + 2 x 1 fF x 2.8 V = 105.6 fC and a crowbar
+# of (2 x 0.1 + 3 x 0.2) mA x 0.2 ns / 2 = 80 fC, so 0.232 mA at 1.25 GHz;
+# code 1 has 20 fF more bank, 2 x 20 fF x 2.8 V = 112 fC more, so 0.372 mA.
+proc size_result {order} {
+    set nodes {c_a 10e-15 c_out 20e-15 c_x1 10e-15 c_x2 10e-15 c_y 10e-15 c_bank 0.0 shield 1.0 cgd_gain 1e-15}
+    set stall {x2 {0.4 1.4} top 1.8 bottom 0.0 rise {ramp 1e-10} fall {ramp 1e-10} over 0.05 under 0.3}
+    set codes [list 0 [list $nodes $stall] 1 [list [dict replace $nodes c_bank 20e-15] [dict replace $stall over 0.2 under 0.1]]]
+    if {$order eq "reversed"} {
+        set codes [concat [lrange $codes 2 3] [lrange $codes 0 1]]
+    }
+    set result [dict create stage {gain {current 1e-4} output {current 2e-4}}]
+    foreach {code pair} $codes {
+        dict set result nodes $code [lindex $pair 0]
+        dict set result stall $code [lindex $pair 1]
+    }
+    return $result
+}
+
+test size-pick-7 {the predicted supply current and y excursion are the largest over the codes, in both orders} -body {
+    lmap order {given reversed} {
+        set result [size_result $order]
+        list [dict keys [dict get $result nodes]] \
+            [format %.4f [expr {[skew::predict::supply_current {freq 1.25e9 vdd 1.8} {gain 2 output 3} $result] * 1e3}]] \
+            [dict get [skew::predict::excursion $result] over] [dict get [skew::predict::excursion $result] under]
+    }
+} -result {{{0 1} 0.3720 0.2 0.3} {{1 0} 0.3720 0.2 0.3}}
+
+# One corner of made-up figures that meets every row, with one change
+proc size_missed {changes} {
+    set values {mean {range 50 step_min 0.8 step_max 1.2} rise {range 50 step_min 0.8 step_max 1.2}
+        current 1.0e-3 sensitivity {value 0.3} y_reach 1.0 excursion {over 0.1 under 0.1}}
+    set figures [dict create candidate made_up range 45 target 46.9 settling 60e-9 \
+        sigma {tt {mean 0.5 rise 0.5} ss_hot {mean 0.5 rise 0.5}} corners [dict create ff_cold $values]]
+    foreach {path value} $changes {
+        dict set figures {*}$path $value
+    }
+    dict set figures rows [skew::size::rows $figures]
+    return [skew::size::missed_names [skew::size::judge $figures]]
+}
+
+test size-limit-3 {each row of the sizer just inside and just past its limit} -body {
+    set found {}
+    foreach {path inside past} {
+        {corners ff_cold mean step_min} 0.501 0.499
+        {corners ff_cold rise step_min} 0.501 0.499
+        {corners ff_cold mean step_max} 1.499 1.501
+        {corners ff_cold rise range} 46.91 46.89
+        {corners ff_cold current} 1.499e-3 1.501e-3
+        {corners ff_cold sensitivity value} 0.499 0.501
+        {corners ff_cold y_reach} 0.901 0.899
+        {corners ff_cold excursion over} 0.299 0.301
+        {corners ff_cold excursion under} 0.299 0.301
+        settling 74.9e-9 75.1e-9
+        {sigma tt mean} 1.499 1.501
+        {sigma tt rise} 1.499 1.501
+        {sigma ss_hot mean} 1.499 1.501
+        {sigma ss_hot rise} 1.499 1.501
+    } {
+        lappend found [list [size_missed [list $path $inside]] [size_missed [list $path $past]]]
+    }
+    set found
+} -result {{{} {{step_min ff_cold}}} {{} {{step_min_rise ff_cold}}} {{} {{step_max ff_cold}}} {{} {{range_target_rise ff_cold}}} {{} {{supply_current ff_cold}}} {{} {{supply_sensitivity ff_cold}}} {{} {{y_reach ff_cold}}} {{} {{y_over_rail ff_cold}}} {{} {{y_under_rail ff_cold}}} {{} {{settling ss_hot}}} {{} {{mc_sigma tt}}} {{} {{mc_sigma_rise tt}}} {{} {{mc_sigma_ss ss_hot}}} {{} {{mc_sigma_ss_rise ss_hot}}}}
+
+test size-limit-4 {the range just past the request misses it and the target, just past the target only the target} -body {
+    list [size_missed {{corners ff_cold mean range} 44.99}] [size_missed {{corners ff_cold mean range} 45.01}] \
+        [size_missed {{corners ff_cold mean range} 46.91}]
+} -result {{{phase_range ff_cold} {range_target ff_cold}} {{range_target ff_cold}} {}}
+
+test size-limit-5 {a limit given as a whole number still gives a fractional margin} -body {
+    list [format %.4f [skew::size::slack {phase_range ff_cold 60 45 min predicted}]] \
+        [format %.4f [skew::size::slack {phase_range ff_cold 44 45 min predicted}]] \
+        [format %.4f [skew::size::slack {step_max ff_cold 1 2 max predicted}]]
+} -result {0.3333 -0.0222 0.5000}
+
+test size-steps-1 {a range that runs backwards gives negative steps, as the bench reads them} -body {
+    set forward [skew::predict::steps {0 100e-12 1 110e-12 2 120e-12} 1.25e9]
+    set backward [skew::predict::steps {0 120e-12 1 110e-12 2 100e-12} 1.25e9]
+    lmap figures [list $forward $backward] {
+        list [format %.2f [dict get $figures range]] [lmap step [dict get $figures steps] {format %.2f $step}] \
+            [format %.2f [dict get $figures step_min]]
+    }
+} -result {{9.00 {1.00 1.00} 1.00} {-9.00 {-1.00 -1.00} -1.00}}
+
+# Eq. 11 on made-up devices that mirror each other, so that the trip point is
+# half of 1.8 V: (0.9 - 0.4) / (1.8 - 0.4)^2 = 0.2551 /V
+test size-eq11-1 {the eq. 11 form against a hand calculation} -body {
+    set device {kprime 5e-5 vt 0.4 lambda 0.1 w 1 l 0.15 cgd 0 cgs 0}
+    format %.4f [skew::predict::eq11_form [dict create vdd 1.8 devices [dict create n $device p $device]]]
+} -result 0.2551
 
 # The hand calculation below follows the predictor's equations for the
 # rising edge of code 111 against code 000, written out for the plan's second
@@ -391,7 +560,8 @@ proc size_bench_run {name {changes {}} {delay_shift 0}} {
     return [dict create figures $figures failed $failed folder run/$name rise $rise fall $fall]
 }
 
-proc size_simulated {name {ss_hot {}} {change 40} {failed_at ""}} {
+proc size_simulated {name {ss_hot {}} {change 40} {failed_at ""}
+        {rows {{settling ss_hot 6e-8 7.5e-8 max predicted} {mc_sigma tt 0.5 1.5 max predicted}}}} {
     set runs [dict create]
     foreach corner {tt ss_hot ff_cold} {
         set changes [expr {$corner eq "ss_hot" ? $ss_hot : {}}]
@@ -402,7 +572,7 @@ proc size_simulated {name {ss_hot {}} {change 40} {failed_at ""}} {
     }
     dict set runs ss_hot_high [size_bench_run $name-high {} [expr {$change / 2.0}]]
     dict set runs ss_hot_low [size_bench_run $name-low {} [expr {-$change / 2.0}]]
-    set predicted [dict create candidate $name target 46.9 rows {{settling ss_hot 6e-8 7.5e-8 max} {mc_sigma tt 0.5 1.5 max}}]
+    set predicted [dict create candidate $name range 45 target 46.9 rows $rows]
     return [skew::size::simulated {bits 3 freq 1.25e9} $predicted $runs]
 }
 
@@ -433,28 +603,118 @@ test size-confirm-4 {the FFT read over its limit is missed} -body {
     skew::size::missed_names [size_simulated fft {fft_error_deg 1.01}]
 } -result {{fft_agreement ss_hot}}
 
+# The predicted rows: a sensitivity at tt and a y reach at ss_hot that the
+# bench does not run, and a step at ss_hot that the bench gives as 1.2 LSB.
+test size-confirm-10 {rows the bench does not give stay judged on prediction, and the bench's figure replaces the rest} -body {
+    set figures [size_simulated predicted {} 40 "" {
+        {supply_sensitivity tt 0.9 0.5 max predicted} {y_reach ss_hot 0.4 0.9 min predicted}
+        {step_max ss_hot 1.6 1.5 max predicted} {settling ss_hot 6e-8 7.5e-8 max predicted}}]
+    set rows [dict get $figures rows]
+    list [skew::size::missed_names $figures] \
+        [lmap row $rows {expr {[lrange $row 0 1] eq {step_max ss_hot} ? [lrange $row 2 end] : [continue]}}] \
+        [skew::size::rests_on $rows] [skew::size::rests_on [lrange $rows 0 0]]
+} -result {{{supply_sensitivity tt} {y_reach ss_hot}} {{1.2 1.5 max simulated}} {simulation and prediction} simulation}
+
+# The sizer with tests/cases/fake_ngspice_phase in place of ngspice for the
+# phase bench; the other decks run in ngspice itself.
+proc size_fake {build environment args} {
+    lassign [run_child [list SKEW_BUILD $build PATH [file join $::size_cases fake_ngspice_phase]:$::env(PATH) \
+        SKEW_REAL_NGSPICE [auto_execok ngspice] SKEW_FAKE_LOG [file join $::size_cases phase_recorded.out] \
+        SKEW_FAKE_FAIL none {*}$environment] [info nameofexecutable] $::skew_program size {*}$::size_request {*}$args] \
+        code output
+    regsub {\n?child process exited abnormally$} $output "" output
+    return [list $code $output]
+}
+
+set ::second_runs size-confirm-input4_sizing8_gain2_output2_cde40_rf8_bank1-2-4_gates1_neutral0_wiring10f
+
 test size-confirm-5 {a bench run that fails stops the sizer with the run's folder, and writes nothing} -body {
     set build [size_build]
-    lassign [run_child [list SKEW_BUILD $build PATH [file join $::size_cases fake_ngspice_phase]:$::env(PATH) \
-        SKEW_REAL_NGSPICE [auto_execok ngspice] SKEW_FAKE_LOG [file join $::size_cases phase_recorded.out] \
-        SKEW_FAKE_FAIL size-confirm-broken-0-ss_hot_low] \
-        [info nameofexecutable] $::skew_program size {*}$::size_request -counts $::second_cut -tag broken] code output
-    regsub {\n?child process exited abnormally$} $output "" output
+    lassign [size_fake $build [list SKEW_FAKE_FAIL $::second_runs-ss_hot_low] -counts $::second_cut -tag broken] code output
     list $code [llength [split [string trim $output] \n]] [string match "*ngspice exited with 3*" $output] \
-        [string match "*[file join $build run size-confirm-broken-0-ss_hot_low]*" $output] [size_outputs $build]
+        [string match "*[file join $build run $::second_runs-ss_hot_low]*" $output] [size_outputs $build]
 } -result {1 1 1 1 0}
 
-test size-confirm-6 {recorded bench figures reach the report beside the predicted ones} -body {
+# The runs with the supplies up and down move the recorded rising delays
+# by 20 ps and the falling ones by 30 ps over the 100 mV between them, and
+# code 101's falling delay by 45 ps, so 0.45 ps/mV there by hand.
+proc size_shifted_log {name sign} {
+    set text [skew::read_text [file join $::size_cases phase_recorded.out] "the recorded log"]
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^delay_(rise|fall)_(\d)_ps = (\S+)$} $line -> edge code value]} {
+            set change [expr {$edge eq "rise" ? 10.0 : ($code == 5 ? 22.5 : 15.0)}]
+            set line [format "delay_%s_%d_ps = %.6g" $edge $code [expr {$value + $sign * $change}]]
+        }
+        lappend lines $line
+    }
+    set path [file join [tcltest::makeDirectory size_logs] $name.out]
+    skew::write_atomic $path [join $lines \n]
+    return $path
+}
+
+test size-confirm-6 {recorded bench figures reach the report and the JSON, each row marked with what it rests on} -body {
     set build [size_build]
-    lassign [run_child [list SKEW_BUILD $build PATH [file join $::size_cases fake_ngspice_phase]:$::env(PATH) \
-        SKEW_REAL_NGSPICE [auto_execok ngspice] SKEW_FAKE_LOG [file join $::size_cases phase_recorded.out] \
-        SKEW_FAKE_FAIL none] \
-        [info nameofexecutable] $::skew_program size {*}$::size_request -counts $::second_cut -tag recorded] code output
+    lassign [size_fake $build [list SKEW_FAKE_HIGH [size_shifted_log high 1] SKEW_FAKE_LOW [size_shifted_log low -1]] \
+        -counts $::second_cut -tag recorded] code output
     set values [json::json2dict [skew::read_text [file join $build size miller-recorded.json] json]]
-    list $code [dict get $values rests_on] [dict get $values chosen simulated corners tt mean range_deg] \
-        [dict get $values chosen simulated corners tt rise range_deg] [string match "*phase from code 0, deg, predicted / simulated*" $output] \
+    set bases {}
+    foreach row [dict get $values chosen rows] {
+        dict set bases "[dict get $row row] [dict get $row corner]" [dict get $row rests_on]
+    }
+    set simulated [dict get $values chosen simulated]
+    list $code [dict get $values rests_on] [dict get $simulated corners tt mean range_deg] \
+        [dict get $simulated corners tt rise range_deg] [dict get $simulated sensitivity_ps_per_mv] \
+        [dict get $simulated sensitivity_code] [dict get $simulated sensitivity_edge] \
+        [lmap key {{phase_range ff_cold} {fft_agreement tt} {supply_sensitivity ss_hot} {supply_sensitivity tt}
+            {supply_sensitivity ff_cold} {y_reach ss_hot} {y_under_rail tt} {settling ss_hot} {mc_sigma_ss_rise ss_hot}} {
+            dict get $bases $key
+        }] \
+        [string match "*phase from code 0, deg, predicted / simulated*" $output] \
+        [string match "*resting on prediction alone, because the phase bench does not give them:*supply_sensitivity tt*" $output] \
         [file exists [file join $build netlist phase_bench-recorded.spice]]
-} -result {0 simulation 70.875 63.000 1 1}
+} -result {0 {simulation and prediction} 70.875 63.000 0.4500 101 fall {simulated simulated simulated predicted predicted predicted simulated predicted predicted} 1 1 1}
+
+# Run folders carry the design, so a tagged run of another candidate leaves
+# the folders that an earlier choice names as they were.
+test size-confirm-9 {a run of another candidate keeps the run folders of the first} -body {
+    set build [size_build]
+    size_fake $build {} -counts $::second_cut
+    set before [skew::read_text [file join $build run $::second_runs-tt cells.spice] "the first run's netlist"]
+    set other [string map {sizing=8 sizing=6} $::second_cut]
+    lassign [size_fake $build {} -counts $other -tag other] code
+    set values [json::json2dict [skew::read_text [file join $build size miller.json] json]]
+    set folder [dict get $values chosen simulated corners tt run]
+    list $code [file tail $folder] \
+        [string equal $before [skew::read_text [file join $build run $::second_runs-tt cells.spice] "the first run's netlist"]] \
+        [file isdirectory [file join $build run [string map {sizing8 sizing6} $::second_runs]-tt]]
+} -result [list 0 $::second_runs-tt 1 1]
+
+# The design that make size chose before the ranking followed its
+# documentation. The phase bench gave y 0.160 V over VDDA and 0.234 V under
+# VSS at tt, and 0.179 V and 0.240 V at ff_cold (make size, runs
+# size-confirm-input3_sizing7_gain6_output4_cde64_rf2_bank2-4-8_gates1_neutral0_wiring10f-tt
+# and -ff_cold), largest at the top codes. The predictor's excursion is held
+# to those within 0.1 V.
+test size-y-1 {the predicted y excursion against the phase bench at tt and ff_cold} -body {
+    set build [size_build]
+    set candidate {sizing 7 gain 6 cde 64 gates 1 input 3 output 4 rf_segments 2 neutral 0 bits {2 4 8}}
+    set request {freq 1.25e9 range 45 bits 3 vdd 1.8 topology miller wiring 10e-15 kit sky130A tag ""}
+    set ::env(SKEW_BUILD) $build
+    try {
+        set contexts [skew::size::contexts [skew::kit::library sky130A] [skew::kit::corners] $request]
+    } finally {
+        unset ::env(SKEW_BUILD)
+    }
+    set found {}
+    foreach {corner over under} {tt 0.160 0.234 ff_cold 0.179 0.240} {
+        set excursion [dict get [skew::predict::corner_figures [dict get $contexts $corner] $candidate] excursion]
+        puts [format "y excursion %s: predicted %.3f / %.3f V, phase bench %.3f / %.3f V" $corner \
+            [dict get $excursion over] [dict get $excursion under] $over $under]
+        lappend found [expr {abs([dict get $excursion over] - $over) <= 0.1}] [expr {abs([dict get $excursion under] - $under) <= 0.1}]
+    }
+    set found
+} -result {1 1 1 1}
 
 # The choice of make size at the time of writing, run at ss_hot with both
 # supplies 50 mV up and down: the predicted change per mV of codes 000 and

@@ -206,16 +206,21 @@ test skew-run-13 {a relative SKEW_BUILD is taken from the folder skew starts in}
 # from the recorded log. Each edit is a regsub pair that must match.
 set ::good_characterisation [file join [lindex [fake_ngspice ngspice_characterise.out] 2] char tt nfet_01v8_0.15.json]
 
-proc show_edited {edits} {
-    set text [skew::read_text $::good_characterisation "the good characterisation"]
+# Another corner starts from its make char file in tests/cases/size_char.
+proc show_edited {edits {corner tt} {options {}}} {
+    set good $::good_characterisation
+    if {$corner ne "tt"} {
+        set good [file join $::cases size_char $corner nfet_01v8_0.15.json]
+    }
+    set text [skew::read_text $good "the good characterisation"]
     foreach {pattern replacement} $edits {
         if {![regsub $pattern $text $replacement text]} {
-            error "no $pattern in $::good_characterisation"
+            error "no $pattern in $good"
         }
     }
     set build [tcltest::makeDirectory skew_build_edited_[incr ::skew_runs]]
-    skew::write_atomic [file join $build char tt nfet_01v8_0.15.json] $text
-    return [run_program $::skew_program $build {} show -corner tt -dev nfet_01v8 -L 0.15]
+    skew::write_atomic [file join $build char $corner nfet_01v8_0.15.json] $text
+    return [run_program $::skew_program $build {} show -corner $corner -dev nfet_01v8 -L 0.15 {*}$options]
 }
 
 test skew-read-1 {the good file reads back with a negative Cgd} -body {
@@ -270,6 +275,20 @@ foreach {number description edits text} {
         {{"square_law_residual" *: [^,]+} {"square_law_residual" : -0.01}} {square_law_residual as -0.01, which must not be negative.}
     24 {an array in place of the object}
         {{^.*$} {[1, 2]}} {it is not a JSON object}
+    26 {the process of another corner}
+        {{"process" *: "tt"} {"process" : "ss"}} {is not for process tt.}
+    27 {the resistor level of another corner}
+        {{"res" *: "typical"} {"res" : "high"}} {is not for res typical.}
+    28 {the capacitor level of another corner}
+        {{"cap" *: "typical"} {"cap" : "high"}} {is not for cap typical.}
+    29 {a file from another kit}
+        {{"kit" *: "sky130A"} {"kit" : "nokit"}} {is not for kit sky130A.}
+    30 {a file without a kit}
+        {{"kit" *: "sky130A",} {}} {is not for kit sky130A.}
+    31 {an empty file}
+        {{^.*$} {}} {nfet_01v8_0.15.json: it is empty}
+    32 {a file of white space only}
+        {{^.*$} "  \n\t\r\n"} {nfet_01v8_0.15.json: it is empty}
 } {
     test skew-read-$number "the reader refuses $description" -body [list apply {{edits text} {
         lassign [show_edited $edits] code output
@@ -281,6 +300,36 @@ test skew-read-25 {a residual of zero and a tiny positive k' are accepted} -body
     lindex [show_edited {{"square_law_residual" *: [^,]+} {"square_law_residual" : 0}
         {"kprime_a_per_v2" *: [^,]+} {"kprime_a_per_v2" : 1e-30}}] 0
 } -result 0
+
+# ss_hot names its resistor and capacitor levels in the specification, where
+# tt takes the default
+foreach {number description edits text} {
+    33 {an ss_hot file with the process of ff_cold}
+        {{"process" *: "ss"} {"process" : "ff"}} {is not for process ss.}
+    34 {an ss_hot file with the resistor level of ff_cold}
+        {{"res" *: "high"} {"res" : "low"}} {is not for res high.}
+    35 {an ss_hot file with the capacitor level of ff_cold}
+        {{"cap" *: "high"} {"cap" : "low"}} {is not for cap high.}
+} {
+    test skew-read-$number "the reader refuses $description" -body [list apply {{edits text} {
+        lassign [show_edited $edits ss_hot] code output
+        list $code [llength [split [string trim $output] \n]] [string match "*$text Run make char." $output] $output
+    }} $edits $text] -match glob -result {1 1 1 *}
+}
+
+test skew-read-36 {the good ss_hot file reads back} -body {
+    lassign [show_edited {} ss_hot] code output
+    list $code [regexp -line {^corner +ss_hot$} $output]
+} -result {0 1}
+
+test skew-read-37 {show -kit sky130A reads the good file} -body {
+    lassign [show_edited {} tt {-kit sky130A}] code output
+    list $code [regexp -line {^device +nfet_01v8$} $output]
+} -result {0 1}
+
+test skew-args-17 {show with a made-up kit} -body {
+    failure [run_skew {} show -corner tt -dev nfet_01v8 -L 0.15 -kit nokit] {-kit nokit is not a kit}
+} -result {2 1 1 0}
 
 # the specification's corners and the kit's model sections
 test skew-kit-1 {corners of the specification} -body {

@@ -2,7 +2,12 @@
 
 namespace eval skew::bench {
     variable phase_deck [file join $::skew::root benches phase.sp]
-    variable codes 8
+
+    # The decks drive three code pins, and their 30 ps clock edge, 5 ps
+    # largest step and settling budget are set for the specification's clock.
+    variable bits 3
+    variable codes [expr {1 << $bits}]
+    variable freq 1.25e9
     variable phase_figures {
         range_deg step_min_lsb step_max_lsb range_rise_deg step_min_rise_lsb step_max_rise_lsb
         fft_error_deg idd_max_ma duty_min_pct duty_max_pct y_over_rail_v y_under_rail_v x2_drift_max_mv

@@ -415,9 +415,10 @@ proc skew::characterise::to_json {result} {
 }
 
 # The characterisation a later command needs, or an error naming make char.
-# The file must be the one asked for, at the unit width and at the supply and
-# temperature of the corner as the specification now gives them.
-proc skew::characterise::load {corner device length} {
+# The file must be the one asked for, from the kit asked for, at the unit width
+# and at the process, resistor and capacitor levels, supply and temperature of
+# the corner as the specification now gives them.
+proc skew::characterise::load {corner device length kit} {
     set path [file_name $corner $device $length]
     if {![file exists $path]} {
         skew::run_error "no characterisation of $device at $corner for L = [format %g $length] in $path. Run make char."
@@ -426,7 +427,9 @@ proc skew::characterise::load {corner device length} {
 
     set unit [skew::kit::device $device]
     set corner_values [skew::kit::corner $corner]
-    foreach {key wanted} [list device $device polarity [dict get $unit polarity] corner $corner] {
+    foreach {key wanted} [list device $device polarity [dict get $unit polarity] corner $corner \
+            process [dict get $corner_values process] res [dict get $corner_values res] \
+            cap [dict get $corner_values cap] kit $kit] {
         if {![dict exists $values $key] || [dict get $values $key] ne $wanted} {
             skew::run_error "$path is not for $key $wanted. Run make char."
         }
@@ -466,9 +469,9 @@ proc skew::characterise::load {corner device length} {
 
 # The Pelgrom coefficients of a characterisation made with -mismatch, or an
 # error naming make char
-proc skew::characterise::mismatch {corner device length} {
+proc skew::characterise::mismatch {corner device length kit} {
     variable mismatch_plan
-    set values [load $corner $device $length]
+    set values [load $corner $device $length $kit]
     set path [file_name $corner $device $length]
     set text [skew::read_text $path "the characterisation"]
     lassign [skew::read_json $path "the characterisation"] values quoted
@@ -578,12 +581,13 @@ proc skew::characterise::numbers {path text values quoted key} {
 }
 
 proc skew::characterise::show_command {arguments} {
-    set values [skew::options $arguments {{corner {}} {dev {}} {L {}}}]
+    set values [skew::options $arguments {{corner {}} {dev {}} {L {}} {kit sky130A}}]
     dict with values {}
     skew::kit::device $dev
     skew::kit::corner $corner
     skew::positive L $L
-    set result [load $corner $dev $L]
+    skew::kit::library $kit
+    set result [load $corner $dev $L $kit]
     foreach key {device corner vdd_v temp_c w_um l_um kprime_a_per_v2 vt_v lambda_per_v cgd_f_per_um cgs_f_per_um
                  square_law_vgs_window_v square_law_residual output_slope_vds_window_v output_slope_residual} {
         if {[dict exists $result $key]} {

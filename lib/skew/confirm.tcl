@@ -16,24 +16,21 @@ namespace eval skew::size {
 proc skew::size::confirm {library corners request search command} {
     variable confirm_count
     variable jobs_max
-    set tag [dict get $request tag]
     set bits [dict get $request bits]
-    set prefix size-confirm[expr {$tag eq "" ? "" : "-$tag"}]
     set candidates [lrange [dict get $search ranked] 0 $confirm_count-1]
     set points [points $corners]
 
     set jobs {}
-    set index 0
     foreach figures $candidates {
         set candidate [dict get $figures candidate]
+        set prefix size-confirm-[run_name $candidate [dict get $request wiring]]
         set cells [skew::bench::with_allowance [netlist $request $candidate $command] [dict get $request wiring] $bits]
         set parameters [skew::bench::parameters [dict get $request freq] [dict get $figures settling] $command]
         foreach point $points {
             lassign $point name corner vdd
-            lappend jobs [skew::bench::phase_job $prefix-$index-$name $library [dict get $corners $corner] $vdd \
+            lappend jobs [skew::bench::phase_job $prefix-$name $library [dict get $corners $corner] $vdd \
                 $cells $parameters]
         }
-        incr index
     }
     set results [skew::spice::run_jobs $jobs [expr {min($jobs_max, [cores])}]]
 
@@ -49,6 +46,15 @@ proc skew::size::confirm {library corners request search command} {
     }
     set ranked [rank $confirmed]
     return [dict merge $search [dict create chosen [lindex $ranked 0] confirmed $ranked]]
+}
+
+# The run folders are named by the design and the allowance, so that a later
+# run of another candidate or tag never replaces the runs that an earlier
+# choice cites. The netlist in each folder names the command that ran it.
+proc skew::size::run_name {candidate wiring} {
+    dict with candidate {}
+    return [format "input%d_sizing%d_gain%d_output%d_cde%d_rf%d_bank%s_gates%d_neutral%d_wiring%gf" \
+        $input $sizing $gain $output $cde $rf_segments [join $bits -] $gates $neutral [expr {$wiring * 1e15}]]
 }
 
 # {run corner vdd} of each bench run
@@ -72,13 +78,13 @@ proc skew::size::cores {} {
 }
 
 # A candidate's predicted figures with the simulated ones beside them, and
-# its rows judged on what was simulated. Settling and the mismatch sigma stay
-# predicted, because the phase bench does not run them.
+# its rows judged on the bench's figure wherever the bench gives one and on
+# the predicted one everywhere else (settling, the sigma rows, y reach and
+# the supply sensitivity at the corners run at one supply only).
 proc skew::size::simulated {request figures runs} {
     variable limits
     variable supply_step
     set freq [dict get $request freq]
-    set target [dict get $figures target]
     set sim [dict create]
     dict for {name run} $runs {
         dict set sim runs $name [dict create folder [dict get $run folder] failed [dict get $run failed]]
@@ -101,9 +107,9 @@ proc skew::size::simulated {request figures runs} {
         dict set entry x2_drift [dict get $values x2_drift_max_mv]
         dict set sim corners $corner $entry
 
-        lappend rows {*}[phase_rows $corner $entry $target]
-        lappend rows [list fft_agreement $corner [dict get $entry fft_error] [dict get $limits fft_agreement] max]
-        lappend rows {*}[rail_rows $corner $entry]
+        lappend rows {*}[phase_rows $corner $entry [dict get $figures range] [dict get $figures target] simulated]
+        lappend rows [list fft_agreement $corner [dict get $entry fft_error] [dict get $limits fft_agreement] max simulated]
+        lappend rows {*}[rail_rows $corner $entry simulated]
     }
 
     set high [dict get $runs ss_hot_high]
@@ -112,15 +118,16 @@ proc skew::size::simulated {request figures runs} {
     dict set sensitivity codes [skew::predict::changes $high $low [expr {2 * $supply_step}]]
     dict set sensitivity folders [list [dict get $high folder] [dict get $low folder]]
     dict set sim sensitivity $sensitivity
-    lappend rows [list supply_sensitivity ss_hot [dict get $sensitivity value] [dict get $limits supply_sensitivity] max]
+    lappend rows [list supply_sensitivity ss_hot [dict get $sensitivity value] [dict get $limits supply_sensitivity] max simulated]
     dict for {name run} $runs {
         if {[llength [dict get $run failed]] > 0} {
-            lappend rows [list measured $name 0 1 min]
+            lappend rows [list measured $name 0 1 min simulated]
         }
     }
 
+    set covered [lmap row $rows {lrange $row 0 1}]
     foreach row [dict get $figures rows] {
-        if {[lindex $row 0] in {settling mc_sigma mc_sigma_rise mc_sigma_ss mc_sigma_ss_rise}} {
+        if {[lrange $row 0 1] ni $covered} {
             lappend rows $row
         }
     }
@@ -148,7 +155,7 @@ proc skew::size::confirm_report {request search} {
     lappend lines [format "%-4s %-70s %8s  %s" "" candidate margin missed]
     foreach figures [dict get $search confirmed] {
         set candidate [dict get $figures candidate]
-        set missed [lmap row [missed_worst [dict get $figures missed]] {lrange $row 0 1}]
+        set missed [lmap row [worst_groups [dict get $figures missed]] {lrange $row 0 1}]
         lappend lines [format "%-4s %-70s %7.0f%%  %s" [expr {$figures eq $chosen ? "*" : ""}] [summary $candidate] \
             [expr {100 * [dict get $figures worst]}] [expr {[llength $missed] ? [join $missed {, }] : "none"}]]
     }
@@ -227,7 +234,7 @@ proc skew::size::confirm_report {request search} {
         [dict get $predicted value] [code_name [dict get $predicted code] $bits] [dict get $predicted edge] \
         [dict get $simulated value] [code_name [dict get $simulated code] $bits] [dict get $simulated edge]]
     lappend lines ""
-    lappend lines {*}[row_table [dict get $chosen rows] simulated]
+    lappend lines {*}[row_table [dict get $chosen rows] figure]
     foreach text [failed_runs $chosen] {
         lappend lines "failed measures, $text"
     }

@@ -302,7 +302,8 @@ proc skew::predict::stall {stage candidate vdda trip_output period c_x1 c_x2 c_y
     dict set figures fall ramp [expr {max(0.0, $trip_output - $peak_low) / [dict get $figures fall slope]}]
     dict set figures top $top
     dict set figures bottom $bottom
-    # past the rails without the backward conduction, an upper bound
+    # past the rails, without the backward conduction of the gain devices;
+    # an estimate, which has read below the phase bench
     dict set figures over [expr {$top + [dict get $figures rise bump] - $vdda}]
     dict set figures under [expr {[dict get $figures fall bump] - $bottom}]
     dict set figures x2 [list $low $high]
@@ -321,7 +322,8 @@ proc skew::predict::steps {delays freq} {
         lappend phases [phase [dict get $delays $code] $freq]
     }
     set range [expr {[lindex $phases end] - [lindex $phases 0]}]
-    set lsb [expr {$range / ($count - 1)}]
+    # a range that runs backwards gives negative steps, as the bench reads them
+    set lsb [expr {abs($range) / ($count - 1)}]
     set steps {}
     foreach low [lrange $phases 0 end-1] high [lrange $phases 1 end] {
         lappend steps [expr {$lsb != 0 ? ($high - $low) / $lsb : 0.0}]
@@ -383,19 +385,16 @@ proc skew::predict::settling {context candidate} {
     return [expr {5 * $rf * ([dict get $candidate cde] + $bank) * [dict get $units c_mim]}]
 }
 
-# The temperature form of eq. 11: with a large gain the phase of the bank is
-# ln2 Req gm ro Cw omega, so k' cancels and VT is left. This is the paper's
-# large-gain figure for the whole bank at a corner, printed beside the full
-# prediction to show the spread between corners that the paper expects.
-proc skew::predict::eq11_shift {context candidate} {
-    variable ln2
+# Eq. 11's temperature dependence: with a large gain k' cancels, and the
+# paper finds the phase proportional to (Vgs - VT) / (VDD - VT)^2, with Vgs
+# the gain stage's input bias, its trip point. Taken for the gain NMOS, whose
+# pull-down gives the rising edge of clk_out; the report gives it against tt.
+proc skew::predict::eq11_form {context} {
     set vdd [dict get $context vdd]
-    set devices [dict get $context devices]
-    set gain [gain [dict get $devices n] [dict get $devices p] $vdd]
-    set sizing [dict get $candidate sizing]
-    set req [expr {([req [dict get $devices n] $vdd] + [req [dict get $devices p] $vdd]) / 2.0 / $sizing}]
-    set bank [expr {[::tcl::mathop::+ {*}[dict get $candidate bits]] * [dict get $context units c_mim]}]
-    return [phase [expr {$ln2 * $req * [dict get $gain av] * $bank}] [dict get $context freq]]
+    set nmos [dict get $context devices n]
+    set gain [gain $nmos [dict get $context devices p] $vdd]
+    set vt [dict get $nmos vt]
+    return [expr {([dict get $gain trip] - $vt) / ($vdd - $vt) ** 2}]
 }
 
 # Everything predicted at one corner. The supply sensitivity moves VDD and
@@ -426,7 +425,7 @@ proc skew::predict::corner_figures {context candidate {supply_step 0.05}} {
     dict set figures y_reach [expr {([dict get $stall top] - [dict get $stall bottom]) / $vdd}]
     dict set figures slopes [list [dict get $stall rise gain_slope] [dict get $stall rise sizing_slope] \
         [dict get $stall fall gain_slope] [dict get $stall fall sizing_slope]]
-    dict set figures eq11 [eq11_shift $context $candidate]
+    dict set figures eq11 [eq11_form $context]
     dict set figures trip [dict get $result stage gain trip]
     dict set figures av [dict get $result stage gain av]
     return $figures

@@ -68,16 +68,28 @@ proc skew::size::command {arguments} {
     if {![string is integer -strict $bits] || $bits < 1 || $bits > 6} {
         skew::usage_error "-bits must be a whole number from 1 to 6, not \"$bits\""
     }
+    if {$bits != $::skew::bench::bits} {
+        skew::usage_error "-bits $bits is not supported: the specification and its benches are for $::skew::bench::bits bits"
+    }
+    if {abs($freq - $::skew::bench::freq) > 1e-6 * $::skew::bench::freq} {
+        skew::usage_error [format "-freq %s is not supported: the specification and its benches are for %g GHz" \
+            $freq [expr {$::skew::bench::freq / 1e9}]]
+    }
     switch -- $topology {
         miller {}
         direct {skew::usage_error "-topology direct is not built yet; use miller"}
-        default {skew::usage_error "-topology $topology is not a topology. Use miller or direct."}
+        default {skew::usage_error "-topology $topology is not a topology. Use miller."}
     }
     if {![string is double -strict $wiring] || [catch {expr {$wiring >= 0 && $wiring < Inf}} ok] || !$ok} {
         skew::usage_error "-wiring must be a capacitance in fF, zero or more, not \"$wiring\""
     }
     if {$tag ne "" && ![regexp {^[A-Za-z0-9_]+$} $tag]} {
         skew::usage_error "-tag must be letters, digits and underscores, not \"$tag\""
+    }
+    # make cannot tell a predicted netlist from a simulated one, so the
+    # outputs that signoff reads always come from the phase bench
+    if {!$simulate && $tag eq ""} {
+        skew::usage_error "-predict-only needs a -tag, because the untagged outputs must rest on the phase bench"
     }
     set fixed [expr {$counts eq "" ? {} : [parse_counts $counts $bits]}]
     set library [skew::kit::library $kit]
@@ -97,10 +109,10 @@ proc skew::size::command {arguments} {
     set contexts [contexts $library $corners $request]
     set pelgrom [dict create]
     foreach corner {tt ss_hot} {
-        dict set pelgrom $corner [pelgrom $corner]
+        dict set pelgrom $corner [pelgrom $corner $kit]
     }
 
-    set command [join [concat skew size $arguments]]
+    set command [shell_words [list bin/skew size {*}$arguments]]
     set search [search $contexts $pelgrom $request $fixed]
     if {$simulate} {
         set search [confirm $library $corners $request $search $command]
@@ -118,25 +130,62 @@ proc skew::size::command {arguments} {
     puts $report
 }
 
-# -counts "sizing=8 gain=2 ..." names one candidate, which is then the only one evaluated
-proc skew::size::parse_counts {text bits} {
-    set wanted {sizing gain cde gates input output rf_segments neutral}
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        lappend wanted bit$bit
-    }
-    set counts {}
-    foreach word $text {
-        if {![regexp {^([a-z_0-9]+)=([0-9]+)$} $word -> name value] || $name ni $wanted} {
-            skew::usage_error "-counts: \"$word\" is not one of [join [lmap name $wanted {set name =N}] {, }]"
+# A command line that a POSIX shell reads back into the same words
+proc skew::size::shell_words {words} {
+    set quoted {}
+    foreach word $words {
+        if {[regexp {^[A-Za-z0-9_./=+,:-]+$} $word]} {
+            lappend quoted $word
+        } else {
+            lappend quoted '[string map {' '\\''} $word]'
         }
-        dict set counts $name [scan $value %d]
     }
-    foreach name $wanted {
+    return [join $quoted " "]
+}
+
+# The span of each count in the search, as {low high}
+proc skew::size::count_bounds {bits} {
+    variable space
+    variable rf_segments_max
+    set bounds [dict create]
+    foreach name {sizing gain cde gates input output} {
+        dict set bounds $name [list [tcl::mathfunc::min {*}[dict get $space $name]] \
+            [tcl::mathfunc::max {*}[dict get $space $name]]]
+    }
+    dict set bounds rf_segments [list 1 $rf_segments_max]
+    dict set bounds neutral [list 0 [tcl::mathfunc::max {*}[dict get $space neutral]]]
+    set lsb_low [tcl::mathfunc::min {*}[dict get $space lsb_units]]
+    set lsb_high [tcl::mathfunc::max {*}[dict get $space lsb_units]]
+    set extra [tcl::mathfunc::max {*}[dict get $space msb_extra]]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        dict set bounds bit$bit [list [expr {$lsb_low << $bit}] \
+            [expr {($lsb_high << $bit) + ($bit == $bits - 1 ? $extra : 0)}]]
+    }
+    return $bounds
+}
+
+# -counts "sizing=8 gain=2 ..." names one candidate, which is then the only
+# one evaluated. Each count must lie in the span of the search.
+proc skew::size::parse_counts {text bits} {
+    set bounds [count_bounds $bits]
+    set names [dict keys $bounds]
+    set counts {}
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {![regexp {^([a-z_0-9]+)=(0|[1-9][0-9]*)$} $word -> name value] || ![dict exists $bounds $name]} {
+            skew::usage_error "-counts: \"$word\" is not one of [join [lmap name $names {string cat $name =N}] {, }]"
+        }
+        if {[dict exists $counts $name]} {
+            skew::usage_error "-counts gives $name twice"
+        }
+        lassign [dict get $bounds $name] low high
+        if {$value < $low || $value > $high} {
+            skew::usage_error "-counts: $name=$value is outside the search's $low to $high"
+        }
+        dict set counts $name $value
+    }
+    foreach name $names {
         if {![dict exists $counts $name]} {
             skew::usage_error "-counts has no $name"
-        }
-        if {[dict get $counts $name] < 1 && $name ne "neutral"} {
-            skew::usage_error "-counts: $name must be 1 or more"
         }
     }
     set candidate [dict create]
@@ -160,7 +209,7 @@ proc skew::size::contexts {library corners request} {
         set corner [dict get $corners $name]
         set devices [dict create]
         foreach {polarity device} {n nfet_01v8 p pfet_01v8} {
-            set values [skew::characterise::load $name $device $length]
+            set values [skew::characterise::load $name $device $length [dict get $request kit]]
             dict set devices $polarity [dict create \
                 kprime [dict get $values kprime_a_per_v2] vt [dict get $values vt_v] \
                 lambda [dict get $values lambda_per_v] \
@@ -202,11 +251,11 @@ proc skew::size::units {library corner trip} {
     return $figures
 }
 
-proc skew::size::pelgrom {corner} {
+proc skew::size::pelgrom {corner kit} {
     variable length
     set figures [dict create]
     foreach {polarity device} {n nfet_01v8 p pfet_01v8} {
-        set values [skew::characterise::mismatch $corner $device $length]
+        set values [skew::characterise::mismatch $corner $device $length $kit]
         dict set figures $polarity [dict create id [dict get $values pelgrom_id_um]]
     }
     return $figures
@@ -235,64 +284,70 @@ proc skew::size::rf_segments {context candidate} {
     return $segments
 }
 
-# Rows as {name corner value limit sense}, sense min or max
+# Rows as {name corner value limit sense basis}: sense min or max, basis
+# predicted or simulated
 proc skew::size::rows {figures} {
     variable limits
     variable settling_budget
     set rows {}
-    set target [dict get $figures target]
     dict for {corner values} [dict get $figures corners] {
-        lappend rows {*}[phase_rows $corner $values $target]
-        lappend rows [list supply_sensitivity $corner [dict get $values sensitivity value] [dict get $limits supply_sensitivity] max]
-        lappend rows [list y_reach $corner [dict get $values y_reach] [dict get $limits y_reach] min]
-        lappend rows {*}[rail_rows $corner $values]
+        lappend rows {*}[phase_rows $corner $values [dict get $figures range] [dict get $figures target] predicted]
+        lappend rows [list supply_sensitivity $corner [dict get $values sensitivity value] \
+            [dict get $limits supply_sensitivity] max predicted]
+        lappend rows [list y_reach $corner [dict get $values y_reach] [dict get $limits y_reach] min predicted]
+        lappend rows {*}[rail_rows $corner $values predicted]
     }
-    lappend rows [list settling ss_hot [dict get $figures settling] $settling_budget max]
+    lappend rows [list settling ss_hot [dict get $figures settling] $settling_budget max predicted]
     if {[dict exists $figures sigma]} {
         foreach {corner mean rise} {tt mc_sigma mc_sigma_rise ss_hot mc_sigma_ss mc_sigma_ss_rise} {
-            lappend rows [list $mean $corner [dict get $figures sigma $corner mean] [dict get $limits mc_sigma] max]
-            lappend rows [list $rise $corner [dict get $figures sigma $corner rise] [dict get $limits mc_sigma] max]
+            lappend rows [list $mean $corner [dict get $figures sigma $corner mean] [dict get $limits mc_sigma] max predicted]
+            lappend rows [list $rise $corner [dict get $figures sigma $corner rise] [dict get $limits mc_sigma] max predicted]
         }
     }
     return $rows
 }
 
-# Range and steps of both edges, and the supply current, at one corner,
-# predicted or simulated
-proc skew::size::phase_rows {corner values target} {
+# Range and steps of both edges, and the supply current, at one corner. The
+# range is held to the request and, apart, to the sizer's target with its
+# mismatch margin.
+proc skew::size::phase_rows {corner values range target basis} {
     variable limits
     set rows {}
     foreach {edge suffix} {mean "" rise _rise} {
-        lappend rows [list phase_range$suffix $corner [dict get $values $edge range] $target min]
-        lappend rows [list step_min$suffix $corner [dict get $values $edge step_min] [dict get $limits step_min] min]
-        lappend rows [list step_max$suffix $corner [dict get $values $edge step_max] [dict get $limits step_max] max]
+        set value [dict get $values $edge range]
+        lappend rows [list phase_range$suffix $corner $value $range min $basis]
+        lappend rows [list range_target$suffix $corner $value $target min $basis]
+        lappend rows [list step_min$suffix $corner [dict get $values $edge step_min] [dict get $limits step_min] min $basis]
+        lappend rows [list step_max$suffix $corner [dict get $values $edge step_max] [dict get $limits step_max] max $basis]
     }
-    lappend rows [list supply_current $corner [dict get $values current] [dict get $limits supply_current] max]
+    lappend rows [list supply_current $corner [dict get $values current] [dict get $limits supply_current] max $basis]
     return $rows
 }
 
-proc skew::size::rail_rows {corner values} {
+proc skew::size::rail_rows {corner values basis} {
     variable limits
-    return [list [list y_over_rail $corner [dict get $values excursion over] [dict get $limits y_rail] max] \
-        [list y_under_rail $corner [dict get $values excursion under] [dict get $limits y_rail] max]]
+    return [list [list y_over_rail $corner [dict get $values excursion over] [dict get $limits y_rail] max $basis] \
+        [list y_under_rail $corner [dict get $values excursion under] [dict get $limits y_rail] max $basis]]
 }
 
+# A limit given as a whole number must not make this an integer division
 proc skew::size::slack {row} {
     lassign $row name corner value limit sense
     if {$sense eq "min"} {
-        return [expr {($value - $limit) / $limit}]
+        return [expr {($value - $limit) / double($limit)}]
     }
-    return [expr {($limit - $value) / $limit}]
+    return [expr {($limit - $value) / double($limit)}]
 }
 
-# Each row at the corner where its margin is least
+# Each row at the corner where its margin is least, as {slack corner value
+# limit sense basis}
 proc skew::size::worst_rows {rows} {
     set worst {}
     foreach row $rows {
-        lassign $row name corner value limit sense
+        lassign $row name corner value limit sense basis
         set slack [slack $row]
         if {![dict exists $worst $name] || $slack < [lindex [dict get $worst $name] 0]} {
-            dict set worst $name [list $slack $corner $value $limit $sense]
+            dict set worst $name [list $slack $corner $value $limit $sense $basis]
         }
     }
     return $worst
@@ -318,6 +373,7 @@ proc skew::size::evaluate {contexts pelgrom request candidate {with_sigma 0} {co
         set margin [expr {$range_sigmas * max([dict get $figures sigma tt mean], [dict get $figures sigma tt rise])}]
     }
     dict set figures margin $margin
+    dict set figures range [dict get $request range]
     dict set figures target [expr {[dict get $request range] + $margin}]
     dict set figures rows [rows $figures]
     return [judge $figures]
@@ -420,7 +476,8 @@ proc skew::size::search {contexts pelgrom request fixed} {
 
 # Full passes first by their worst margin; then those that miss only the y
 # rows, by the least excursion; then the rest by the count of rows they
-# miss and then their worst margin outside the y rows.
+# miss, a row at each corner counted once, and among equal counts by their
+# worst margin outside the y rows.
 proc skew::size::rank {evaluated} {
     set full {}
     set rest {}
@@ -431,17 +488,13 @@ proc skew::size::rank {evaluated} {
         } elseif {[dict get $figures worst_rest] >= 0} {
             lappend rest [list $figures [dict get $figures excursion]]
         } else {
-            lappend others [list $figures [expr {[dict get $figures worst_rest] - [llength [missed_names $figures]]}]]
+            lappend others [list $figures [llength [missed_names $figures]] [dict get $figures worst_rest]]
         }
     }
+    # lsort is stable, so the second sort keeps the margin order within a count
+    set others [lsort -integer -increasing -index 1 [lsort -real -decreasing -index 2 $others]]
     set ranked {}
-    foreach entry [lsort -real -decreasing -index 1 $full] {
-        lappend ranked [lindex $entry 0]
-    }
-    foreach entry [lsort -real -increasing -index 1 $rest] {
-        lappend ranked [lindex $entry 0]
-    }
-    foreach entry [lsort -real -decreasing -index 1 $others] {
+    foreach entry [concat [lsort -real -decreasing -index 1 $full] [lsort -real -increasing -index 1 $rest] $others] {
         lappend ranked [lindex $entry 0]
     }
     return $ranked
@@ -623,7 +676,8 @@ proc skew::size::report {request contexts search} {
         "limiting stage, rise/fall" {format "%s / %s" [dict get $figures limit] [dict get $figures limit_fall]}
         "x2 during the stall, V" {format "%.2f to %.2f" {*}[dict get $figures x2]}
         "gain stage |Av|, trip" {format "%.1f, %.3f V" [dict get $figures av] [dict get $figures trip]}
-        "eq. 11 bank phase, deg" {format %.1f [dict get $figures eq11]}
+        "eq. 11 form, to tt" {format %.2f [expr {[dict get $figures eq11] / [dict get $chosen corners tt eq11]}]}
+        "range, mean, to tt" {format %.2f [expr {[dict get $figures mean range] / [dict get $chosen corners tt mean range]}]}
     } {
         set line [format "%-26s" $label]
         foreach corner {tt ss_hot ff_cold} {
@@ -641,6 +695,8 @@ proc skew::size::report {request contexts search} {
         [expr {[dict get $chosen settling] * 1e9}] [expr {$settling_budget * 1e9}]]
     lappend lines [format "range target at ff_cold: %.1f deg (%g plus %.1f deg for mismatch)" \
         [dict get $chosen target] [dict get $request range] [dict get $chosen margin]]
+    lappend lines "eq. 11 form: (Vtrip - VTn) / (VDD - VTn)^2 of the gain stage, the paper's large-gain temperature dependence"
+    lappend lines "the y rows are judged on the phase bench; the predicted excursion is an estimate that has read below it"
     lappend lines ""
 
     set predicted [expr {[dict exists $chosen predicted_rows] ? [dict get $chosen predicted_rows] : [dict get $chosen rows]}]
@@ -649,66 +705,104 @@ proc skew::size::report {request contexts search} {
     if {[dict exists $search confirmed]} {
         lappend lines {*}[confirm_report $request $search]
         lappend lines ""
-        set missed [dict get $chosen missed]
-        if {[llength $missed] == 0} {
-            lappend lines "every row is met in simulation, with settling and sigma from prediction"
-        } else {
-            lappend lines "written, marked as missing in simulation:"
-            foreach row [missed_worst $missed] {
-                lappend lines "  [miss_text $row]"
-            }
-        }
+        set alone [lsort -unique [lmap row [dict get $chosen rows] {
+            expr {[lindex $row 5] eq "predicted" ? "[lindex $row 0] [lindex $row 1]" : [continue]}
+        }]]
+        lappend lines "resting on prediction alone, because the phase bench does not give them: [join $alone {, }]"
     } else {
-        set missed [missed_names $chosen]
-        if {[llength $missed] == 0} {
-            lappend lines "every row is met in prediction"
-        } else {
-            lappend lines "written, marked as missing: [join $missed {, }]"
+        lappend lines "not simulated (-predict-only): every row rests on prediction alone, and fft_agreement,\
+            which the predictor has no model for, is not judged"
+    }
+    set missed [dict get $chosen missed]
+    if {[llength $missed] == 0} {
+        lappend lines "every row is met"
+    } else {
+        lappend lines "written, marked as missing:"
+        foreach row [worst_groups $missed] {
+            lappend lines "  [miss_text $row]"
         }
-        lappend lines "not simulated (-predict-only): the choice rests on prediction alone"
     }
     return [join $lines \n]
 }
 
-# Each row at its worst corner, with its margin
+# Rows grouped by name and by what they rest on, in the order they came,
+# each group at its worst corner, as {name corner value limit sense basis}
+proc skew::size::worst_groups {rows} {
+    set groups [dict create]
+    foreach row $rows {
+        dict lappend groups [lindex $row 0] $row
+    }
+    set worst {}
+    dict for {name members} $groups {
+        foreach basis {simulated predicted} {
+            set subset [lmap row $members {expr {[lindex $row 5] eq $basis ? $row : [continue]}}]
+            if {[llength $subset] > 0} {
+                lassign [dict get [worst_rows $subset] $name] slack corner value limit sense
+                lappend worst [list $name $corner $value $limit $sense $basis]
+            }
+        }
+    }
+    return $worst
+}
+
+# Each row at its worst corner, with its margin and what it rests on
 proc skew::size::row_table {rows label} {
     set lines {}
-    lappend lines [format "%-20s %-11s %12s %12s %8s  %s" row corner $label limit margin state]
-    dict for {name entry} [worst_rows $rows] {
-        lassign $entry slack corner value limit sense
-        lappend lines [format "%-20s %-11s %12s %12s %7.0f%%  %s" $name $corner [row_value $name $value] \
-            "[expr {$sense eq "min" ? ">=" : "<="}] [row_value $name $limit]" [expr {100 * $slack}] \
+    lappend lines [format "%-20s %-11s %12s %12s %8s  %-9s  %s" row corner $label limit margin from state]
+    foreach row [worst_groups $rows] {
+        lassign $row name corner value limit sense basis
+        set slack [slack $row]
+        lappend lines [format "%-20s %-11s %12s %12s %7.0f%%  %-9s  %s" $name $corner [row_value $name $value] \
+            "[expr {$sense eq "min" ? ">=" : "<="}] [row_value $name $limit]" [expr {100 * $slack}] $basis \
             [expr {$slack >= 0 ? "met" : "MISSED"}]]
     }
     return $lines
+}
+
+# The scale and unit of a row's figure as printed
+proc skew::size::row_unit {name} {
+    switch -glob -- $name {
+        phase_range* - range_target* - mc_sigma* - fft_agreement {return {1.0 deg}}
+        step_* {return {1.0 LSB}}
+        supply_current {return {1e3 mA}}
+        supply_sensitivity {return {1.0 ps/mV}}
+        y_over_rail - y_under_rail {return {1.0 V}}
+        settling {return {1e9 ns}}
+        y_reach {return {1.0 share}}
+        measured {return {1.0 ""}}
+    }
+    error "no unit for the row $name"
 }
 
 proc skew::size::row_value {name value} {
     if {$name eq "measured"} {
         return [expr {$value >= 1 ? "measured" : "failed"}]
     }
-    set scale [expr {$name in {supply_current} ? 1e3 : ($name eq "settling" ? 1e9 : 1.0)}]
-    return [format %.4g [expr {$value * $scale}]]
+    return [format %.4g [expr {$value * [lindex [row_unit $name] 0]}]]
 }
 
 # A missed row, and how far it is from its limit
 proc skew::size::miss_text {row} {
-    lassign $row name corner value limit sense
+    lassign $row name corner value limit sense basis
     if {$name eq "measured"} {
         return "$corner: a measure of the phase bench failed (a late or missing edge, or x2 still settling)"
     }
-    return [format "%s %s: %s against %s %s, %.1f%% short" $name $corner [row_value $name $value] \
+    return [format "%s %s, %s: %s against %s %s, %.1f%% short" $name $corner $basis [row_value $name $value] \
         [expr {$sense eq "min" ? ">=" : "<="}] [row_value $name $limit] [expr {-100 * [slack $row]}]]
 }
 
-# The missed rows, each once at its worst corner
-proc skew::size::missed_worst {missed} {
-    set rows {}
-    dict for {name entry} [worst_rows $missed] {
-        lassign $entry slack corner value limit sense
-        lappend rows [list $name $corner $value $limit $sense]
+# Every row with its figure, its limit and what it rests on
+proc skew::size::json_rows {rows} {
+    set objects {}
+    foreach row $rows {
+        lassign $row name corner value limit sense basis
+        lassign [row_unit $name] scale unit
+        lappend objects [json::write object row [json::write string $name] corner [json::write string $corner] \
+            value [format %.6g [expr {$value * $scale}]] limit [format %.6g [expr {$limit * $scale}]] \
+            unit [json::write string $unit] sense [json::write string $sense] \
+            rests_on [json::write string $basis] met [expr {[slack $row] >= 0 ? "true" : "false"}]]
     }
-    return $rows
+    return [json::write array {*}$objects]
 }
 
 proc skew::size::json_candidate {figures bits} {
@@ -744,13 +838,14 @@ proc skew::size::json_candidate {figures bits} {
             x2_stall_v [json::write array {*}[lmap value [dict get $values x2] {format %.4f $value}]] \
             gain_av [format %.3f [dict get $values av]] \
             trip_v [format %.4f [dict get $values trip]] \
-            eq11_bank_deg [format %.3f [dict get $values eq11]]]
+            eq11_form_per_v [format %.5f [dict get $values eq11]]]
     }
     set members [list counts [json::write object {*}$counts] corners [json::write object {*}$corners] \
         settling_ns [format %.3f [expr {[dict get $figures settling] * 1e9}]] \
         range_target_deg [format %.3f [dict get $figures target]] \
         worst_margin [format %.4f [dict get $figures worst]] \
-        missed [json::write array {*}[lmap name [missed_names $figures] {json::write string $name}]]]
+        missed [json::write array {*}[lmap name [missed_names $figures] {json::write string $name}]] \
+        rows [json_rows [dict get $figures rows]]]
     if {[dict exists $figures simulated]} {
         set missed {}
         foreach row [dict get $figures predicted_rows] {
@@ -796,6 +891,17 @@ proc skew::size::json_changes {codes bits} {
     return [json::write object {*}$members]
 }
 
+# What the rows of a candidate rest on, as a whole
+proc skew::size::rests_on {rows} {
+    set bases [lsort -unique [lmap row $rows {lindex $row 5}]]
+    switch -- $bases {
+        predicted {return prediction}
+        simulated {return simulation}
+        {predicted simulated} {return "simulation and prediction"}
+    }
+    error "rows resting on \"$bases\""
+}
+
 proc skew::size::to_json {request contexts search command} {
     variable settling_budget
     variable range_sigmas
@@ -823,7 +929,7 @@ proc skew::size::to_json {request contexts search command} {
         units [json::write object {*}$units] \
         chosen [json_candidate $chosen $bits] \
         meets_every_row [expr {[llength [dict get $chosen missed]] == 0 ? "true" : "false"}] \
-        rests_on [json::write string [expr {[dict exists $search confirmed] ? "simulation" : "prediction"}]] \
+        rests_on [json::write string [rests_on [dict get $chosen rows]]] \
         confirmed [json::write array {*}[lmap figures [expr {[dict exists $search confirmed] ? [dict get $search confirmed] : {}}] {json_candidate $figures $bits}]] \
         ranked [json::write array {*}[lmap figures [dict get $search ranked] {json_candidate $figures $bits}]]]\n
 }

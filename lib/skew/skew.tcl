@@ -98,6 +98,9 @@ proc skew::read_text {path what} {
 # string, so the names of the members whose values were quoted come back too.
 proc skew::read_json {path what} {
     set text [read_text $path $what]
+    if {[regexp {^[ \t\n\r]*$} $text]} {
+        run_error "cannot read $path: it is empty"
+    }
     if {![json::validate $text]} {
         run_error "cannot read $path: it is not JSON"
     }

@@ -1,0 +1,69 @@
+# make char against characterisations already built
+
+lappend auto_path [file join $::project lib]
+package require skew
+
+set ::make_cases [file join $::project tests cases]
+
+proc make_files {folder} {
+    set found {}
+    foreach entry [glob -nocomplain -directory $folder *] {
+        if {[file isdirectory $entry]} {
+            lappend found {*}[make_files $entry]
+        } else {
+            lappend found $entry
+        }
+    }
+    return $found
+}
+
+# A scratch copy of what the char rule reads, with the sources an hour old and
+# the make char files of tests/cases/size_char written now. The lacking file
+# has every member from mismatch_seeds on taken out.
+proc char_project {lacking} {
+    set copy [tcltest::makeDirectory make_char_[incr ::make_runs]]
+    foreach name {Makefile bin lib templates} {
+        file copy [file join $::project $name] $copy
+    }
+    file mkdir [file join $copy signoff]
+    file copy [file join $::project signoff phase_shifter.limits.toml] [file join $copy signoff]
+    set old [expr {[clock seconds] - 3600}]
+    foreach path [make_files $copy] {
+        file mtime $path $old
+    }
+
+    foreach corner {tt ss_hot ff_cold} {
+        foreach device {nfet_01v8 pfet_01v8} {
+            set name [file join $corner ${device}_0.15.json]
+            set text [skew::read_text [file join $::make_cases size_char $name] "a make char file"]
+            if {$name eq $lacking && ![regsub {,\s*"mismatch_seeds".*\}} $text "\n\}" text]} {
+                error "no mismatch members in $name"
+            }
+            skew::write_atomic [file join $copy build char $name] $text
+        }
+    }
+    return $copy
+}
+
+# Exit code and output of make in the copy. The outer make's flags and level
+# are cleared, so a run under make test prints the same lines.
+proc make_in {copy args} {
+    lassign [run_child {MAKEFLAGS {} MFLAGS {} MAKELEVEL {}} make --no-print-directory -C $copy {*}$args] code output
+    regsub {\n?child process exited abnormally$} $output "" output
+    return [list $code $output]
+}
+
+test make-char-1 {complete characterisations newer than the sources are left alone} -body {
+    set copy [char_project {}]
+    list [make_in $copy -n char] [lindex [make_in $copy -q char] 0]
+} -result {{0 {make: Nothing to be done for 'char'.}} 0}
+
+test make-char-2 {the one made without -mismatch is made again, and only that one} -body {
+    set copy [char_project [file join ss_hot pfet_01v8_0.15.json]]
+    list [make_in $copy -n char] [lindex [make_in $copy -q char] 0]
+} -result {{0 {bin/skew characterise -corner ss_hot -dev pfet_01v8 -L 0.15 -mismatch}} 1}
+
+test make-char-3 {a lacking tt nfet file is found too} -body {
+    set copy [char_project [file join tt nfet_01v8_0.15.json]]
+    list [make_in $copy -n char] [lindex [make_in $copy -q char] 0]
+} -result {{0 {bin/skew characterise -corner tt -dev nfet_01v8 -L 0.15 -mismatch}} 1}

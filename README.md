@@ -33,7 +33,7 @@ Then `make` runs the main job (it draws the leaf cells, characterises the device
 |---|---|
 | `make` | `leaves`, `char`, `size`, then `signoff` |
 | `make leaves` | draws the leaf cells into `build/layout/leaf/` (`.mag` and `.gds`) |
-| `make char` | `skew characterise -mismatch` for nfet_01v8 and pfet_01v8 at L = 0.15 um at tt, ss_hot and ff_cold, into `build/char/` |
+| `make char` | `skew characterise -mismatch` for nfet_01v8 and pfet_01v8 at L = 0.15 um at tt, ss_hot and ff_cold, into `build/char/`. A file made without `-mismatch` is made again, however new it is. |
 | `make size` | `skew size -freq 1.25e9 -range 45 -bits 3 -vdd 1.8 -topology miller`: the search, then the three best candidates through `benches/phase.sp` at the three corners and at ss_hot with both supplies 50 mV up and down, into `build/size/miller.json`, `build/netlist/phase_shifter.spice` and `build/netlist/phase_bench.spice` |
 | `make signoff` | `signoff run signoff/phase_shifter.toml` |
 | `make test` | `tclsh tests/all.tcl` |
@@ -61,15 +61,15 @@ Everything built goes into `build/`, which is never committed. `.ci/run` is what
 `bin/skew` is a tclsh script. Each command checks its arguments first and ends with one line on stderr when something is wrong: exit code 2 for a bad argument, 1 for a failed run, with the run folder named. ngspice runs in batch with one thread, each run in its own folder under `build/run/`. `SKEW_BUILD` moves `build/` elsewhere, which the tests use.
 
 ```
-bin/skew characterise -corner tt -dev nfet_01v8 -L 0.15   # k', VT, lambda, Cgd and Cgs into build/char/tt/nfet_01v8_0.15.json
+bin/skew characterise -corner tt -dev nfet_01v8 -L 0.15 -mismatch   # k', VT, lambda, Cgd, Cgs and the Pelgrom coefficients into build/char/tt/nfet_01v8_0.15.json
 bin/skew show -corner tt -dev nfet_01v8 -L 0.15           # prints a characterisation
 bin/skew size -freq 1.25e9 -range 45 -bits 3 -vdd 1.8 -topology miller   # counts, netlist and report, confirmed by the phase bench
 ```
 
-`-predict-only` leaves out the phase bench runs, which take about 10 CPU-minutes a candidate, and says so in the report.
+`skew size` takes the specification's 1.25 GHz and 3 bits only, because the phase bench is written for them. `-counts "sizing=7 gain=6 ..."` evaluates one candidate, each count within the span of the search, and `-tag NAME` writes its outputs beside the chosen ones. `-predict-only` leaves out the phase bench runs, which take about 10 CPU-minutes a candidate. It needs a `-tag`, so that the untagged netlist that `make size` and `signoff` use always comes from the bench. The report and the JSON mark every row with what it rests on, the bench or the prediction.
 
 The method and the figures are in `doc/characterisation.rst`, `doc/sizing.rst` and `doc/phase_bench.rst`.
 
 ## Status
 
-All six leaf cells (`sizing_inverter`, `gain_inverter`, `buffer_inverter`, `transmission_gate`, `mim_unit`, `feedback_resistor`) pass DRC, LVS and extraction in `signoff run`. `skew characterise` fits the devices and their mismatch at the three corners, and `skew size` writes a sized netlist of the block, chosen from the figures of the phase bench (`doc/sizing.rst`). That choice misses the specification's FFT agreement row at ss_hot in the bench. The tiled block and the benches are not built yet, so the verdict is `SIGNOFF OPEN`, and `signoff/pending` lists every open row.
+All six leaf cells (`sizing_inverter`, `gain_inverter`, `buffer_inverter`, `transmission_gate`, `mim_unit`, `feedback_resistor`) pass DRC, LVS and extraction in `signoff run`. `skew characterise` fits the devices and their mismatch at the three corners, and `skew size` writes a sized netlist of the block, chosen from the figures of the phase bench (`doc/sizing.rst`). That choice misses the specification's FFT agreement row at tt and ss_hot in the bench, and the report marks which of its rows rest on the bench and which on prediction alone. The tiled block and the benches are not built yet, so the verdict is `SIGNOFF OPEN`, and `signoff/pending` lists every open row.
