@@ -139,10 +139,11 @@ many as the machine has cores if fewer. A folder is named by the design and
 the allowance, ``build/run/size-confirm-DESIGN-RUN`` with DESIGN, for
 example, ``input3_sizing7_gain6_output4_cde64_rf2_bank2-4-8_gates1_neutral0_wiring10f``,
 so that a later run of another candidate or tag never replaces the runs that
-an earlier choice names. Its ``cells.spice`` names the command that ran it. Each candidate costs
-about 10 CPU-minutes. The whole ``.ci/run`` on a clean clone (commit
-a398dce, with ``make size`` and its three candidates) took 7 min 18 s on this
-machine's 8 cores and 14 min 47 s held to 2 cores with ``taskset``.
+an earlier choice names. Its ``cells.spice`` names the command that ran it.
+Each candidate costs about 10 CPU-minutes. The whole ``.ci/run`` on a clean
+clone (commit f92be37, with ``make size`` and its three candidates) took
+7 min 49 s on this machine's 8 cores and 14 min 55 s held to 2 cores with
+``taskset``.
 
 After the bench, each row of a candidate is judged on the bench's figure
 where the bench gives one, and on the predicted figure everywhere else. The
@@ -322,9 +323,11 @@ within 0.24 V of both rails. It misses the FFT agreement, 1.09 deg at tt and
 1.18 and 2.95 deg with Cde 40, which also falls to 44.8 / 43.9 deg at
 ff_cold) and the second cut (1.34 and 3.06 deg). The choice and the
 candidate with a 2-unit output inverter each miss three rows, counting a row
-once at each corner, and the choice ranks first by its margin. The FFT reads the fundamental, which follows
-the centre of each output edge, while the crossing reads its 50% point. At
-the top codes y ramps slowly, and the single output inverter turns that ramp
+once at each corner, and the choice ranks first by its margin.
+
+The FFT reads the fundamental, which follows the centre of each output edge,
+while the crossing reads its 50% point. At the top codes y ramps slowly, and
+the single output inverter turns that ramp
 into clk_out edges of 123 ps (rising) and 92 ps (falling) from 10% to 90% at
 ss_hot, code 111, against 61 and 52 ps at code 000, with a shape that is no
 longer the same on both sides of the 50% point. These edge times were read
