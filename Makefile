@@ -9,16 +9,25 @@ LOCK_DIR ?= ../shared/lock
 LEAF_DIR := build/layout/leaf
 LEAF_SOURCES := layout/leaf/leaf.tcl layout/leaf/render.tcl layout/leaf/draw.tcl
 SKEW_SOURCES := bin/skew $(wildcard lib/skew/*.tcl) templates/characterise.sp templates/mismatch.sp signoff/phase_shifter.limits.toml
-SIZE_SOURCES := $(SKEW_SOURCES) templates/units.sp templates/phase_shifter.spice benches/phase.sp $(wildcard cells/*.spice)
+CELL_FILES := $(patsubst cells/src/%,cells/%,$(wildcard cells/src/*.spice))
+SIZE_SOURCES := $(SKEW_SOURCES) templates/units.sp templates/phase_shifter.spice benches/phase.sp $(CELL_FILES)
 SIZE_COMMAND := bin/skew size -freq 1.25e9 -range 45 -bits 3 -vdd 1.8 -topology miller
 CHAR_CORNERS := tt ss_hot ff_cold
 CHAR_DEVICES := nfet_01v8 pfet_01v8
 CHAR_LENGTH := 0.15
 CHAR_FILES := $(foreach corner,$(CHAR_CORNERS),$(foreach device,$(CHAR_DEVICES),build/char/$(corner)/$(device)_$(CHAR_LENGTH).json))
 
-.PHONY: all lock leaves char size signoff test clean
+.PHONY: all lock cells leaves char size signoff test clean
 
-all: leaves char size signoff
+all: cells leaves char size signoff
+
+# Leaf schematics with their drawn junctions, from cells/src and the leaf
+# geometry; the generated files are committed, and tests hold them to both.
+cells:
+	tclsh layout/leaf/junctions.tcl
+
+cells/%.spice: cells/src/%.spice layout/leaf/leaf.tcl layout/leaf/junctions.tcl
+	tclsh layout/leaf/junctions.tcl $*
 
 # The locked specification is copied in and committed; CI compares it through signoff.
 lock:
@@ -40,12 +49,13 @@ $(LEAF_DIR)/.drawn: $(LEAF_SOURCES)
 
 char: $(CHAR_FILES)
 
-# A characterisation made without -mismatch has no pelgrom_id_um, which size
-# needs, so it is made again however new it is.
-CHAR_WITHOUT_MISMATCH := $(foreach file,$(wildcard $(CHAR_FILES)),$(if $(shell grep -s -l -F '"pelgrom_id_um"' $(file)),,$(file)))
-.PHONY: char_without_mismatch
-char_without_mismatch:
-$(CHAR_WITHOUT_MISMATCH): char_without_mismatch
+# A characterisation made without -mismatch has no pelgrom_id_um, and one made
+# before the drain junctions were read has no cj_f_per_um2. Size needs both, so
+# such a file is made again however new it is.
+CHAR_INCOMPLETE := $(foreach file,$(wildcard $(CHAR_FILES)),$(if $(and $(shell grep -s -l -F '"pelgrom_id_um"' $(file)),$(shell grep -s -l -F '"cj_f_per_um2"' $(file))),,$(file)))
+.PHONY: char_incomplete
+char_incomplete:
+$(CHAR_INCOMPLETE): char_incomplete
 
 build/char/%_$(CHAR_LENGTH).json: $(SKEW_SOURCES)
 	bin/skew characterise -corner $(patsubst %/,%,$(dir $*)) -dev $(notdir $*) -L $(CHAR_LENGTH) -mismatch

@@ -10,7 +10,8 @@ the specification, from ngspice runs of the kit's models, and writes them to
 ``build/char/CORNER/DEVICE_L.json``. ``make char`` runs it for nfet_01v8 and
 pfet_01v8 at L = 0.15 um at tt, ss_hot and ff_cold, with ``-mismatch``
 (see Mismatch below), and makes a file again when it lacks the mismatch
-coefficients, however new it is.
+coefficients or the drain junction figures (see Junctions below), however new
+it is.
 
 ::
 
@@ -349,6 +350,137 @@ lies outside -1 to 1. A_Id and the current spreads must be positive. ``-mismatch
 twice or with a value (``-mismatch 1``, ``-mismatch=0``) ends with exit code 2,
 as other bad arguments do.
 
+Junctions
+---------
+
+The leaf schematics give every device its drawn drain area and perimeter (AD,
+PD), so the predictor adds the drain-body capacitance Cdb to eq. 9. Every run
+of ``skew characterise``, with or without ``-mismatch``, measures what it needs
+at two reverse biases of the drain junction, zero and half the corner's supply.
+The kit's FETs are BSIM4 with permod = 1, so PD includes the gate edge, the
+sidewall term is charged on PD - W, and the gate-edge sidewall is charged per
+um of W whatever AD and PD are. Near a drawn geometry we therefore write
+
+::
+
+    Cdb = c_edge W + cj AD + cjsw (PD - W)
+
+and the file gives the three coefficients at each bias:
+
+=========================  ====================================================
+member                     contents
+=========================  ====================================================
+``junction_bias_v``        the reverse biases, ``[0, VDD/2]`` (V)
+``cj_f_per_um2``           cj, per um2 of drain area (F/um2)
+``cjsw_f_per_um``          cjsw, per um of drain perimeter beyond the gate
+                           edge (F/um)
+``cj_gate_edge_f_per_um``  c_edge, per um of width (F/um), the gate-edge
+                           junction and the off device's own drain-body charge
+=========================  ====================================================
+
+Each member is an array of two numbers, the first at zero bias and the second
+at VDD/2. For the inverter NMOS drain (W = 1 um, AD = 0.295 um2, PD = 2.59 um)
+the tt figures below give Cdb = 0.705 fF at zero bias and 0.478 fF at 0.9 V.
+For the PMOS drain (W = 2 um, AD = 0.59 um2, PD = 4.59 um) they give 1.209 fF
+at zero bias.
+
+The characterisation deck holds three more copies of the device for each bias,
+at the unit width and the requested length. Each copy is off, with its gate on
+its source, and its body has a source of its own. The reference copy has a
+drain 0.3 um long beside the gate (AD = 0.3 W um2, PD = 2 (W + 0.3) um), the
+second has 0.3 W um2 more area and the third 2 W um more perimeter. The
+geometry, the steps and the biases are set in the ``junction`` plan of
+``lib/skew/characterise.tcl``. We keep the reference away from AD = 0, where
+the model behaves differently, and from PD <= W, where PD - W leaves no
+sidewall to measure.
+
+The drain is ramped by 2 mV over 1 ns, in the sense that raises the reverse
+bias (down for the PMOS, whose body is at VDD), and the body source's current
+is integrated from 0.5 ns to 2.5 ns. The body's DC current before the ramp,
+times the 2 ns window, is taken off the charge, because at 0.9 V at tt the
+body already carries 0.9 pA of DC current, about as much as the 2 mV ramp
+draws. The charge divided by
+the step is the copy's Cdb. cj and cjsw are the differences from the reference
+divided by the area and perimeter steps, and c_edge is what remains of the
+reference copy once its area and sidewall terms are taken off, per um of W.
+
+At VDD/2 the ramp is centred on the bias. At zero bias it starts at zero and
+goes only the reverse way. Below zero the drain sits under its source, BSIM4
+swaps the two, and the off device's body charge follows another curve. In a tt
+AC run of the reference NMOS, Cdb just below zero was 0.692 fF against
+0.714 fF just above it. Near zero that charge also bends sharply, which is why
+the step is small. A 20 mV ramp up from zero read c_edge 3.7% below its
+small-signal value at tt, and the 2 mV ramp reads it 0.6% below.
+
+These are the figures of the ``make char`` run (run folders
+``build/run/characterise-CORNER-DEVICE-0.15``), in fF/um2 and fF/um, at zero
+bias and at VDD/2 (0.9 V at tt, 0.81 V at ss_hot, 0.99 V at ff_cold):
+
+=======  =========  ===============  ================  ===============
+corner   device     cj               cjsw              c_edge
+=======  =========  ===============  ================  ===============
+tt       nfet_01v8  1.346, 0.9466    0.03673, 0.03668  0.2500, 0.1401
+tt       pfet_01v8  0.7377, 0.5487   0.09911, 0.07832  0.2586, 0.1519
+ss_hot   nfet_01v8  1.666, 1.150     0.04232, 0.04216  0.3136, 0.1673
+ss_hot   pfet_01v8  0.8792, 0.6205   0.1093, 0.08523   0.3881, 0.1660
+ff_cold  nfet_01v8  1.067, 0.7523    0.03073, 0.03068  0.2030, 0.1129
+ff_cold  pfet_01v8  0.6288, 0.4761   0.08986, 0.07114  0.2249, 0.1368
+=======  =========  ===============  ================  ===============
+
+The NMOS sidewall barely moves with bias, because its grading coefficient in
+the kit is close to zero. A run fails, and nothing is written, when any of the
+six figures is zero or negative, as it is when the copy with more area reads
+no more charge than the reference.
+
+Second read of the junctions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tests ``skew-junction-tt-*`` in ``tests/skew.test`` set the tt figures of
+both devices against a deck of our own (``tests/cases/drain_junction_read.sp``).
+It loads the kit's ``.lib`` section for the process, drives the drain of three
+off copies with a 100 MHz AC source and reads Cdb from the imaginary part of
+each body source's current. Its copies are drawn apart from the
+characterisation's. They have drains of 0.5 W and 1.0 W um2 (PD = 2 (W + 0.5)
+and 2 (W + 1.0) um), and the first again with 3 W um more perimeter, and the
+three figures are solved from them. At zero bias its drain sits 10 uV on the
+reverse side, for the reason given above. Every figure must agree within 5%,
+which catches a factor of 2 either way. ``make test`` prints the ratios of our
+figure to the AC read, and all twelve pass.
+
+=========  ============  ======  ======  ======
+device     bias          cj      cjsw    c_edge
+=========  ============  ======  ======  ======
+nfet_01v8  0             0.9994  1.0000  0.9940
+nfet_01v8  0.9 V         1.0000  1.0000  1.0000
+pfet_01v8  0             0.9995  0.9996  0.9915
+pfet_01v8  0.9 V         1.0000  1.0000  1.0000
+=========  ============  ======  ======  ======
+
+The small shortfall at zero bias is the 2 mV ramp, which reads the charge
+between 0 and 2 mV rather than at zero.
+
+Hand calculation
+~~~~~~~~~~~~~~~~
+
+The kit gives the NMOS area junction capacitance as cjs = sw_nsd_pw_cj, and
+at tt sw_nsd_pw_cj = 1.35e-3 F/m2 (0.00135 plus a corner offset of zero, so
+the corner's multiplier sw_func_nsd_pw_cj = sw_nsd_pw_cj / 1.35e-3 is 1). The
+model's tnom is 30 C and its tcj is 7.92e-4 per K, and tt runs at 27 C, so at
+zero bias
+
+::
+
+    cj = 1.35e-3 F/m2 * (1 + 7.92e-4 * (27 - 30)) = 1.3468e-3 F/m2 = 1.3468 fF/um2
+
+against the 1.3460 fF/um2 measured (0.9994). At 0.9 V the same parameters,
+with mjs = 0.44 and pbs = 0.729 V raised by tpb = 1.2287e-3 V/K to 0.7327 V,
+give 1.3468 / (1 + 0.9 / 0.7327)^0.44 = 0.9465 fF/um2, and the run measured
+0.9466. The NMOS sidewall, cjsws = 3.6735e-11 F/m times the same multiplier,
+is 0.03673 fF/um at 27 C, as measured. The gate-edge sidewall cjswgs is
+0.2382 fF/um. It accounts for all of c_edge at 0.9 V, where
+(1 + 0.9 / 0.95578)^0.8 takes it to 0.1401 fF/um. At zero bias it leaves
+0.012 fF/um, which is the off device's own drain-body charge.
+
 Bad input
 ---------
 
@@ -373,8 +505,11 @@ its width the unit width, and its supply and temperature must be the corner's
 in the specification (each within one part in a million). Every figure must be
 a finite number, not a string. k', lambda, Cgs, W, L and the supply must be
 positive and the residuals must not be negative, while VT and Cgd may take
-either sign. ``skew-read-*`` in ``tests/skew.test`` edits one member of a good
-file per case.
+either sign. The four junction members must each be an array of exactly two
+bare numbers, every junction capacitance must be positive, and
+``junction_bias_v`` must be zero and half the file's supply (each within one
+part in a million of the supply). ``skew-read-*`` in ``tests/skew.test`` edits
+one member of a good file per case.
 
 ``SKEW_BUILD`` may be a relative path. It is taken from the folder in which
 ``skew`` starts.

@@ -25,7 +25,9 @@ order of work that will carry them.
      - One minimum gate per bit makes the bank non-monotonic
      - At tt the 011 to 100 step is -31 ps and the range 40 deg. The
        0.42/0.84 um gate is 3.4 MOhm at mid-rail at ss, 1.62 V, -40 C
-       (``switch_resistance.sh`` in ``build/study/swres`` gives 3.25 MOhm).
+       (``switch_resistance.sh`` in ``build/study/swres_junctions`` gives
+       3.25 MOhm, as the run without the EN inverter's junctions in
+       ``build/study/swres`` did).
      - high
      - One gate unit per MIM unit (1, 2, 4), sized to conduct at mid-rail at
        ss, 1.62 V, -40 C. A 1.68/3.36 um unit gave 91, 133 and 55 deg at tt,
@@ -35,7 +37,8 @@ order of work that will carry them.
        * mid-rail on-resistance of the drawn unit (2 x 0.84/0.15 um NMOS,
          2 x 1.68/0.15 um PMOS) at ss, 1.62 V, 125 C and -40 C in
          ``doc/transmission_gate.rst``, from ``switch_resistance.sh``
-         (run in ``build/study/swres``): 8.75 and 195 kOhm
+         (run in ``build/study/swres_junctions``, the same as in
+         ``build/study/swres``): 8.75 and 195 kOhm
        * crossing run at ss, 1.62 V, -40 C (planned, stage 7: corner
          crossings)
      - partly covered
@@ -189,7 +192,9 @@ order of work that will carry them.
        is stopped and until the bias has settled, and the datasheet carries
        the same line. No output hold is planned.
      - * study deck benches/study/stopped_ripple.sp with
-         benches/study/stopped_ripple.sh (run)
+         benches/study/stopped_ripple.sh (run with the leaves' junctions in
+         ``build/study/stopripple_junctions``, and the same figures without
+         them in ``build/study/stopripple``)
        * datasheet line (planned, stage 6: views and datasheet)
      - open
    * - W1
@@ -203,11 +208,11 @@ order of work that will carry them.
        The second cut gave 0.57 to 1.48 LSB.
      - * the sizer's y reach row, and the step rows of ``benches/phase.sp``
          in the sizer's confirmation with the allowance on a copy of the
-         netlist (``make size``, run ``build/run/size-confirm-input3_sizing7_gain6_output4_cde64_rf2_bank2-4-8_gates1_neutral0_wiring10f-ss_hot``):
-         the choice gives 0.60 to 1.44 LSB (mean) and 0.60 to 1.49 LSB
-         (rise) at ss_hot. The second cut gives 0.46 to 1.59 and 0.49 to
-         1.54 LSB in the same bench (``build/run/size-confirm-input4_sizing8_gain2_output2_cde40_rf8_bank1-2-4_gates1_neutral0_wiring10f-ss_hot``,
-         ``doc/sizing.rst``)
+         netlist and the leaf junctions (``make size``, run ``build/run/size-confirm-input6_sizing7_gain6_output2_cde56_rf2_bank2-4-8_gates1_neutral0_wiring10f-ss_hot``):
+         the choice gives 0.55 to 1.44 LSB (mean) and 0.59 to 1.43 LSB
+         (rise) at ss_hot. Without junctions, at commit d463357, the
+         second cut gave 0.46 to 1.59 and 0.49 to 1.54 LSB in the same
+         bench (``doc/sizing.rst``)
        * the same rows after extraction (planned, stage 4: block through
          ``signoff run``)
      - partly covered
@@ -220,9 +225,10 @@ order of work that will carry them.
        ss_hot over all codes. The second cut gave 0.39 and 0.41 ps/mV.
      - * the sizer's confirmation runs ``benches/phase.sp`` at ss_hot with
          both supplies 50 mV up and down, over all codes and both edges
-         (``make size``, runs ``build/run/size-confirm-input3_sizing7_gain6_output4_cde64_rf2_bank2-4-8_gates1_neutral0_wiring10f-ss_hot_high`` and
-         ``-ss_hot_low``): 0.424 ps/mV for the choice at code 110, falling
-         edge, and 0.416 ps/mV for the second cut
+         (``make size`` with the leaf junctions, runs ``build/run/size-confirm-input6_sizing7_gain6_output2_cde56_rf2_bank2-4-8_gates1_neutral0_wiring10f-ss_hot_high`` and
+         ``-ss_hot_low``): 0.455 ps/mV for the choice at code 111, rising
+         edge. Without junctions, at commit d463357, the second cut gave
+         0.416 ps/mV
        * the sizer's constraint on the predicted ss_hot sensitivity
          (``doc/sizing.rst``)
        * the supply bench in ``signoff run`` (planned, the block's benches)
@@ -236,10 +242,11 @@ order of work that will carry them.
      - The mc bench reports both edges, each held to 1.5 deg at tt and at
        ss_hot. The shorter chain gave 0.96 and 1.12 deg.
      - * the sizer's predicted sigma for both edges at tt and ss_hot, held to
-         1.5 deg in its rows (``make size``: 0.42 and 0.63 deg at tt, 0.65
-         and 0.65 deg at ss_hot for the choice)
-       * 12 tt_mm seeds of the choice in ``benches/study/sized_mc.tcl``
-         (run ``build/study/mcchoice``): 0.56 deg (mean) and 0.72 deg
+         1.5 deg in its rows (``make size``: 0.44 and 0.67 deg at tt, 0.54
+         and 0.61 deg at ss_hot for the choice)
+       * 12 tt_mm seeds of the choice with the leaf junctions in
+         ``benches/study/sized_mc.tcl`` (run
+         ``build/study/mcchoice_junctions``): 0.62 deg (mean) and 0.75 deg
          (rise). The phase bench does not run mismatch, so the confirmation
          keeps the predicted sigma
        * ``mc_sigma_rise``, ``mc_sigma_ss`` and ``mc_sigma_ss_rise`` rows
@@ -254,10 +261,10 @@ order of work that will carry them.
      - None found yet. The sizer holds the y rows as a constraint and reports
        the nearest candidate when nothing meets them.
      - * ``y_over_rail_v`` and ``y_under_rail_v`` of ``benches/phase.sp`` in
-         the sizer's confirmation (``make size``, runs
-         ``build/run/size-confirm-input3_sizing7_gain6_output4_cde64_rf2_bank2-4-8_gates1_neutral0_wiring10f-CORNER``): the choice keeps y within
-         0.24 V of both rails at every corner, where the second cut goes
-         0.54 V below VSS at ff_cold
+         the sizer's confirmation with the leaf junctions (``make size``, runs
+         ``build/run/size-confirm-input6_sizing7_gain6_output2_cde56_rf2_bank2-4-8_gates1_neutral0_wiring10f-CORNER``): the choice keeps y within
+         0.22 V of both rails at every corner. Without junctions, at commit
+         d463357, the second cut went 0.54 V below VSS at ff_cold
        * the sizer's y rows and its report of the nearest candidate
          (``doc/sizing.rst``)
        * the same rows after extraction (planned, stage 4)
@@ -289,12 +296,14 @@ order of work that will carry them.
          stall's ramp ends at the output inverter's own trip point on VDD
          (``doc/sizing.rst``)
        * ``size-confirm-7`` in ``tests/size.test`` runs ``benches/phase.sp``
-         at ss_hot with both supplies 50 mV up and down on the choice, and
-         compares codes 000 and 111, both edges, with the prediction. Code
-         111 is within 5%, and code 000 is 24% (falling edge) and 26.5%
-         (rising edge) low, which stands as ``misses:test:size-confirm-7``
+         at ss_hot with both supplies 50 mV up and down on the earlier
+         choice (input 3, sizing 7, gain 6, output 4, Cde 64) with its
+         junctions, and compares codes 000 and 111, both edges, with the
+         prediction. Code 000 and the falling edge of code 111 are within
+         17% to 20%, and the rising edge of code 111 reads 0.229 against
+         0.437 ps/mV, which stands as ``misses:test:size-confirm-7``
        * the sizer chooses from the simulated sensitivity (``make size``:
-         predicted 0.444 ps/mV, simulated 0.424 ps/mV)
+         predicted 0.453 ps/mV, simulated 0.455 ps/mV)
      - partly covered
    * - V3
      - The second cut's figures came from unsettled records
@@ -308,8 +317,8 @@ order of work that will carry them.
          (``doc/sizing.rst``)
        * the x2 drift check of ``benches/phase.sp`` (3 mV between the 8
          periods before the window and the window; ``phase-fail-3`` in
-         ``tests/phase.test``). The choice drifts 0.67 mV at ss_hot
-         (``build/run/size-confirm-input3_sizing7_gain6_output4_cde64_rf2_bank2-4-8_gates1_neutral0_wiring10f-ss_hot``)
+         ``tests/phase.test``). The choice drifts 0.94 mV at ss_hot
+         with the leaf junctions (``build/run/size-confirm-input6_sizing7_gain6_output2_cde56_rf2_bank2-4-8_gates1_neutral0_wiring10f-ss_hot``)
        * CI wall time on a clean clone (planned, stage 4: block through
          ``signoff run``)
      - partly covered
@@ -368,14 +377,16 @@ S3
 S4
    This case was simulated on the schematic in the stopped-clock study
    ("Stopped clock and supply ripple"), over twelve cases (three corners, clock
-   held low and high, codes 000 and 111). With clk_in stopped, Rf holds y at
-   the trip point of the gain inverter, and the first output buffer stage has
-   the same ratio, so clk_out rests at mid-rail (0.84 to 0.92 V) and the output
-   buffer draws 51 to 155 uA from VDD even with quiet supplies. The ripple runs
-   show that about 20 mV at y swings clk_out nearly rail to rail. We leave
-   gating to the user, after this block, rather than add an output hold. The
-   case stays open until the port table and the datasheet carry the line, and
-   the reason of ``todo:view:datasheet`` carries it.
+   held low and high, codes 000 and 111). The leaves carry their drawn
+   junctions in that run, and a run without them gives the same figures.
+   With clk_in stopped, Rf holds y at the trip point of the gain inverter, and
+   the first output buffer stage has the same ratio, so clk_out rests at
+   mid-rail (0.84 to 0.92 V) and the output buffer draws 51 to 155 uA from VDD
+   even with quiet supplies. The ripple runs show that about 20 mV at y swings
+   clk_out nearly rail to rail. We leave gating to the user, after this block,
+   rather than add an output hold. The case stays open until the port table
+   and the datasheet carry the line, and the reason of ``todo:view:datasheet``
+   carries it.
 
 Wiring allowance
 ----------------

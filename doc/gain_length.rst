@@ -15,11 +15,11 @@ Choice
 
 We keep L = 0.15 um, because in the gain-limited cut the step follows Req.
 Every longer channel raises Req (at tt, the unit delay grows 20% at 0.18 um and
-2.3 times at 0.35 um), while the bank factor 1 + 1/\|Av\| falls by less than
+2.4 times at 0.35 um), while the bank factor 1 + 1/\|Av\| falls by less than
 9%, so the extra gain buys almost nothing. A longer channel also spreads the
-corners further apart, as the ss_hot to ff_cold delay ratio grows from 1.65 to
-between 1.75 and 1.82, so for the same range at ff_cold the stall at ss_hot
-(and the supply sensitivity it carries) grows by 9% to 15% to first order.
+corners further apart, as the ss_hot to ff_cold delay ratio grows from 1.66 to
+between 1.77 and 1.85, so for the same range at ff_cold the stall at ss_hot
+(and the supply sensitivity it carries) grows by 8% to 16% to first order.
 Matching does improve with length, but the unit delay sigma falls only from
 1.42% to 1.32% at 0.18 um and to 1.03% at 0.35 um, which is not a strong reason
 to give up speed and corner spread. If extraction makes the Monte Carlo row the
@@ -30,8 +30,29 @@ Results
 
 Every figure on this page comes from ``benches/study/gain_length.sp``, run at
 each corner and length by ``benches/study/gain_length.sh``. Unless another
-folder is named, the run is the one in ``build/study/gainlen`` (see Rerunning
-below). The columns are:
+folder is named, the run is the one in ``build/study/gainlen_junctions`` (see
+Rerunning below).
+
+Each device carries the drain and source junctions of the gain_inverter leaf
+as ``layout/leaf/leaf.tcl`` would draw it at that length, read from the same
+geometry that ``layout/leaf/junctions.tcl`` uses for ``cells/``. Area is the
+diffusion length times the width, and perimeter is twice their sum, so the
+2 um PMOS has twice the NMOS area. The source length is the same at every
+length, but the drain contact sits on the next 0.46 um column after the gate.
+The drain diffusion therefore jumps with the length instead of growing
+steadily:
+
+=====  ==========  ==========
+L      drain       source
+(um)   (um)        (um)
+=====  ==========  ==========
+0.15   0.295       0.265
+0.18   0.265       0.265
+0.25   0.655       0.265
+0.35   0.555       0.265
+=====  ==========  ==========
+
+The columns are:
 
 ============  ==============================================================
 column        how it is taken
@@ -55,18 +76,18 @@ Itrip         NMOS drain current at the trip point
 corner   L      Vm     Vm/VDD  Av     Av op  tpd     Req     step   Cg     Cgd    Itrip
          (um)   \(V)                         (ps)    (kOhm)         (fF)   (fF)   (uA)
 =======  =====  =====  ======  =====  =====  ======  ======  =====  =====  =====  ======
-tt       0.15   0.872  0.485   11.65  11.65  58.8    4.24    1.000  3.41   1.23   25.5
-tt       0.18   0.831  0.462   21.20  21.21  70.7    5.10    1.160  3.87   1.37   14.6
-tt       0.25   0.790  0.439   46.86  46.99  97.5    7.03    1.560  4.79   1.66   7.1
-tt       0.35   0.746  0.414   70.71  71.17  136.1   9.82    2.163  6.26   2.13   4.6
-ss_hot   0.15   0.838  0.517   14.40  14.39  78.2    5.64    1.000  3.28   1.16   17.1
-ss_hot   0.18   0.792  0.489   24.53  24.55  94.5    6.82    1.176  3.71   1.29   11.4
-ss_hot   0.25   0.761  0.470   46.33  46.51  128.8   9.29    1.574  4.54   1.54   5.8
-ss_hot   0.35   0.719  0.444   66.03  66.56  182.3   13.15   2.214  5.93   1.98   3.9
-ff_cold  0.15   0.920  0.464   9.28   9.27   47.5    3.43    1.000  3.52   1.32   51.5
-ff_cold  0.18   0.880  0.445   17.36  17.36  53.9    3.89    1.084  4.03   1.47   27.6
-ff_cold  0.25   0.838  0.423   43.99  44.06  73.8    5.32    1.434  5.09   1.81   12.6
-ff_cold  0.35   0.794  0.401   70.60  70.87  100.1   7.22    1.929  6.68   2.33   8.1
+tt       0.15   0.872  0.485   11.65  11.65  60.9    4.39    1.000  3.41   1.25   25.5
+tt       0.18   0.831  0.462   21.20  21.21  73.0    5.27    1.157  3.87   1.38   14.6
+tt       0.25   0.790  0.439   46.86  46.99  104.2   7.52    1.610  4.79   1.67   7.1
+tt       0.35   0.746  0.414   70.71  71.17  144.1   10.39   2.210  6.26   2.14   4.6
+ss_hot   0.15   0.838  0.517   14.40  14.39  81.5    5.88    1.000  3.28   1.17   17.1
+ss_hot   0.18   0.792  0.489   24.53  24.55  98.1    7.08    1.172  3.71   1.29   11.4
+ss_hot   0.25   0.761  0.470   46.33  46.51  139.3   10.05   1.633  4.54   1.55   5.8
+ss_hot   0.35   0.719  0.444   66.03  66.56  194.7   14.05   2.269  5.93   1.98   3.9
+ff_cold  0.15   0.920  0.464   9.28   9.27   49.0    3.53    1.000  3.52   1.34   51.5
+ff_cold  0.18   0.880  0.445   17.36  17.36  55.4    4.00    1.081  4.03   1.49   27.6
+ff_cold  0.25   0.838  0.423   43.99  44.06  78.0    5.63    1.471  5.09   1.83   12.6
+ff_cold  0.35   0.794  0.401   70.60  70.87  105.0   7.58    1.963  6.68   2.35   8.1
 =======  =====  =====  ======  =====  =====  ======  ======  =====  =====  =====  ======
 
 The gain almost doubles from 0.15 to 0.18 um and the trip current falls by 43%
@@ -74,8 +95,44 @@ at tt, so the 0.15 um unit sits at the steep end of the short-channel curve.
 The trip point also moves down with length (from 0.485 to 0.414 of VDD at tt),
 because the PMOS weakens faster than the NMOS. The model bins change at 0.18 and
 0.25 um. A run with ``LENGTHS="0.1799 0.1801 0.2499 0.2501"`` and
-``RUN_DIR=build/study/gainlen/bins`` shows no jump across them (Av at tt is
-21.15 and 21.24 at 0.1799 and 0.1801 um).
+``RUN_DIR=build/study/gainlen_junctions/bins`` shows no jump across them (Av at
+tt is 21.15 and 21.24, and tpd 73.0 and 73.1 ps, at 0.1799 and 0.1801 um). The
+script snaps each length to the 0.005 um drawing grid before it reads the
+diffusions, so both sides of a bin edge have the same junctions.
+
+The first run of this study (``build/study/gainlen``) gave the devices no
+junctions. We made it again with the deck and script of commit d463357, and it
+prints the figures that this page held before. The junctions leave Vm, Av,
+Av op, Cg and Itrip as they were, because these are read at DC, at 1 MHz or
+with the drain held. They slow the unit by 2.8% to 4.2% at 0.15 um and
+0.18 um, and by 4.9% to 8.1% at 0.25 um and 0.35 um, where the drain
+diffusion is about twice as long:
+
+=======  =====  =========  ==========  ======
+corner   L      tpd        tpd         change
+         (um)   without    with
+                (ps)       (ps)
+=======  =====  =========  ==========  ======
+tt       0.15   58.8       60.9        +3.6%
+tt       0.18   70.7       73.0        +3.3%
+tt       0.25   97.5       104.2       +6.9%
+tt       0.35   136.1      144.1       +5.9%
+ss_hot   0.15   78.2       81.5        +4.2%
+ss_hot   0.18   94.5       98.1        +3.9%
+ss_hot   0.25   128.8      139.3       +8.1%
+ss_hot   0.35   182.3      194.7       +6.8%
+ff_cold  0.15   47.5       49.0        +3.1%
+ff_cold  0.18   53.9       55.4        +2.8%
+ff_cold  0.25   73.8       78.0        +5.8%
+ff_cold  0.35   100.1      105.0       +4.9%
+=======  =====  =========  ==========  ======
+
+The Cgd column moves by up to 0.02 fF as well, so the drain current it is
+read from is not entirely free of the junction. The run without junctions
+gave the Choice above a delay growth of 2.3 times at 0.35 um, an ss_hot to
+ff_cold ratio of 1.65 rising to between 1.75 and 1.82, and a stall growth of
+9% to 15%. The junctions move each of these only a little, and a longer
+channel still costs more than it gives, so the choice of 0.15 um stands.
 
 Mismatch
 --------
@@ -89,11 +146,15 @@ statistics.
 L      seeds  Vm mean       Vm sigma      tpd mean     tpd sigma
 (um)          \(V)          (mV)          (ps)         (%)
 =====  =====  ============  ============  ===========  ============
-0.15   40     0.8712        12.92         58.8         1.42
-0.18   40     0.8303        10.80         70.7         1.32
-0.25   40     0.7898        8.04          97.5         1.15
-0.35   40     0.7458        6.17          136.2        1.03
+0.15   40     0.8712        12.92         60.9         1.42
+0.18   40     0.8303        10.80         73.1         1.32
+0.25   40     0.7898        8.04          104.3        1.16
+0.35   40     0.7458        6.17          144.1        1.03
 =====  =====  ============  ============  ===========  ============
+
+Without junctions (``build/study/gainlen``) the tpd mean was 58.8, 70.7, 97.5
+and 136.2 ps and the tpd sigma at 0.25 um was 1.15%. The other columns are the
+same in both runs.
 
 The Vm sigma roughly halves from 0.15 to 0.35 um, but the delay sigma improves
 much less, most likely because the threshold mismatch that moves Vm is a
@@ -128,12 +189,14 @@ From the repository root, with ``PDK_ROOT`` set to the folder that holds
 
     bash benches/study/gain_length.sh
 
-The script copies the deck into one folder per case under
-``build/study/gainlen`` (``RUN_DIR`` moves it), sets the corner section, supply,
-temperature and length there, and runs one single-threaded ngspice per case,
-``JOBS`` at a time (``nproc`` by default). It prints both tables and its
-elapsed time. The run in ``build/study/gainlen`` took 81 s on 8 cores, and a
-second run with ``JOBS=2`` and ``RUN_DIR=build/study/gainlen/jobs2`` took 122 s
-and printed the same figures.
+The script reads the drawn diffusion lengths with ``tclsh``, copies the deck
+into one folder per case under ``build/study/gainlen`` (``RUN_DIR`` moves it),
+sets the corner section, supply, temperature, length and diffusion lengths
+there, and runs one single-threaded ngspice per case, ``JOBS`` at a time (4 by
+default). It prints the diffusion lengths, both tables and its elapsed time.
+The run with ``RUN_DIR=build/study/gainlen_junctions`` took 291 s with 4 jobs
+on an 8-core machine, 280 s of it in the 0.15 um mismatch run, and the bins
+run took 59 s. The run without junctions took 83 s with 4 jobs, and before
+the junctions a run with ``JOBS=2`` printed the same figures as one with 8.
 The deck also runs alone at tt and 0.15 um, and ``ngspice -b -D seeds=40``
 selects the mismatch loop, which needs the ``tt_mm`` section.

@@ -92,9 +92,11 @@ tmax   time    range, mean      range, rise      steps, mean       steps, rise  
 
 Against 1 ps, 5 ps moves the rising-edge range by 0.055 deg and no step by
 more than 0.0004 LSB, for a quarter of the time. The netlist of that run is
-the choice written with ``-counts "sizing=7 gain=6 cde=64 gates=1 input=3
-output=4 rf_segments=2 neutral=0 bit0=2 bit1=4 bit2=8" -tag trial``, with its
-settling count of 76 periods.
+the earlier choice written with ``-counts "sizing=7 gain=6 cde=64 gates=1
+input=3 output=4 rf_segments=2 neutral=0 bit0=2 bit1=4 bit2=8" -tag trial``,
+with its settling count of 76 periods. It was made before the leaf schematics
+carried their drain and source junctions, and it has not been run again with
+them.
 
 Tests
 -----

@@ -49,6 +49,25 @@ whose lambda is near 0.4 /V. Loads follow eq. 9. Each stage's delay also grows
 by 0.4 of its input's transition time, because every stage in this chain is
 driven by a slow edge.
 
+Every stage's output node carries its own drain junctions, Cdb of eq. 9 (the
+paper writes it in Sections 2.2 and 2.3). The leaf schematics give each
+device the drain area and perimeter of the drawn leaf (``make cells``, from
+``layout/leaf/junctions.tcl``), and the characterisation gives the junction
+capacitance per um2, per um of sidewall and per um of gate edge at zero bias
+and at half the supply (``doc/characterisation.rst``). Each drain moves
+between those two reverse biases over the half of an edge that sets the
+delay, so the predictor takes the mean of the two reads. One inverter unit
+(NMOS 1 um with AD = 0.295 um2 and PD = 2.59 um, PMOS 2 um with 0.59 um2 and
+4.59 um) then carries 1.61 fF at tt, 1.97 fF at ss_hot and 1.37 fF at
+ff_cold, against 2.28 fF of gate at tt. So the sizing stage adds 1.61 fF per
+unit to x1, the gain stage as much per unit to y, and the output inverter to
+clk_out. x2 carries no inverter drain. Its junctions are the switches' A
+sides, which the unit deck reads from the switch schematic together with the
+B sides (1.99 and 2.79 fF per switch at tt, against 1.38 fF each before the
+junctions). Cds is not modelled apart. ``tests/junction.test`` holds the
+generated schematics to the generator's output and, for every leaf device,
+to what ``signoff extract`` writes for freshly drawn leaves, within 2%.
+
 The stall is modelled from what the study below shows on the second cut at
 tt, code 111. The x1 edge kicks x2 through Cde, loaded by Cde in series with
 x2 and the bank (y still sits at its rail, so the bank is not yet
@@ -83,15 +102,15 @@ goes as (Vgs - VT) / (VDD - VT)^2, which it uses for the temperature
 dependence. The report prints that form for the gain stage at each corner
 (Vgs is its trip point, VT the NMOS threshold), relative to tt, beside the
 predicted range relative to tt. For the choice (``make size``) it gives 1.19
-at ss_hot and 0.89 at ff_cold, where the full prediction gives 1.33 and 0.66,
+at ss_hot and 0.89 at ff_cold, where the full prediction gives 1.32 and 0.64,
 so the large-gain form accounts for about 60% of the rise to ss_hot and a
 third of the fall to ff_cold.
 
 The y excursion is the kick carried to y before the ramp turns it round,
 without the backward conduction of the gain device. It is an estimate, and
 it has read below the bench (0.00 / 0.00 V over and under the rails at tt
-for the choice, where the bench gives 0.16 / 0.23 V), so the y rows of the
-choice are judged on the bench, and in prediction they only rank the
+for the earlier choice with its junctions, where the bench gives 0.12 /
+0.16 V), so the y rows of the choice are judged on the bench, and in prediction they only rank the
 candidates. ``size-y-1`` holds the prediction to the bench within 0.1 V and
 fails, which stands as ``misses:test:size-y-1``.
 
@@ -129,8 +148,11 @@ Confirmation by simulation
 --------------------------
 
 The predictor cannot see everything that decides this design at ss_hot, so
-the last step runs the three best candidates of the ranked list (three
-different cores) through ``benches/phase.sp`` (``doc/phase_bench.rst``). Each
+the last step runs three candidates of the ranked list (three different
+cores) through ``benches/phase.sp`` (``doc/phase_bench.rst``). They are the
+best ranked candidate of each limiting stage of the rising edge at tt, then
+the next best, because the predictor reads sizing-limited designs far too
+high (see Choice). Each
 runs at tt, ss_hot and ff_cold, and at ss_hot with both supplies 50 mV up and
 down, with the wiring allowance added to a copy of its netlist and its own
 settling count. That is five runs of eight codes for each candidate, each in
@@ -171,70 +193,72 @@ each confirmed candidate, with the per-code supply sensitivity of both.
 Choice
 ------
 
-Every figure below comes from ``make size`` (the report,
-``build/size/miller.json`` and the runs
-``build/run/size-confirm-input3_sizing7_gain6_output4_cde64_rf2_bank2-4-8_gates1_neutral0_wiring10f-RUN``), and the second cut's from
+Every figure of the choice below comes from ``make size`` with the leaf
+junctions in (the report, ``build/size/miller.json`` and the runs
+``build/run/size-confirm-input6_sizing7_gain6_output2_cde56_rf2_bank2-4-8_gates1_neutral0_wiring10f-RUN``).
+The earlier choice, which ``make size`` picked before the leaf schematics
+carried their junctions, is given beside it twice. Its figures without
+junctions come from ``make size`` at commit d463357. Its figures with
+junctions come from
 
 ::
 
     bin/skew size -freq 1.25e9 -range 45 -bits 3 -vdd 1.8 -topology miller \
-        -counts "sizing=8 gain=2 cde=40 gates=1 input=4 output=2 rf_segments=8 neutral=0 bit0=1 bit1=2 bit2=4" \
-        -tag second_cut
+        -counts "sizing=7 gain=6 cde=64 gates=1 input=3 output=4 rf_segments=2 neutral=0 bit0=2 bit1=4 bit2=8" \
+        -tag old_choice
 
-(runs ``build/run/size-confirm-input4_sizing8_gain2_output2_cde40_rf8_bank1-2-4_gates1_neutral0_wiring10f-RUN``).
+(runs ``build/run/size-confirm-input3_sizing7_gain6_output4_cde64_rf2_bank2-4-8_gates1_neutral0_wiring10f-RUN``,
+which replace the runs of the same name made at commit d463357).
 
 .. list-table::
    :header-rows: 1
 
    * - item
      - choice
-     - plan's second cut
+     - earlier choice
    * - input inverter
+     - 6 units
      - 3 units
-     - 4 units
    * - sizing inverter
      - 7 units
-     - 8 units
+     - 7 units
    * - gain inverter
      - 6 units
-     - 2 units
+     - 6 units
    * - output inverter
-     - 4 units
      - 2 units
+     - 4 units
    * - Cde
+     - 56 MIM units
      - 64 MIM units
-     - 40 MIM units
    * - bank (1x, 2x, 4x)
      - 2, 4, 8 units, 1 switch per unit
-     - 1, 2, 4 units, 1 switch per unit
+     - 2, 4, 8 units, 1 switch per unit
    * - Rf
      - 2 segments (11.9 kOhm at tt)
-     - 8 segments (47.5 kOhm at tt)
+     - 2 segments (11.9 kOhm at tt)
    * - neutralising capacitance
      - none
      - none
 
-Predicted, mean edge and rising edge of clk_out:
+Predicted with the junctions, mean edge and rising edge of clk_out:
 
 ==========================  ===============  ===============  ===============  ===============  ===============  ===============
-figure                      choice tt        choice ss_hot    choice ff_cold   second cut tt    second cut ss    second cut ff
+figure                      choice tt        choice ss_hot    choice ff_cold   earlier tt       earlier ss_hot   earlier ff_cold
 ==========================  ===============  ===============  ===============  ===============  ===============  ===============
-range (deg)                 82.0 / 80.4      109.0 / 108.5    53.8 / 55.7      91.5 / 91.7      113.7 / 107.1    51.2 / 51.9
-smallest step (LSB)         0.75 / 0.75      0.64 / 0.64      0.88 / 0.87      0.80 / 0.73      0.45 / 0.54      0.90 / 0.91
-largest step (LSB)          1.12 / 1.17      1.23 / 1.24      1.05 / 1.08      1.09 / 1.22      1.94 / 1.94      1.11 / 1.21
-supply current (mA)         1.326            1.205            1.309            0.807            0.606            0.796
-sensitivity (ps/mV)         0.337            0.444            0.159            0.380            0.499            0.165
-y over / under rail (V)     0.00 / 0.00      0.00 / 0.00      0.00 / 0.04      0.11 / 0.48      0.07 / 0.15      0.03 / 0.56
-y reach                     1.00             1.00             1.00             1.00             0.51             1.00
-limiting stage (rise)       gain             gain             sizing           gain             gain             gain
-sigma code 111 (deg)        0.42 / 0.63      0.65 / 0.65                       1.44 / 2.60      0.77 / 4.00
+range (deg)                 82.1 / 80.3      108.0 / 107.3    52.4 / 52.8      82.1 / 80.2      107.0 / 106.0    52.7 / 53.7
+smallest step (LSB)         0.82 / 0.81      0.75 / 0.75      0.92 / 0.90      0.83 / 0.82      0.76 / 0.77      0.93 / 0.91
+largest step (LSB)          1.11 / 1.16      1.26 / 1.27      1.06 / 1.07      1.11 / 1.16      1.26 / 1.27      1.06 / 1.07
+supply current (mA)         1.391            1.274            1.353            1.435            1.306            1.403
+sensitivity (ps/mV)         0.351            0.453            0.164            0.370            0.469            0.174
+y reach                     1.00             1.00             1.00             1.00             0.99             1.00
+limiting stage (rise)       gain             gain             sizing           gain             gain             sizing
+sigma code 111 (deg)        0.44 / 0.67      0.54 / 0.61                       0.43 / 0.65      0.34 / 1.61
 ==========================  ===============  ===============  ===============  ===============  ===============  ===============
 
-The choice meets every row in prediction, with its least margin (11%) on the
-supply current at tt and the ss_hot sensitivity. Its settling time is
-60.4 ns against 75 ns, and its range target at ff_cold is 46.9 deg. The second
-cut misses its settling time (145.6 ns), the ff_cold range target, the ss_hot
-steps and y reach, the y rows and the sigma rows in prediction.
+Both meet every row in prediction except the earlier choice's ss_hot rising
+sigma (1.61 deg against 1.5 deg). The choice's settling time is 54.2 ns
+against 75 ns, and its range target at ff_cold is 47.0 deg.
 
 The phase bench gives the choice these phases from code 000, in degrees, mean
 edge and rising edge of clk_out (runs ``build/run/size-confirm-DESIGN-tt``,
@@ -243,35 +267,57 @@ edge and rising edge of clk_out (runs ``build/run/size-confirm-DESIGN-tt``,
 =====  =============  =============  =============
 code   tt             ss_hot         ff_cold
 =====  =============  =============  =============
-001    12.7 / 11.5    21.0 / 19.9    7.9 / 7.0
-010    25.7 / 24.4    42.6 / 41.9    15.6 / 14.3
-011    37.5 / 36.2    59.2 / 58.6    22.7 / 21.2
-100    49.7 / 49.3    74.4 / 74.0    30.0 / 28.8
-101    59.2 / 59.1    85.5 / 84.9    36.2 / 35.1
-110    67.9 / 68.3    96.0 / 94.9    42.3 / 41.4
-111    75.2 / 75.8    104.9 / 103.8  47.6 / 46.9
+001    12.9 / 11.6    21.9 / 20.8    7.8 / 6.8
+010    26.1 / 24.5    43.5 / 42.6    15.5 / 14.0
+011    38.0 / 36.4    60.3 / 59.5    22.5 / 20.7
+100    50.2 / 49.4    75.7 / 75.2    29.9 / 28.2
+101    59.9 / 59.4    87.6 / 87.0    36.0 / 34.4
+110    68.9 / 68.8    97.9 / 97.6    42.0 / 40.7
+111    76.5 / 76.7    106.3 / 106.5  47.3 / 46.2
 =====  =============  =============  =============
 
-The bench's figures for both designs, mean edge and rising edge:
+The bench's figures, mean edge and rising edge, with the junctions for both
+designs:
 
 ==========================  ===============  ===============  ===============  ===============  ===============  ===============
-simulated                   choice tt        choice ss_hot    choice ff_cold   second cut tt    second cut ss    second cut ff
+simulated                   choice tt        choice ss_hot    choice ff_cold   earlier tt       earlier ss_hot   earlier ff_cold
 ==========================  ===============  ===============  ===============  ===============  ===============  ===============
-range (deg)                 75.2 / 75.8      104.9 / 103.8    47.6 / 46.9      86.3 / 86.5      109.5 / 111.5    56.5 / 56.2
-smallest step (LSB)         0.68 / 0.69      0.60 / 0.60      0.79 / 0.82      0.66 / 0.66      0.46 / 0.49      0.74 / 0.77
-largest step (LSB)          1.21 / 1.21      1.44 / 1.49      1.16 / 1.14      1.26 / 1.30      1.59 / 1.54      1.18 / 1.20
-supply current (mA)         1.210            0.917            1.290            0.744            0.596            0.808
-FFT agreement (deg)         1.09             2.86             0.61             1.34             3.06             0.78
-duty cycle (%)              50.8 to 51.9     51.0 to 51.7     51.2 to 52.1     51.2 to 51.7     50.2 to 51.6     51.5 to 52.0
-y over / under rail (V)     0.16 / 0.23      0.09 / 0.05      0.18 / 0.24      0.13 / 0.44      0.02 / 0.06      0.24 / 0.54
-x2 drift (mV)               0.11             0.67             0.00             0.09             0.23             0.02
+range (deg)                 76.5 / 76.7      106.3 / 106.5    47.3 / 46.2      73.8 / 74.0      99.3 / 98.3      47.3 / 46.5
+smallest step (LSB)         0.69 / 0.72      0.55 / 0.59      0.78 / 0.83      0.67 / 0.68      0.57 / 0.60      0.78 / 0.81
+largest step (LSB)          1.21 / 1.19      1.44 / 1.43      1.15 / 1.14      1.23 / 1.22      1.51 / 1.45      1.18 / 1.10
+supply current (mA)         1.226            0.949            1.300            1.235            0.929            1.338
+FFT agreement (deg)         1.68             3.32             1.00             1.16             2.68             0.62
+duty cycle (%)              50.2 to 51.2     50.7 to 51.5     50.3 to 51.3     50.9 to 51.7     50.9 to 51.7     51.1 to 52.0
+y over / under rail (V)     0.12 / 0.19      0.04 / 0.03      0.14 / 0.22      0.12 / 0.16      0.04 / 0.02      0.15 / 0.19
+x2 drift (mV)               0.03             0.94             0.00             0.03             0.77             0.00
 ==========================  ===============  ===============  ===============  ===============  ===============  ===============
 
 At ss_hot with both supplies 50 mV up and down (runs
 ``build/run/size-confirm-DESIGN-ss_hot_high`` and ``-ss_hot_low``), the largest
-delay change is 0.424 ps/mV for the choice, at code 110 on the falling edge,
-against 0.444 ps/mV predicted. The second cut gives 0.416 ps/mV at code 011,
-falling edge, against 0.499 ps/mV predicted.
+delay change is 0.455 ps/mV for the choice, at code 111 on the rising edge,
+against 0.453 ps/mV predicted. The earlier choice gives 0.437 ps/mV at code
+111, rising edge, against 0.469 ps/mV predicted.
+
+The junctions move the earlier choice as follows, on the same bench with the
+same 10 fF allowance (without: commit d463357; with: ``-tag old_choice``).
+
+==========================================  ===============  ===============
+figure, earlier choice                      without          with
+==========================================  ===============  ===============
+ss_hot code-000 delay, rise (ps)            224              264
+ss_hot range, mean / rise (deg)             104.9 / 103.8    99.3 / 98.3
+ss_hot largest step, mean / rise (LSB)      1.44 / 1.49      1.508 / 1.449
+ss_hot sensitivity (ps/mV)                  0.424            0.437
+ff_cold range, mean / rise (deg)            47.6 / 46.9      47.3 / 46.5
+ff_cold current (mA)                        1.29             1.34
+==========================================  ===============  ===============
+
+So the earlier choice fails the step row at ss_hot (1.508 LSB on the mean
+edge) once its own junctions are in, as the design review's J1 found. The
+choice trades two output units and eight Cde units for three more input
+units. Its code-000 delay at ss_hot is 249 ps (rising edge), 15 ps less than
+the earlier choice's, its largest step at ss_hot is 1.44 LSB, and its range at
+ff_cold is 47.3 / 46.2 deg.
 
 The rows of the choice rest on these runs as follows.
 
@@ -283,73 +329,85 @@ The rows of the choice rest on these runs as follows.
      - the choice
    * - range (45 deg) and steps, both edges, every corner
      - the phase bench
-     - met: 47.6 / 46.9 deg at ff_cold, steps 0.60 to 1.49 LSB (ss_hot)
-   * - range target (46.89 deg), both edges, every corner
+     - met: 47.3 / 46.2 deg at ff_cold, steps 0.55 to 1.44 LSB (ss_hot)
+   * - range target (47.02 deg), both edges, every corner
      - the phase bench
-     - missed on the rising edge at ff_cold, 46.88 deg
+     - missed on the rising edge at ff_cold, 46.16 deg
    * - supply current, every corner
      - the phase bench
-     - met: 1.290 mA at most (ff_cold)
+     - met: 1.300 mA at most (ff_cold)
    * - FFT agreement, every corner
      - the phase bench
-     - missed: 1.09 deg at tt and 2.86 deg at ss_hot; 0.61 deg at ff_cold
+     - missed: 1.68 deg at tt and 3.32 deg at ss_hot; 0.998 deg at ff_cold
    * - y over and under the rails, every corner
      - the phase bench
-     - met: 0.18 and 0.24 V at most (ff_cold)
+     - met: 0.14 and 0.22 V at most (ff_cold)
    * - supply sensitivity at ss_hot
      - the phase bench, supplies 50 mV up and down
-     - met: 0.424 ps/mV
+     - met: 0.455 ps/mV
    * - supply sensitivity at tt and ff_cold
      - prediction alone
-     - met: 0.337 and 0.159 ps/mV
+     - met: 0.351 and 0.164 ps/mV
    * - y reach, every corner
      - prediction alone
      - met: 1.00
    * - settling, ss_hot
      - prediction alone
-     - met: 60.4 ns against 75 ns
+     - met: 54.2 ns against 75 ns
    * - the four sigma rows, tt and ss_hot
      - prediction alone
-     - met: 0.42 / 0.63 deg at tt, 0.65 / 0.65 deg at ss_hot (mean / rise)
+     - met: 0.44 / 0.67 deg at tt, 0.54 / 0.61 deg at ss_hot (mean / rise)
 
-So the choice meets every row of the specification in the bench but one. Its
-ff_cold range is above 45 deg on both edges, but the rising edge's 46.88 deg
-is 0.01 deg short of the sizer's target of 46.89 deg (45 deg plus three
-predicted sigmas), so the sizer marks ``range_target_rise``. Its steps stay
-within 0.60 to 1.49 LSB, its sensitivity is 15% inside the limit, and y stays
-within 0.24 V of both rails. It misses the FFT agreement, 1.09 deg at tt and
-2.86 deg at ss_hot against 1.0 deg. So do the other two candidates (1.63,
-3.75 and 1.0005 deg at tt, ss_hot and ff_cold with a 2-unit output inverter;
-1.18 and 2.95 deg with Cde 40, which also falls to 44.8 / 43.9 deg at
-ff_cold) and the second cut (1.34 and 3.06 deg). The choice and the
-candidate with a 2-unit output inverter each miss three rows, counting a row
-once at each corner, and the choice ranks first by its margin.
+So the choice meets every row of the specification in the bench but the FFT
+agreement, with the junctions in. Its ff_cold range is above 45 deg on both
+edges, but the rising edge's 46.16 deg is 0.86 deg short of the sizer's target
+of 47.02 deg (45 deg plus three predicted sigmas), so the sizer marks
+``range_target_rise``. Its sensitivity is 9% inside the limit and its top
+step at ss_hot 4% inside. It misses the FFT agreement by more than the
+earlier choice did (1.68 deg at tt and 3.32 deg at ss_hot against 1.0 deg),
+which fits its output inverter of 2 units against the earlier choice's 4
+(see below). The choice misses two rows, counting a row once at each corner, and
+the other two candidates miss five and six.
+
+The confirmation first sent the three best ranked candidates to the bench.
+All three were sizing-limited on the rising edge at tt in prediction, with
+3 sizing units, and all three missed the range at ff_cold by 11% to 23% in
+the bench (39.9 / 36.8 deg for the best of them, input 6, sizing 3, gain 6,
+output 3, Cde 64, bank 1, 2, 4, against 51.5 / 65.8 deg predicted). The
+predictor over-reads the top codes of a sizing-limited design (this one by
+30% on the mean edge and 62% on the rising edge at tt), which is the
+weakness that ``misses:size:range_prediction`` already holds. So the
+confirmation now takes the best ranked candidate of each limiting stage
+first, then the rest in rank order, and the choice (fifth in rank) reached
+the bench as the best gain-limited one. ``size-pick-7`` checks the pick with
+sizing-limited candidates first and with gain-limited ones first.
 
 The FFT reads the fundamental, which follows the centre of each output edge,
 while the crossing reads its 50% point. At the top codes y ramps slowly, and
-the single output inverter turns that ramp
-into clk_out edges of 123 ps (rising) and 92 ps (falling) from 10% to 90% at
-ss_hot, code 111, against 61 and 52 ps at code 000, with a shape that is no
-longer the same on both sides of the 50% point. These edge times were read
-at 10%, 50% and 90% from the waveforms of codes 000 and 111, written by a
-copy of the ss_hot deck of the same netlist (``-tag trial``, run
+the single output inverter turns that ramp into clk_out edges that are slower
+and of another shape than at code 000. For the earlier choice without
+junctions, they were 123 ps (rising) and 92 ps (falling) from 10% to 90% at
+ss_hot, code 111, against 61 and 52 ps at code 000. These edge times were
+read at 10%, 50% and 90% from the waveforms of codes 000 and 111, written by
+a copy of the ss_hot deck of the same netlist (``-tag trial``, run
 ``build/run/size-confirm-trial-0-ss_hot`` of commit 9ffab89) with one
-``wrdata`` line added, in a scratch folder that is not kept. The choice and
-two more output inverters went through the same bench at commit 9ffab89 with
-``-counts "sizing=7 gain=6 cde=64 gates=1 input=3 output=N rf_segments=2
-neutral=0 bit0=2 bit1=4 bit2=8" -tag outN`` (runs
-``build/run/size-confirm-outN-0-RUN`` of that commit). ``-counts`` now holds
-the output inverter to the search's 1 to 4 units, so these two runs cannot be
+``wrdata`` line added, in a scratch folder that is not kept. The earlier
+choice with two more output inverters went through the same bench at commit
+9ffab89 with ``-counts "sizing=7 gain=6 cde=64 gates=1 input=3 output=N
+rf_segments=2 neutral=0 bit0=2 bit1=4 bit2=8" -tag outN`` (runs
+``build/run/size-confirm-outN-0-RUN`` of that commit). All of these were made
+without junctions and are not run again. ``-counts`` now holds the output
+inverter to the search's 1 to 4 units, so the 6 and 8 unit runs cannot be
 repeated with it.
 
 .. list-table::
    :header-rows: 1
 
-   * - output inverter
+   * - output inverter, without junctions
      - FFT agreement, tt
      - FFT agreement, ss_hot
      - range at ff_cold, rise
-   * - 4 units (the choice)
+   * - 4 units (the earlier choice)
      - 1.09 deg
      - 2.86 deg
      - 46.9 deg
@@ -363,32 +421,76 @@ repeated with it.
      - 46.1 deg
 
 A larger output inverter helps slowly and costs range at ff_cold, so the row
-stays open in ``signoff/pending`` with these figures. The predictor has no
-model of the edge shape, so the confirmation is where this row is seen.
+stays open in ``signoff/pending``. The predictor has no model of the edge
+shape, so the confirmation is where this row is seen.
 
 The prediction error at tt, in percent of the simulated phase from code 000,
-is below. The predictor under-reads the first codes and over-reads code 111,
-so its curve is straighter than the bench's, which compresses toward the top
-codes. Codes
-001 and 010 of the choice are outside 25% on both edges, and so are code 001
-and the rising edge of codes 010 and 011 of the second cut, which stands as
-``misses:size:code_prediction_tt``.
+is below for the choice and the earlier choice, both with the junctions. The
+predictor under-reads the first codes and over-reads code 111, so its curve
+is straighter than the bench's, which compresses toward the top codes. Code
+001 of the choice is 25.1% low on the mean edge, and code 001 of the earlier
+choice 25.3%, which stands as ``misses:size:code_prediction_tt``.
 
 =====  ==========  ==========  ===================  ===================
-code   choice      choice      second cut           second cut
+code   choice      choice      earlier choice       earlier choice
        mean        rise        mean                 rise
 =====  ==========  ==========  ===================  ===================
-001    -30.4       -25.2       -30.5                -34.3
-010    -26.2       -25.2       -22.5                -31.6
-011    -18.5       -18.1       -14.2                -25.5
-100    -13.7       -16.2       -10.8                -19.2
-101    -5.6        -8.2        -6.1                 -11.7
-110    +1.5        -1.9        -0.1                 -2.2
-111    +9.0        +6.1        +6.0                 +6.0
+001    -25.1       -19.4       -25.3                -20.7
+010    -23.2       -22.1       -22.9                -22.5
+011    -16.3       -16.3       -15.8                -16.3
+100    -12.5       -15.4       -11.2                -14.3
+101    -5.8        -8.2        -3.2                 -6.4
+110    +0.2        -2.6        +3.5                 +0.1
+111    +7.4        +4.7        +11.2                +8.4
 =====  ==========  ==========  ===================  ===================
+
+The plan's second cut (input 4, sizing 8, gain 2, output 2, Cde 40, bank 1,
+2, 4, Rf 8 segments) was last run at commit d463357, without junctions and
+with the predictor of that time, which had no Cdb. Its figures are in that
+commit's ``doc/sizing.rst`` and are not run again here.
+
+Shared drains
+-------------
+
+A leaf with two fingers sharing one drain takes part of each unit's drain
+junction off the node it drives. We take the same total width as two fingers
+of half width (NMOS 2 x 0.5 um, PMOS 2 x 1 um) on either side of one drain
+column, whose diffusion between the two gates is 0.31 um long, as in the
+switch leaf drawn on the same rules and column grid. Each finger then has
+AD = 0.155 W_f um2 and PD = 0.31 + W_f um, so the unit's drain area falls
+from 0.295 W to 0.155 W and its sidewall beyond the gate edge from 1.59 um
+(NMOS) and 2.59 um (PMOS) to 0.62 um. The gate edge is the same total width,
+so its share stays. With the mean of the zero-bias and half-supply reads of
+``doc/characterisation.rst`` this hand calculation gives, per inverter unit:
+
+=======  ==========================  ==========================  ==========
+corner   one finger (NMOS + PMOS)    shared drain (NMOS + PMOS)  taken off
+=======  ==========================  ==========================  ==========
+tt       0.59 + 1.02 = 1.61 fF       0.40 + 0.67 = 1.06 fF       0.55 fF
+ss_hot   0.72 + 1.25 = 1.97 fF       0.49 + 0.85 = 1.33 fF       0.64 fF
+ff_cold  0.48 + 0.90 = 1.37 fF       0.32 + 0.58 = 0.90 fF       0.47 fF
+=======  ==========================  ==========================  ==========
+
+That is a third of each unit's junction. For the choice it takes 7 x 0.64 =
+4.5 fF off x1 and 6 x 0.64 = 3.8 fF off y at ss_hot (3.9 and 3.3 fF at tt).
+The same leaf would take 1.3 fF off clk_out (2 output units) and 3.8 fF off
+a (6 input units). x2 carries no inverter drain, and its
+junctions are the switches' A sides, which the switch leaf already draws as
+one diffusion shared by its two fingers, so a shared-drain inverter leaf takes
+nothing off x2. For scale, y carries 9.7 fF of gain-stage drain junction and
+x1 11.3 fF of sizing-stage drain junction at tt, against the 10 fF wiring
+allowance on each.
 
 Predictor study
 ---------------
+
+Every figure of this section but the last paragraph's was made at commit
+d463357 or before, without junctions in the leaf schematics and with the
+predictor of that time, which had no Cdb. In it, "the choice" is the earlier
+choice of the section above. These runs are not made again, because the
+confirmation on the phase bench now covers what they showed for the chosen
+designs, and they stand as the record behind
+``misses:size:range_prediction``.
 
 Before the phase bench existed, the predictor was checked against a study
 deck. ``benches/study/sized_delay.tcl`` runs a netlist at one corner, code by code,
@@ -458,6 +560,20 @@ stops short at ss_hot in the model, where the shift moves in steps, and at tt
 the shift follows the gain NMOS current more closely in the model than in the
 circuit. This stands as ``misses:size:sigma_prediction``.
 
+The same study was run again on the choice with its junctions, twelve tt_mm
+seeds in the same deck,
+
+::
+
+    seq 1 12 | xargs -P 6 -I{} env RUN_DIR=build/study/mcchoice_junctions \
+        tclsh benches/study/sized_mc.tcl build/netlist/phase_shifter.spice {}
+
+(run folders in ``build/study/mcchoice_junctions``). It gives 0.62 deg (mean
+edge) and 0.75 deg (rising edge) for the code-111 shift, against a prediction
+of 0.44 and 0.67 deg, so the prediction is 29% and 11% low. Both readings are
+well inside the 1.5 deg of the sigma rows, which still rest on prediction
+because no Monte Carlo bench is in ``signoff run`` yet.
+
 Tests
 -----
 
@@ -491,6 +607,11 @@ sizing-limited candidate is checked, and so are the worst-code and
 worst-corner picks in both orders, the code-111 shift of the rising edge at tt
 against a hand calculation (within 5%), the sigma against a hand calculation
 from the Pelgrom coefficients, and the eq. 11 form against a hand calculation.
+The two hand calculations of the shift and the sigma use the second cut with
+3 gain units, because with 2 units and the junctions its y stops at 1.61 V at
+code 111, which they do not model. One unit's drain junction at tt is held to
+a hand calculation from the recorded characterisation (1.611 fF, within
+0.2%), and a context without the drawn drains or the junction reads fails.
 These run with ``-predict-only`` where they do not test the confirmation. The
 recorded characterisations are in ``tests/cases/size_char`` and the tt context
 in ``tests/cases/size_context.tcl``.
@@ -501,7 +622,10 @@ measure each miss their row, and the ranking puts the better candidate first
 in both orders, for a missed step and for two sensitivities that both pass.
 Rows that the bench does not give (a sensitivity at tt and a y reach at
 ss_hot predicted to miss) stay missed and marked as predicted, and a step that
-the bench gives replaces the predicted one. The prediction error is checked
+the bench gives replaces the predicted one. The pick of the candidates for
+the bench takes the best of each limiting stage whether the sizing-limited
+or the gain-limited ones rank first, and a candidate without its limiting
+stage fails it. The prediction error is checked
 just past 25% in both directions. With ``tests/cases/fake_ngspice_phase`` in
 place of ngspice for the phase bench, one run that fails stops the sizer with
 exit code 1, one line naming the run's folder and nothing written. Recorded
@@ -512,11 +636,13 @@ falling edge as a hand calculation gives, and every row in the JSON carries
 what it rests on. A tagged run of another candidate leaves the run folders of
 the first as they were.
 
-``size-y-1`` compares the predicted y excursion of the choice at tt and
-ff_cold with the bench's figures and fails, as above.
-``size-confirm-7`` runs the bench on the choice at ss_hot with both supplies
-50 mV up and down and compares codes 000 and 111, both edges, with the
-predicted sensitivity. Code 111 is within 5%, but code 000 is 24% (falling
-edge) and 26.5% (rising edge) low, so the test fails and stands as
-``misses:test:size-confirm-7``. Why code 000 reads low has not been
-studied yet.
+``size-y-1`` compares the predicted y excursion of the earlier choice at tt
+and ff_cold with the bench's figures with its junctions and fails, as above.
+``size-confirm-7`` runs the bench on the earlier choice at ss_hot with both
+supplies 50 mV up and down and compares codes 000 and 111, both edges, with
+the predicted sensitivity. Before the junctions, code 111 was within 5% and
+code 000 24% and 26.5% low. With them, code 000 is 17% to 20% low and code
+111 falling 17% low, but code 111 rising reads 0.229 against 0.437 ps/mV
+(ratio 0.524), so the test fails and stands as
+``misses:test:size-confirm-7``. Why the rising edge of code 111 reads low
+has not been studied yet.

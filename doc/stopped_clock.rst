@@ -15,7 +15,8 @@ Testbench
 The deck ``benches/study/stopped_ripple.sp`` holds the block as planned for the
 first cut. It contains the input buffer (1 unit, then 3), the sizing inverter
 (8 units), Cde, the gain inverter (2 units), Rf, the output buffer (1 unit,
-then 2) and 10 fF on clk_out. Every leaf comes from ``cells/``. The deck runs
+then 2) and 10 fF on clk_out. Every leaf comes from ``cells/``, so its
+devices carry the drain and source junctions of the drawn leaf. The deck runs
 one case, and ``benches/study/stopped_ripple.sh`` rewrites its corner and case
 lines to run all twelve. The plan has since cut each buffer to one inverter,
 and this study has not been run again with that chain.
@@ -47,11 +48,20 @@ Results
 
 The table was made from the repository root with::
 
-    bash benches/study/stopped_ripple.sh
+    RUN_DIR=build/study/stopripple_junctions bash benches/study/stopped_ripple.sh
 
-It runs twelve single-threaded ngspice jobs side by side in
-``build/study/stopripple`` (set ``RUN_DIR`` to move them) and took 9 s of wall
-time on an 8-core machine.
+It runs the twelve cases as single-threaded ngspice jobs, ``JOBS`` at a time
+(4 by default), in ``build/study/stopripple`` unless ``RUN_DIR`` names another
+folder, and took 11 s of wall time on an 8-core machine. ``CELLS`` points the
+deck at another folder of leaf schematics.
+
+The first run of this study was made before the leaf schematics had their
+junctions. It was made again in ``build/study/stopripple`` with
+``CELLS=cells/src``, the hand-written schematics without them, and it prints
+the same table to the digits shown. With the junctions the y peak-to-peak
+moves by at most 0.07% and the clk_out peak-to-peak by less than 0.01%.
+That is most likely because a 20 MHz ripple is slow enough that the few
+femtofarads the junctions add to each node change little.
 
 ======= ===== ==== ======== ========== =========== ======= =========== =========
 corner  clock code y DC     clk_out DC VDD current y p-p   clk_out p-p crossings

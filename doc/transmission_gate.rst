@@ -70,13 +70,22 @@ Results
 
 Every figure on this page comes from ``benches/study/switch_resistance.sp``, run
 for every corner and unit option by ``benches/study/switch_resistance.sh`` in
-its default folder ``build/study/swres`` (see Rerunning below). The two sizing
+``build/study/swres_junctions`` (see Rerunning below). The two sizing
 points use the ss section with res and cap typical. ss_hot uses ss with
 res_high and cap_high, ff_cold uses ff with res_low and cap_low, built as
 signoff builds them, and tt uses tt. At ss_hot only the MIM value differs from
 ss 125 C, so its resistances are the same. The junctions take the diffusion
 lengths of the drawn leaf as its extraction reports them (0.31 um shared
-middle, 0.28 um outer), and the other options use the same lengths.
+middle, 0.28 um outer), and the other options use the same lengths. These are
+also the lengths that ``cells/transmission_gate.spice`` now carries.
+
+The pass devices had their junctions from the start, but the EN inverter had
+none in the first run. That run was made again in ``build/study/swres`` with
+the deck of commit d463357. The deck now gives the inverter 0.28 um of
+diffusion on both sides, as drawn. Both runs print every figure on this page
+to the same digits. The largest change is below 0.01%, in the charge
+delivered on the rising edge, most likely because the inverter only holds ENB
+at a rail.
 
 =============  ==============================================================
 column         how it is taken
@@ -221,6 +230,6 @@ temperature, supply and unit there, drops the second finger line of a
 one-finger unit and runs one single-threaded ngspice per case, ``JOBS`` at a
 time (4 by default). A failed run, an ngspice error or a missing figure stops
 it with the folder's path. It prints three tables and its elapsed time. The
-figures above come from the run in ``build/study/swres``, 25 cases in 6 s with
-4 jobs on an 8-core machine. The deck also runs alone at tt with the chosen
-unit.
+figures above come from the run with ``RUN_DIR=build/study/swres_junctions``,
+25 cases in 5 s with 4 jobs on an 8-core machine. The deck also runs alone at
+tt with the chosen unit.

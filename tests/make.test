@@ -18,8 +18,9 @@ proc make_files {folder} {
 }
 
 # A scratch copy of what the char rule reads, with the sources an hour old and
-# the make char files of tests/cases/size_char written now. The lacking file
-# has every member from mismatch_seeds on taken out.
+# the make char files of tests/cases/size_char written now. Lacking maps a file
+# to what it lacks: mismatch takes out every member from mismatch_seeds on, and
+# junction takes out cj_f_per_um2.
 proc char_project {lacking} {
     set copy [tcltest::makeDirectory make_char_[incr ::make_runs]]
     foreach name {Makefile bin lib templates} {
@@ -36,8 +37,12 @@ proc char_project {lacking} {
         foreach device {nfet_01v8 pfet_01v8} {
             set name [file join $corner ${device}_0.15.json]
             set text [skew::read_text [file join $::make_cases size_char $name] "a make char file"]
-            if {$name eq $lacking && ![regsub {,\s*"mismatch_seeds".*\}} $text "\n\}" text]} {
+            set kind [expr {[dict exists $lacking $name] ? [dict get $lacking $name] : ""}]
+            if {$kind eq "mismatch" && ![regsub {,\s*"mismatch_seeds".*\}} $text "\n\}" text]} {
                 error "no mismatch members in $name"
+            }
+            if {$kind eq "junction" && ![regsub {\s*"cj_f_per_um2"\s*:\s*\[[^]]*\],} $text "" text]} {
+                error "no cj_f_per_um2 in $name"
             }
             skew::write_atomic [file join $copy build char $name] $text
         }
@@ -59,11 +64,28 @@ test make-char-1 {complete characterisations newer than the sources are left alo
 } -result {{0 {make: Nothing to be done for 'char'.}} 0}
 
 test make-char-2 {the one made without -mismatch is made again, and only that one} -body {
-    set copy [char_project [file join ss_hot pfet_01v8_0.15.json]]
+    set copy [char_project [list [file join ss_hot pfet_01v8_0.15.json] mismatch]]
     list [make_in $copy -n char] [lindex [make_in $copy -q char] 0]
 } -result {{0 {bin/skew characterise -corner ss_hot -dev pfet_01v8 -L 0.15 -mismatch}} 1}
 
 test make-char-3 {a lacking tt nfet file is found too} -body {
-    set copy [char_project [file join tt nfet_01v8_0.15.json]]
+    set copy [char_project [list [file join tt nfet_01v8_0.15.json] mismatch]]
     list [make_in $copy -n char] [lindex [make_in $copy -q char] 0]
 } -result {{0 {bin/skew characterise -corner tt -dev nfet_01v8 -L 0.15 -mismatch}} 1}
+
+test make-char-4 {one made before the junctions were read is made again, and only that one} -body {
+    set copy [char_project [list [file join ff_cold pfet_01v8_0.15.json] junction]]
+    list [make_in $copy -n char] [lindex [make_in $copy -q char] 0]
+} -result {{0 {bin/skew characterise -corner ff_cold -dev pfet_01v8 -L 0.15 -mismatch}} 1}
+
+test make-char-5 {a file lacking the junction and another lacking the mismatch members are both found} -body {
+    set copy [char_project [list [file join ss_hot nfet_01v8_0.15.json] junction [file join tt pfet_01v8_0.15.json] mismatch]]
+    list [make_in $copy -n char] [lindex [make_in $copy -q char] 0]
+} -result {{0 {bin/skew characterise -corner tt -dev pfet_01v8 -L 0.15 -mismatch
+bin/skew characterise -corner ss_hot -dev nfet_01v8 -L 0.15 -mismatch}} 1}
+
+test make-char-6 {the junction test takes out cj_f_per_um2 and nothing else} -body {
+    set copy [char_project [list [file join tt nfet_01v8_0.15.json] junction]]
+    set values [json::json2dict [skew::read_text [file join $copy build char tt nfet_01v8_0.15.json] "a make char file"]]
+    list [dict exists $values cj_f_per_um2] [dict exists $values cjsw_f_per_um] [dict exists $values pelgrom_id_um]
+} -result {0 1 1}

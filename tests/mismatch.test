@@ -76,10 +76,10 @@ proc mismatch_fake {log args} {
         characterise -corner tt -dev nfet_01v8 -L 0.15 {*}$args]
 }
 
-test mismatch-run-1 {without -mismatch the file holds exactly the members it always did} -body {
+test mismatch-run-1 {without -mismatch the file holds the nominal members and the drain junction, and no mismatch member} -body {
     lassign [mismatch_fake mismatch_flat.out] code output build
     list $code [dict keys [mismatch_json [file join $build char tt nfet_01v8_0.15.json]]]
-} -result {0 {device polarity kit corner process res cap vdd_v temp_c w_um l_um kprime_a_per_v2 vt_v lambda_per_v cgd_f_per_um cgs_f_per_um square_law_vgs_window_v square_law_vds_v square_law_residual output_slope_vds_window_v output_slope_vgs_v output_slope_residual capacitance_bias_v run}}
+} -result {0 {device polarity kit corner process res cap vdd_v temp_c w_um l_um kprime_a_per_v2 vt_v lambda_per_v cgd_f_per_um cgs_f_per_um square_law_vgs_window_v square_law_vds_v square_law_residual output_slope_vds_window_v output_slope_vgs_v output_slope_residual capacitance_bias_v junction_bias_v cj_f_per_um2 cjsw_f_per_um cj_gate_edge_f_per_um run}}
 
 test mismatch-run-2 {samples without spread fail the run and write nothing} -body {
     mismatch_failure [mismatch_fake mismatch_flat.out -mismatch] {below the 1e-4 V um of a section that draws mismatch}
@@ -179,6 +179,14 @@ foreach device {nfet_01v8 pfet_01v8} {
         expr {abs($sampled - $hand) <= 0.15 * $hand}
     } -result 1
 }
+
+test mismatch-run-3 {with -mismatch the file carries the drain junction too, ahead of the mismatch members} -body {
+    lmap device {nfet_01v8 pfet_01v8} {
+        set keys [dict keys $::mismatch_fits($device)]
+        list [lrange $keys [lsearch $keys junction_bias_v] [lsearch $keys mismatch_seeds]] \
+            [llength [dict get $::mismatch_fits($device) cj_f_per_um2]]
+    }
+} -result {{{junction_bias_v cj_f_per_um2 cjsw_f_per_um cj_gate_edge_f_per_um run mismatch_seeds} 2} {{junction_bias_v cj_f_per_um2 cjsw_f_per_um cj_gate_edge_f_per_um run mismatch_seeds} 2}}
 
 test mismatch-kit-seeds {every seed has its own deck, and the fingers are instances without m=} -body {
     set folder [dict get $::mismatch_fits(nfet_01v8) mismatch_run]

@@ -422,7 +422,9 @@ test size-eq11-1 {the eq. 11 form against a hand calculation} -body {
 
 # The hand calculation below follows the predictor's equations for the
 # rising edge of code 111 against code 000, written out for the plan's second
-# cut with a switch of negligible resistance, so that no shielding enters.
+# cut with a switch of negligible resistance, so that no shielding enters, and
+# with 3 gain units, so that y reaches its rail before each edge (with 2 units
+# and the drain junctions it stops at 1.61 V at code 111).
 proc size_hand_shift {context} {
     set ln2 [expr {log(2)}]
     set vdd 1.8
@@ -451,12 +453,21 @@ proc size_hand_shift {context} {
     }
     set trip $middle
 
-    set c_x1 [expr {2 * 8 * $cgd_unit + $wiring}]
-    set c_out [expr {10e-15 + $wiring + 2 * 2 * $cgd_unit}]
+    # drain junctions of one unit, drawn areas and perimeters, mean of the two reads
+    set cdb_unit 0.0
+    foreach device [list $n $p] w {1.0 2.0} area {0.295 0.59} perimeter {2.59 4.59} {
+        foreach bias {0 1} {
+            set cdb_unit [expr {$cdb_unit + ([lindex [dict get $device cj_edge] $bias] * $w
+                + [lindex [dict get $device cj] $bias] * $area + [lindex [dict get $device cjsw] $bias] * ($perimeter - $w)) / 2}]
+        }
+    }
+
+    set c_x1 [expr {8 * (2 * $cgd_unit + $cdb_unit) + $wiring}]
+    set c_out [expr {10e-15 + $wiring + 2 * (2 * $cgd_unit + $cdb_unit)}]
     set cde [expr {40 * $cmim}]
-    set cgd_gain [expr {2 * $cgd_unit}]
-    set shared_x2 [expr {2 * $cgs_unit + 7 * [dict get $units c_switch_a] + $wiring + 4 * [dict get $units c_segment]}]
-    set shared_y [expr {2 * ($cgs_unit + 2 * $cgd_unit) + $wiring + 4 * [dict get $units c_segment]}]
+    set cgd_gain [expr {3 * $cgd_unit}]
+    set shared_x2 [expr {3 * $cgs_unit + 7 * [dict get $units c_switch_a] + $wiring + 4 * [dict get $units c_segment]}]
+    set shared_y [expr {2 * ($cgs_unit + 2 * $cgd_unit) + 3 * $cdb_unit + $wiring + 4 * [dict get $units c_segment]}]
     set off 0.0
     foreach count {1 2 4} {
         set a [expr {$count * $cmim}]
@@ -472,7 +483,7 @@ proc size_hand_shift {context} {
         set gate [expr {$vdd / 2 + $swing / 2}]
         set c_ramp [expr {$c_y + $coupled}]
         set c_kick [expr {$c_x1 + $cde * ($c_x2 + $coupled) / ($cde + $c_x2 + $coupled)}]
-        set current [expr {2 * [dict get $n kprime] / 2 / 0.15 * ($gate - [dict get $n vt]) ** 2 * (1 + [dict get $n lambda] * 0.75 * $vdd)}]
+        set current [expr {3 * [dict get $n kprime] / 2 / 0.15 * ($gate - [dict get $n vt]) ** 2 * (1 + [dict get $n lambda] * 0.75 * $vdd)}]
         set step [expr {$ln2 * $req_p / 8 * $c_kick}]
         set feed_through [expr {$coupled * 0.8 * $swing / ($step * log(9) / $ln2)}]
         set kick [expr {$step * (1 + (log(10) / $ln2 - 1) * min(1.0, $feed_through / $current))}]
@@ -495,11 +506,32 @@ proc size_hand_shift {context} {
 test size-hand-1 {the predicted code-111 shift of the rising edge at tt against a hand calculation} -body {
     set context [dict set ::size_context units r_switch 1e-3]
     set hand [size_hand_shift $context]
-    set predicted [dict get [skew::predict::shift $context $::second_candidate] rise]
+    set predicted [dict get [skew::predict::shift $context [dict replace $::second_candidate gain 3]] rise]
     list [expr {abs($predicted / $hand - 1) < 0.05}] [expr {$hand > 20}]
 } -result {1 1}
 
-# Pelgrom: a stage of N unit fingers spreads its drain current by
+# One inverter unit's drain junction at tt from the recorded characterisation
+# (fF, zero-bias read / half-supply read, c_edge W + cj AD + cjsw (PD - W)):
+# NMOS 0.2500 + 1.3460 x 0.295 + 0.03673 x 1.59 = 0.7055 / 0.1401 + 0.9466 x
+# 0.295 + 0.03668 x 1.59 = 0.4777, PMOS 0.2586 x 2 + 0.7377 x 0.59 + 0.09911 x
+# 2.59 = 1.2091 / 0.1519 x 2 + 0.5487 x 0.59 + 0.07832 x 2.59 = 0.8303, so
+# the means add to 0.5916 + 1.0197 = 1.611 fF.
+test size-hand-3 {a unit's drain junction at tt against a hand calculation} -body {
+    set stages [skew::predict::stage_figures $::size_context 1.8 1.8]
+    lmap stage {input sizing gain output} {
+        expr {abs([dict get $stages $stage cdb] / 1.611e-15 - 1) < 0.002}
+    }
+} -result {1 1 1 1}
+
+test size-hand-4 {a context without the drawn drains or the junction reads fails} -body {
+    set unread $::size_context
+    dict set unread devices n cj {}
+    list [catch {skew::predict::stage_figures [dict remove $::size_context drains] 1.8 1.8}] \
+        [catch {skew::predict::stage_figures $unread 1.8 1.8}]
+} -result {1 1}
+
+# Pelgrom, on the second cut with 3 gain units as above: a stage of N unit
+# fingers spreads its drain current by
 # A / sqrt(N W L). The parts of the rising edge's shift that go as one over
 # the gain NMOS current (the ramp at y, the output inverter's share of it and
 # the wait for the kick where the bank's feed is below that current) move by
@@ -507,7 +539,8 @@ test size-hand-1 {the predicted code-111 shift of the rising edge at tt against 
 test size-hand-2 {the predicted sigma against a hand calculation from the Pelgrom coefficients} -body {
     set context [dict set ::size_context units r_switch 1e-3]
     set pelgrom {n {id 0.013} p {id 0.0085}}
-    set sigma [skew::predict::sigma $context $::second_candidate $pelgrom]
+    set candidate [dict replace $::second_candidate gain 3]
+    set sigma [skew::predict::sigma $context $candidate $pelgrom]
     set terms [dict get $sigma terms]
     set sum 0.0
     dict for {stage polarities} $terms {
@@ -518,8 +551,8 @@ test size-hand-2 {the predicted sigma against a hand calculation from the Pelgro
 
     # the gain NMOS term by hand
     set n [dict get $context devices n]
-    set spread [expr {0.013 / sqrt(2 * 1.0 * 0.15)}]
-    set result [skew::predict::delays $context $::second_candidate]
+    set spread [expr {0.013 / sqrt(3 * 1.0 * 0.15)}]
+    set result [skew::predict::delays $context $candidate]
     set slope_7 [dict get $result stall 7 rise slope]
     set slope_0 [dict get $result stall 0 rise slope]
     set waits 0.0
@@ -534,7 +567,7 @@ test size-hand-2 {the predicted sigma against a hand calculation from the Pelgro
     list [format %.6g [dict get $terms gain n step]] [format %.6g [expr {$spread * [dict get $n kprime]}]] \
         [expr {abs(sqrt($sum) / [dict get $sigma rise] - 1) < 1e-9}] \
         [expr {abs([dict get $terms gain n rise] / $hand - 1) < 0.25}]
-} -result [list [format %.6g [expr {0.013 / sqrt(0.3) * 4.52868e-05}]] [format %.6g [expr {0.013 / sqrt(0.3) * 4.52868e-05}]] 1 1]
+} -result [list [format %.6g [expr {0.013 / sqrt(0.45) * 4.52868e-05}]] [format %.6g [expr {0.013 / sqrt(0.45) * 4.52868e-05}]] 1 1]
 
 # The confirmation step on made-up bench results. Every run passes every
 # row unless told otherwise; the sensitivity runs move every delay by
@@ -575,6 +608,29 @@ proc size_simulated {name {ss_hot {}} {change 40} {failed_at ""}
     set predicted [dict create candidate $name range 45 target 46.9 rows $rows]
     return [skew::size::simulated {bits 3 freq 1.25e9} $predicted $runs]
 }
+
+# Ranked candidates named by their rank and predicted limiting stage at tt
+proc size_ranked {stages} {
+    set ranked {}
+    set index 0
+    foreach stage $stages {
+        lappend ranked [dict create name [string index $stage 0][incr index] corners [dict create tt [dict create limit $stage]]]
+    }
+    return $ranked
+}
+
+proc size_picked {stages count} {
+    lmap figures [skew::size::confirm_pick [size_ranked $stages] $count] {dict get $figures name}
+}
+
+test size-pick-7 {the confirmation takes the best of each limiting stage, sizing-limited first or gain-limited first} -body {
+    list [size_picked {sizing sizing sizing gain gain} 3] [size_picked {gain gain gain sizing} 3] \
+        [size_picked {gain gain gain gain} 3] [size_picked {sizing gain} 3] [size_picked {sizing sizing gain} 1]
+} -result {{s1 s2 g4} {g1 g2 s4} {g1 g2 g3} {s1 g2} s1}
+
+test size-pick-8 {a ranked candidate without its limiting stage fails the pick} -body {
+    catch {skew::size::confirm_pick [list {name x corners {tt {}}}] 3}
+} -result 1
 
 test size-confirm-1 {simulated rows: a step over its limit is missed and ranks last, in both orders} -body {
     set over [size_simulated over {step_max_lsb 1.52}]
@@ -690,9 +746,10 @@ test size-confirm-9 {a run of another candidate keeps the run folders of the fir
         [file isdirectory [file join $build run [string map {sizing8 sizing6} $::second_runs]-tt]]
 } -result [list 0 $::second_runs-tt 1 1]
 
-# The design that make size chose before the ranking followed its
-# documentation. The phase bench gave y 0.160 V over VDDA and 0.234 V under
-# VSS at tt, and 0.179 V and 0.240 V at ff_cold (make size, runs
+# The design that make size chose before the leaf schematics carried their
+# junctions. With them, the phase bench gives y 0.124 V over VDDA and 0.160 V
+# under VSS at tt, and 0.153 V and 0.190 V at ff_cold (skew size -counts of
+# this design -tag old_choice, runs
 # size-confirm-input3_sizing7_gain6_output4_cde64_rf2_bank2-4-8_gates1_neutral0_wiring10f-tt
 # and -ff_cold), largest at the top codes. The predictor's excursion is held
 # to those within 0.1 V.
@@ -707,7 +764,7 @@ test size-y-1 {the predicted y excursion against the phase bench at tt and ff_co
         unset ::env(SKEW_BUILD)
     }
     set found {}
-    foreach {corner over under} {tt 0.160 0.234 ff_cold 0.179 0.240} {
+    foreach {corner over under} {tt 0.124 0.160 ff_cold 0.153 0.190} {
         set excursion [dict get [skew::predict::corner_figures [dict get $contexts $corner] $candidate] excursion]
         puts [format "y excursion %s: predicted %.3f / %.3f V, phase bench %.3f / %.3f V" $corner \
             [dict get $excursion over] [dict get $excursion under] $over $under]
@@ -716,7 +773,7 @@ test size-y-1 {the predicted y excursion against the phase bench at tt and ff_co
     set found
 } -result {1 1 1 1}
 
-# The choice of make size at the time of writing, run at ss_hot with both
+# The choice of make size before the leaf junctions, run at ss_hot with both
 # supplies 50 mV up and down: the predicted change per mV of codes 000 and
 # 111, each edge, against the simulated one (design review V2).
 test size-confirm-7 {the predicted ss_hot supply sensitivity at codes 000 and 111 within 25% of the bench} -body {

@@ -159,6 +159,22 @@ test skew-run-7 {an error line from ngspice} -body {
     failure [fake_ngspice ngspice_error.out] {ngspice reported "Error: no such vector bias"} char
 } -result {1 1 1 0}
 
+test skew-run-14 {a junction figure left out} -body {
+    failure [fake_ngspice ngspice_junction_missing.out] {printed no cdb_perimeter_1 (see} char
+} -result {1 1 1 0}
+
+test skew-run-15 {a copy with more drain area that reads no more charge fails the run} -body {
+    failure [fake_ngspice ngspice_junction_flat.out] {the drain junction at 0.9 V gives cj_f_per_um2 of 0, which must be positive} char
+} -result {1 1 1 0}
+
+test skew-run-16 {the recorded log gives the junction figures, in the file and on the output line} -body {
+    lassign [fake_ngspice ngspice_characterise.out] code output build
+    set values [read_json [file join $build char tt nfet_01v8_0.15.json]]
+    list $code [dict get $values junction_bias_v] \
+        [lmap key {cj_f_per_um2 cjsw_f_per_um cj_gate_edge_f_per_um} {lmap value [dict get $values $key] {format %.4g $value}}] \
+        [string match {*at 0/0.9 V Cj 1.346/0.9466 fF/um2, Cjsw 0.03673/0.03668 fF/um, Cj gate edge 0.25/0.1401 fF/um ->*} $output]
+} -result {0 {0 0.9} {{1.346e-15 9.466e-16} {3.673e-17 3.668e-17} {2.5e-16 1.401e-16}} 1}
+
 test skew-run-8 {a current far off the square law fails the fit} -body {
     failure [fake_ngspice ngspice_curved.out] {square law fit misses a sample} char
 } -result {1 1 1 0}
@@ -316,6 +332,79 @@ foreach {number description edits text} {
         list $code [llength [split [string trim $output] \n]] [string match "*$text Run make char." $output] $output
     }} $edits $text] -match glob -result {1 1 1 *}
 }
+
+# the drain junction members
+foreach {number description edits text} {
+    38 {a file without junction_bias_v}
+        {{"junction_bias_v" *: \[[^]]*\],} {}} {has no junction_bias_v.}
+    39 {a file without cj_f_per_um2}
+        {{"cj_f_per_um2" *: \[[^]]*\],} {}} {has no cj_f_per_um2.}
+    40 {a file without cjsw_f_per_um}
+        {{"cjsw_f_per_um" *: \[[^]]*\],} {}} {has no cjsw_f_per_um.}
+    41 {a file without cj_gate_edge_f_per_um}
+        {{"cj_gate_edge_f_per_um" *: \[[^]]*\],} {}} {has no cj_gate_edge_f_per_um.}
+    42 {an area capacitance array written as a string}
+        {{"cj_f_per_um2" *: \[[^]]*\]} {"cj_f_per_um2" : "1.3e-15 9.4e-16"}} {gives cj_f_per_um2 as "1.3e-15 9.4e-16", which is not an array of numbers.}
+    43 {an area capacitance quoted inside its array}
+        {{"cj_f_per_um2" *: \[[^]]*\]} {"cj_f_per_um2" : [1.3e-15,"9.4e-16"]}} {which is not an array of numbers.}
+    44 {a perimeter capacitance array of one number}
+        {{"cjsw_f_per_um" *: \[[^]]*\]} {"cjsw_f_per_um" : [3.7e-17]}} {gives cjsw_f_per_um as "3.7e-17", where it needs 2 numbers.}
+    45 {a gate-edge capacitance array of three numbers}
+        {{"cj_gate_edge_f_per_um" *: \[[^]]*\]} {"cj_gate_edge_f_per_um" : [2.5e-16,1.4e-16,1e-16]}} {where it needs 2 numbers.}
+    46 {a bias array of one number}
+        {{"junction_bias_v" *: \[[^]]*\]} {"junction_bias_v" : [0]}} {gives junction_bias_v as "0", where it needs 2 numbers.}
+    47 {an area capacitance of zero at zero bias}
+        {{"cj_f_per_um2" *: \[[^,]*,} {"cj_f_per_um2" : [0,}} {where each must be positive.}
+    48 {an area capacitance of zero at half the supply}
+        {{"cj_f_per_um2" *: \[([^,]*),[^]]*\]} {"cj_f_per_um2" : [\1,0]}} {where each must be positive.}
+    49 {a negative perimeter capacitance at zero bias}
+        {{"cjsw_f_per_um" *: \[[^,]*,} {"cjsw_f_per_um" : [-3.7e-17,}} {gives cjsw_f_per_um as "-3.7e-17 }
+    50 {a perimeter capacitance of zero at half the supply}
+        {{"cjsw_f_per_um" *: \[([^,]*),[^]]*\]} {"cjsw_f_per_um" : [\1,0]}} {where each must be positive.}
+    51 {a gate-edge capacitance of zero at zero bias}
+        {{"cj_gate_edge_f_per_um" *: \[[^,]*,} {"cj_gate_edge_f_per_um" : [0,}} {where each must be positive.}
+    52 {a negative gate-edge capacitance at half the supply}
+        {{"cj_gate_edge_f_per_um" *: \[([^,]*),[^]]*\]} {"cj_gate_edge_f_per_um" : [\1,-1e-30]}} {where each must be positive.}
+    53 {a capacitance too large for a double}
+        {{"cj_f_per_um2" *: \[[^,]*,} {"cj_f_per_um2" : [1e400,}} {where "1e400" is not a finite number.}
+    54 {the biases in the other order}
+        {{"junction_bias_v" *: \[[^]]*\]} {"junction_bias_v" : [0.9,0]}} {gives junction_bias_v as "0.9 0" where nfet_01v8 at tt needs "0 0.9".}
+    55 {a half-supply bias of another corner}
+        {{"junction_bias_v" *: \[[^]]*\]} {"junction_bias_v" : [0,0.81]}} {gives junction_bias_v as "0 0.81" where}
+    56 {a zero bias just past one part in a million of the supply}
+        {{"junction_bias_v" *: \[[^]]*\]} {"junction_bias_v" : [0.000002,0.9]}} {gives junction_bias_v as "0.000002 0.9" where}
+} {
+    test skew-read-$number "the reader refuses $description" -body [list apply {{edits text} {
+        lassign [show_edited $edits] code output
+        list $code [llength [split [string trim $output] \n]] [string match *[string map {* \\* ? \\? [ \\[} $text]* $output] \
+            [string match "* Run make char." $output] $output
+    }} $edits $text] -match glob -result {1 1 1 1 *}
+}
+
+test skew-read-57 {just-positive junction capacitances are accepted and shown} -body {
+    lassign [show_edited {{"cj_f_per_um2" *: \[[^]]*\]} {"cj_f_per_um2" : [1e-30,1e-30]}
+        {"cjsw_f_per_um" *: \[[^]]*\]} {"cjsw_f_per_um" : [1e-30,1e-30]}
+        {"cj_gate_edge_f_per_um" *: \[[^]]*\]} {"cj_gate_edge_f_per_um" : [1e-30,1e-30]}}] code output
+    list $code [regexp -line {^cj_f_per_um2 +1e-30 1e-30$} $output] [regexp -line {^cjsw_f_per_um +1e-30 1e-30$} $output] \
+        [regexp -line {^cj_gate_edge_f_per_um +1e-30 1e-30$} $output] [regexp -line {^junction_bias_v +0 0.9$} $output]
+} -result {0 1 1 1 1}
+
+test skew-read-59 {biases within one part in a million of the supply are accepted} -body {
+    lindex [show_edited {{"junction_bias_v" *: \[[^]]*\]} {"junction_bias_v" : [0.0000017,0.9000017]}}] 0
+} -result 0
+
+test skew-read-58 {load returns the junction figures} -body {
+    set build [file dirname [file dirname [file dirname $::good_characterisation]]]
+    set ::env(SKEW_BUILD) $build
+    try {
+        set values [skew::characterise::load tt nfet_01v8 0.15 sky130A]
+    } finally {
+        unset ::env(SKEW_BUILD)
+    }
+    lmap key {junction_bias_v cj_f_per_um2 cjsw_f_per_um cj_gate_edge_f_per_um} {
+        lmap value [dict get $values $key] {format %.4g $value}
+    }
+} -result {{0 0.9} {1.346e-15 9.466e-16} {3.673e-17 3.668e-17} {2.5e-16 1.401e-16}}
 
 test skew-read-36 {the good ss_hot file reads back} -body {
     lassign [show_edited {} ss_hot] code output
@@ -610,4 +699,79 @@ foreach corner {ss_hot ff_cold} {
             expr {[llength [disagreements $fit [second_read $corner $device]]] > 0}
         } -result 1
     }
+}
+
+# Drain junction against an AC read of our own at tt (tests/cases/drain_junction_read.sp).
+# Its three copies are drawn apart from the characterisation's (drains of 0.5 W
+# and 1.0 W um2, and the first with 3 W um more perimeter), and the three
+# figures are solved from them. At zero bias the drain sits 10 uV on the
+# reverse side, because at exactly zero BSIM4 may take the drain for the source.
+set ::junction_bar 0.05
+set ::junction_copies {1 {0.5 0} 2 {1.0 0} 3 {0.5 3}}
+
+proc junction_read {device} {
+    set library [skew::kit::library sky130A]
+    set values [skew::kit::corner tt]
+    set vdd [dict get $values vdd]
+    set width [dict get [skew::kit::device $device] width]
+    lassign [expr {$device eq "nfet_01v8" ? {0.0 1} : [list $vdd -1]}] source sense
+    set fields [list @LIBRARY@ $library @SECTION@ [dict get $values process] @TEMP@ [dict get $values temp] \
+        @DEVICE@ $device @L@ 0.15 @W@ $width @VS@ $source \
+        @VD_ZERO@ [expr {$source + $sense * 1e-5}] @VD_HALF@ [expr {$source + $sense * $vdd / 2}]]
+    set geometry {}
+    dict for {copy shape} $::junction_copies {
+        lassign $shape length extra
+        set area [expr {$length * $width}]
+        set perimeter [expr {2 * ($width + $length) + $extra * $width}]
+        lappend fields @AD_$copy@ $area @PD_$copy@ $perimeter
+        dict set geometry $copy [list $area $perimeter]
+    }
+    set deck [string map $fields [skew::read_text [file join $::cases drain_junction_read.sp] "the junction deck"]]
+    set ::env(SKEW_BUILD) $::second_build
+    try {
+        set figures [skew::spice::run junction-read-tt-$device [list deck.sp $deck .spiceinit [skew::kit::spinit $library]] \
+            {cdb_zero_1 cdb_zero_2 cdb_zero_3 cdb_half_1 cdb_half_2 cdb_half_3}]
+    } finally {
+        unset ::env(SKEW_BUILD)
+    }
+
+    # Cdb = c_edge W + cj AD + cjsw (PD - W) through the three copies
+    lassign [dict get $geometry 1] area_1 perimeter_1
+    lassign [dict get $geometry 2] area_2 perimeter_2
+    lassign [dict get $geometry 3] area_3 perimeter_3
+    set read {}
+    foreach bias {zero half} {
+        set first [dict get $figures cdb_${bias}_1]
+        set cjsw [expr {([dict get $figures cdb_${bias}_3] - $first) / ($perimeter_3 - $perimeter_1)}]
+        set cj [expr {([dict get $figures cdb_${bias}_2] - $first - $cjsw * ($perimeter_2 - $perimeter_1)) / ($area_2 - $area_1)}]
+        dict lappend read cj_f_per_um2 $cj
+        dict lappend read cjsw_f_per_um $cjsw
+        dict lappend read cj_gate_edge_f_per_um [expr {($first - $cj * $area_1 - $cjsw * ($perimeter_1 - $width)) / $width}]
+    }
+    return $read
+}
+
+test skew-junction-1 {the 5% bar holds just inside and fails just past, on either side} -body {
+    list [within 1.0499 1.0 $::junction_bar] [within 1.0501 1.0 $::junction_bar] \
+        [within 0.9501 1.0 $::junction_bar] [within 0.9499 1.0 $::junction_bar]
+} -result {1 0 1 0}
+
+foreach device {nfet_01v8 pfet_01v8} {
+    set ::junction_reads($device) [junction_read $device]
+    set outside {}
+    foreach key {cj_f_per_um2 cjsw_f_per_um cj_gate_edge_f_per_um} {
+        foreach ours [dict get $::fits(tt,$device) $key] second [dict get $::junction_reads($device) $key] \
+                bias [dict get $::fits(tt,$device) junction_bias_v] {
+            puts [format "junction read tt %-9s %-22s at %-4g V ours %10.4g, second read %10.4g, ratio %.4f" \
+                $device $key $bias $ours $second [expr {$ours / $second}]]
+            if {![within $ours $second $::junction_bar]} {
+                lappend outside "$key at $bias V"
+            }
+        }
+    }
+    set ::junction_outside($device) $outside
+
+    test skew-junction-tt-$device "tt $device: the drain junction figures agree with an AC read within 5%" -body {
+        set ::junction_outside($device)
+    } -result {}
 }

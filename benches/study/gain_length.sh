@@ -9,19 +9,20 @@ deck=$here/gain_length.sp
 run=${RUN_DIR:-$repo/build/study/gainlen}
 lengths=${LENGTHS:-"0.15 0.18 0.25 0.35"}
 seeds=40
-jobs=${JOBS:-$(nproc)}
+jobs=${JOBS:-4}
 export OMP_NUM_THREADS=1
 
 # name, model section, supply, temperature
 corners="tt:tt:1.8:27 ss_hot:ss:1.62:125 ff_cold:ff:1.98:-40"
 
 run_case() {
-    local name=$1 section=$2 vdd=$3 temp=$4 len=$5 seeds=$6
+    local name=$1 section=$2 vdd=$3 temp=$4 len=$5 seeds=$6 drain=$7 source=$8
     local dir=$RUN/$name
     mkdir -p "$dir"
     sed -e "s/^\(\.lib .*sky130\.lib\.spice\) tt$/\1 $section/" \
         -e "s/^\.param vdd=.*/.param vdd=$vdd/" \
         -e "s/^\.param len=.*/.param len=$len/" \
+        -e "s/^\.param drain_length=.*/.param drain_length=$drain source_length=$source/" \
         -e "s/^\.temp .*/.temp $temp/" "$DECK" > "$dir/gain_length.sp"
     local define=()
     [ "$seeds" -gt 0 ] && define=(-D "seeds=$seeds")
@@ -38,6 +39,34 @@ figure() {
         || { echo "no $2 in $run/$1/ngspice.log" >&2; exit 1; }
 }
 
+# Drain and source diffusion lengths of the gain_inverter leaf as leaf.tcl
+# draws it at each length (snapped to its grid), read the way junctions.tcl
+# reads them. The drain contact sits on the next 0.46 um column after the
+# gate, so the drain diffusion jumps with the length rather than growing.
+declare -A drain_length source_length
+while read -r len drain source; do
+    drain_length[$len]=$drain
+    source_length[$len]=$source
+done < <(tclsh <(cat <<'TCL'
+namespace eval leaf {}
+source [file join [lindex $argv 0] layout leaf junctions.tcl]
+foreach length [lrange $argv 1 end] {
+    set geometry [leaf::inverter -name gain_inverter -wn 1.0 -wp 2.0 -l [leaf::snap $length]]
+    set nmos [lindex [leaf::junctions::drawn $geometry] 0]
+    set width [dict get $nmos w]
+    set nets [dict get $nmos nets]
+    puts [format "%s %.4f %.4f" $length [expr {[lindex [dict get $nets Y] 0] / $width}] \
+        [expr {[lindex [dict get $nets VSS] 0] / $width}]]
+}
+TCL
+) "$repo" $lengths)
+for len in $lengths; do
+    if [ -z "${drain_length[$len]:-}" ]; then
+        echo "no drawn diffusion lengths for L = $len um" >&2
+        exit 1
+    fi
+done
+
 start=$SECONDS
 mkdir -p "$run"
 
@@ -46,14 +75,20 @@ mkdir -p "$run"
     for corner in $corners; do
         IFS=: read -r name section vdd temp <<< "$corner"
         for len in $lengths; do
-            echo "${name}_$len $section $vdd $temp $len 0"
+            echo "${name}_$len $section $vdd $temp $len 0 ${drain_length[$len]} ${source_length[$len]}"
         done
     done
     for len in $lengths; do
-        echo "mm_$len tt_mm 1.8 27 $len $seeds"
+        echo "mm_$len tt_mm 1.8 27 $len $seeds ${drain_length[$len]} ${source_length[$len]}"
     done
 } | xargs -P "$jobs" -L 1 bash -c 'run_case "$@"' _
 
+printf '%5s %9s %10s\n' L drain_um source_um
+for len in $lengths; do
+    printf '%5s %9s %10s\n' "$len" "${drain_length[$len]}" "${source_length[$len]}"
+done
+
+echo
 printf '%-8s %5s %7s %6s %6s %6s %7s %7s %7s %6s %6s %7s\n' \
     corner L vm_v vm_frac av av_op tpd_ps req_kohm step_rel cg_ff cgd_ff itrip_ua
 for corner in $corners; do

@@ -1,17 +1,22 @@
 Gain inverter channel length study
-* The corner, supply, temperature and length below are the tt defaults.
-* gain_length.sh rewrites these four lines per case in its own run folder.
+* The corner, supply, temperature, length and diffusion lengths below are
+* the tt defaults. gain_length.sh rewrites these five lines per case in its
+* own run folder.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param len=0.15
 .temp 27
+.param drain_length=0.295 source_length=0.265
 
 .param cload=20f
 
-* gain_inverter unit with its length as a parameter
+* gain_inverter unit with its length as a parameter. Its junctions are those
+* of the leaf drawn at that length, each diffusion length times the width.
 .subckt gain_unit a y vdd vss len=0.15
 xmn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l={len}
++ ad={drain_length} pd={2*(1+drain_length)} as={source_length} ps={2*(1+source_length)}
 xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l={len}
++ ad={2*drain_length} pd={2*(2+drain_length)} as={2*source_length} ps={2*(2+source_length)}
 .ends gain_unit
 
 vsup vdd 0 {vdd}

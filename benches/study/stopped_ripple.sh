@@ -5,8 +5,10 @@ set -euo pipefail
 : "${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}"
 here=$(cd "$(dirname "$0")" && pwd)
 repo=$(cd "$here/../.." && pwd)
-cells=$(cd "$here/../../cells" && pwd)
+cells=$(cd "${CELLS:-$repo/cells}" && pwd)
 run=${RUN_DIR:-$repo/build/study/stopripple}
+jobs=${JOBS:-4}
+export OMP_NUM_THREADS=1
 mkdir -p "$run"
 
 # name, model section, supply, temperature, resistor scale, capacitor scale
@@ -46,16 +48,18 @@ for corner in "${corners[@]}"; do
     done
 done
 
-# one single-threaded ngspice per case, all at once
-pids=()
+# one single-threaded ngspice per case, JOBS at a time
+run_case() {
+    if ! (cd "$1" && ngspice -b "$2.sp" >"$2.log" 2>&1); then
+        echo "ngspice failed on $1/$2.sp" >&2
+        return 1
+    fi
+}
+export -f run_case
 for entry in "${cases[@]}"; do
     read -r tag _ <<<"$entry"
-    (cd "$run" && ngspice -b "$tag.sp" >"$tag.log" 2>&1) &
-    pids+=($!)
-done
-for pid in "${pids[@]}"; do
-    wait "$pid"
-done
+    echo "$run $tag"
+done | xargs -P "$jobs" -L 1 bash -c 'run_case "$@"' _
 
 figure() {
     local value

@@ -11,7 +11,8 @@ Transmission gate unit on-resistance study
 .csparam supply={vdd} nn={nn} np={np}
 
 * junction lengths of the drawn leaf, shared middle and outer diffusion, as
-* its extraction reports them (ad and as over w)
+* its extraction reports them and cells/transmission_gate.spice carries them
+* (ad and as over w)
 .param inner=0.31 outer=0.28
 
 * pass devices, port a on the shared middle diffusion and b on the outer ones
@@ -37,7 +38,9 @@ xmp2 a g b vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15
 xn a b en vss tg_pass_n
 xp a b enb vdd tg_pass_p
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad={0.42*outer} pd={2*(0.42+outer)} as={0.42*outer} ps={2*(0.42+outer)}
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad={0.84*outer} pd={2*(0.84+outer)} as={0.84*outer} ps={2*(0.84+outer)}
 .ends tg_unit
 
 vsup vdd 0 {vdd}

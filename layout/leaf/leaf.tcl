@@ -221,7 +221,9 @@ proc leaf::li_column {x bottom top} {
 
 # One NMOS finger below one PMOS finger, gate contact between them.
 # Returns a dict: name, width, height, rects {layer x1 y1 x2 y2}, ports
-# {name layer x1 y1 x2 y2}, classes {port {class use}} and devices {kind w l ...}.
+# {name layer x1 y1 x2 y2}, classes {port {class use}}, devices {kind w l ...}
+# and, for each device in the same order, terminals {diffusion gate-left-x
+# net-left-of-gate net-right-of-gate}.
 proc leaf::inverter {args} {
     variable rules
     variable tile
@@ -300,7 +302,8 @@ proc leaf::inverter {args} {
     return [dict create name [dict get $options -name] width [snap $width] height [snap $height] \
         rects $rects ports $ports \
         classes {A {input signal} Y {output signal} VDD {inout power} VSS {inout ground}} \
-        devices [list nfet $wn $length pfet $wp $length]]
+        devices [list nfet $wn $length pfet $wp $length] \
+        terminals [list [list ndiff [snap $gate_left] VSS Y] [list pdiff [snap $gate_left] VDD Y]]]
 }
 
 proc leaf::switch_options {arguments} {
@@ -448,7 +451,11 @@ proc leaf::transmission_gate {args} {
         rects $rects ports $ports \
         classes {A {inout signal} B {inout signal} EN {input signal} VDD {inout power} VSS {inout ground}} \
         devices [list nfet $wn $length nfet $wn $length pfet $wp $length pfet $wp $length \
-            nfet $inverter_wn $length pfet $inverter_wp $length]]
+            nfet $inverter_wn $length pfet $inverter_wp $length] \
+        terminals [list \
+            [list ndiff [snap [lindex $first 0]] B A] [list ndiff [snap [lindex $second 0]] A B] \
+            [list pdiff [snap [lindex $first 0]] B A] [list pdiff [snap [lindex $second 0]] A B] \
+            [list ndiff [snap [lindex $inverter_gate 0]] ENB VSS] [list pdiff [snap [lindex $inverter_gate 0]] ENB VDD]]]
 }
 
 # One cap_mim_m3_1 unit. The met3 bottom plate runs the full width, so units

@@ -13,6 +13,18 @@ namespace eval skew::characterise {
         step 0.02
     }
 
+    # Drain junction, read on off copies of the device at each reverse bias (a
+    # fraction of the supply). The reference drain runs 0.3 um from the gate
+    # edge (AD = 0.3 W um2, PD = 2 (W + 0.3) um), and two more copies add
+    # 0.3 W um2 of area and 2 W um of perimeter to it.
+    variable junction {
+        length 0.3
+        area_step 0.3
+        perimeter_step 2.0
+        biases {0 0.5}
+        step 0.002
+    }
+
     # Mismatch samples per seed at each size, drawn afresh for every seed. The
     # seeds are fixed, so a run repeats exactly.
     variable mismatch_template [file join $::skew::root templates mismatch.sp]
@@ -53,9 +65,12 @@ proc skew::characterise::command {arguments} {
     dict set result kit $kit
     set path [file_name $corner $dev $L]
     skew::write_atomic $path [to_json $result]\n
-    puts [format "characterise %s %s L=%g: k' %.4g uA/V2, VT %.4g V, lambda %.4g /V, Cgd %.4g fF/um, Cgs %.4g fF/um -> %s" \
+    set femto {apply {{values} {join [lmap value $values {format %.4g [expr {$value * 1e15}]}] /}}}
+    puts [format "characterise %s %s L=%g: k' %.4g uA/V2, VT %.4g V, lambda %.4g /V, Cgd %.4g fF/um, Cgs %.4g fF/um, at %s V Cj %s fF/um2, Cjsw %s fF/um, Cj gate edge %s fF/um -> %s" \
         $corner $dev $L [expr {[dict get $result kprime] * 1e6}] [dict get $result vt] [dict get $result lambda] \
-        [expr {[dict get $result cgd_per_um] * 1e15}] [expr {[dict get $result cgs_per_um] * 1e15}] $path]
+        [expr {[dict get $result cgd_per_um] * 1e15}] [expr {[dict get $result cgs_per_um] * 1e15}] \
+        [join [lmap bias [dict get $result junction_bias] {format %.4g $bias}] /] \
+        [{*}$femto [dict get $result cj]] [{*}$femto [dict get $result cjsw]] [{*}$femto [dict get $result cj_edge]] $path]
     if {$mismatch} {
         set spread [dict get $result mismatch]
         puts [format "mismatch %s %s L=%g: A_VT %.4g mV um, A_k %.4g %% um, A_Id %.4g %% um, sigma VT %s mV, %d samples per area -> %s" \
@@ -93,6 +108,9 @@ proc skew::characterise::deck {corner device polarity width length} {
             CAP_STEP $step] {
         dict set nodes $key [format %.10g $value]
     }
+    lassign [junction_deck $device $polarity $width $length $vdd $source] devices reads
+    dict set nodes JUNCTION_DEVICES $devices
+    dict set nodes JUNCTION_READS $reads
     set map {}
     foreach {key value} [dict merge $nodes [list \
             DEVICE $device W $width L $length CORNER [dict get $corner name] TEMP [dict get $corner temp] VDD $vdd \
@@ -105,11 +123,99 @@ proc skew::characterise::deck {corner device polarity width length} {
     return [string map $map [skew::read_text $template "the deck template"]]
 }
 
+# Drain area and perimeter of the reference copy and of the copies that add
+# area and perimeter to it, in um2 and um
+proc skew::characterise::junction_geometry {width} {
+    variable junction
+    set length [dict get $junction length]
+    set area [expr {$length * $width}]
+    set perimeter [expr {2 * ($width + $length)}]
+    return [dict create \
+        reference [list $area $perimeter] \
+        area [list [expr {$area + [dict get $junction area_step] * $width}] $perimeter] \
+        perimeter [list $area [expr {$perimeter + [dict get $junction perimeter_step] * $width}]]]
+}
+
+# Each copy is off, with its gate on its source, and its body on a source of
+# its own whose current is integrated over the drain ramp.
+# The ramp is centred on the bias but never takes the drain past its source,
+# because there BSIM4 swaps drain and source and the off device's body charge
+# follows another curve (3% less Cdb just below zero than just above it at tt).
+# The step is only 2 mV because that charge bends sharply near zero. A 20 mV
+# ramp up from zero reads the gate-edge term 3.7% below its small-signal value.
+proc skew::characterise::junction_deck {device polarity width length vdd source} {
+    variable junction
+    set step [dict get $junction step]
+    set sense [expr {$polarity eq "n" ? 1 : -1}]
+    set geometry [junction_geometry $width]
+    lassign [dict get $geometry reference] reference_area reference_perimeter
+    set devices [list "vjs js 0 dc $source"]
+    set reads {}
+    set echoes {}
+    set index 0
+    foreach fraction [dict get $junction biases] {
+        set from [expr {max(0.0, $fraction * $vdd - $step / 2)}]
+        set low [format %.10g [expr {$source + $sense * $from}]]
+        set high [format %.10g [expr {$source + $sense * ($from + $step)}]]
+        lappend devices "vjd_$index jd_$index 0 pwl(0 $low 1n $low 2n $high)"
+        dict for {copy sizes} $geometry {
+            lassign $sizes area perimeter
+            set name ${copy}_$index
+            lappend devices [format "xj_%s jd_%d js js jb_%s sky130_fd_pr__%s w=%s l=%s ad=%.10g as=%.10g pd=%.10g ps=%.10g" \
+                    $name $index $name $device $width $length $area $reference_area $perimeter $reference_perimeter] \
+                "vjb_$name jb_$name 0 dc $source"
+            lappend reads "meas tran charge_$name integ i(vjb_$name) from=0.5n to=2.5n" \
+                "meas tran leak_$name find i(vjb_$name) at=0.5n" \
+                "let cdb_$name = (charge_$name - leak_$name * 2e-9) / ($high - $low)"
+            lappend echoes "echo \"cdb_$name = \$&cdb_$name\""
+        }
+        incr index
+    }
+    return [list [join $devices \n] [join [list {*}$reads "echo skew-figures-begin" {*}$echoes "echo skew-figures-end"] \n]]
+}
+
+# Cdb = c_edge W + cj AD + cjsw (PD - W) at each bias, from the three copies
+proc skew::characterise::junction_fit {figures width vdd log} {
+    variable junction
+    set geometry [junction_geometry $width]
+    lassign [dict get $geometry reference] area perimeter
+    set area_step [expr {[lindex [dict get $geometry area] 0] - $area}]
+    set perimeter_step [expr {[lindex [dict get $geometry perimeter] 1] - $perimeter}]
+
+    set result [dict create junction_bias {} cj {} cjsw {} cj_edge {}]
+    set index 0
+    foreach fraction [dict get $junction biases] {
+        set reference [dict get $figures cdb_reference_$index]
+        set cj [expr {([dict get $figures cdb_area_$index] - $reference) / $area_step}]
+        set cjsw [expr {([dict get $figures cdb_perimeter_$index] - $reference) / $perimeter_step}]
+        set edge [expr {($reference - $cj * $area - $cjsw * ($perimeter - $width)) / $width}]
+        set bias [expr {$fraction * $vdd}]
+        foreach {key value} [list cj_f_per_um2 $cj cjsw_f_per_um $cjsw cj_gate_edge_f_per_um $edge] {
+            if {!($value > 0)} {
+                skew::run_error [format "the drain junction at %g V gives %s of %.4g, which must be positive (see %s)" \
+                    $bias $key $value $log]
+            }
+        }
+        dict lappend result junction_bias $bias
+        dict lappend result cj $cj
+        dict lappend result cjsw $cjsw
+        dict lappend result cj_edge $edge
+        incr index
+    }
+    return $result
+}
+
 proc skew::characterise::run {library corner device polarity width length} {
     variable window
+    variable junction
     set vdd [dict get $corner vdd]
     set name [dict get $corner name]
     set wanted {cgd cgs}
+    for {set index 0} {$index < [llength [dict get $junction biases]]} {incr index} {
+        foreach copy {reference area perimeter} {
+            lappend wanted cdb_${copy}_$index
+        }
+    }
     for {set index 0} {$index <= [dict get $window vds_steps]} {incr index} {
         lappend wanted vds_$index id_vds_$index
     }
@@ -124,6 +230,7 @@ proc skew::characterise::run {library corner device polarity width length} {
     set result [fit $figures $window $vdd $width $length]
     dict set result cgd_per_um [expr {[dict get $figures cgd] / $width}]
     dict set result cgs_per_um [expr {[dict get $figures cgs] / $width}]
+    set result [dict merge $result [junction_fit $figures $width $vdd [skew::build_dir run $folder ngspice.log]]]
     return [dict merge [dict create device $device polarity $polarity w_um $width l_um $length \
         corner $name process [dict get $corner process] vdd $vdd temp [dict get $corner temp] \
         res [dict get $corner res] cap [dict get $corner cap] \
@@ -392,6 +499,10 @@ proc skew::characterise::to_json {result} {
         output_slope_vgs_v [{*}$number [dict get $result vdd]] \
         output_slope_residual [{*}$number [dict get $result output_slope_residual]] \
         capacitance_bias_v [{*}$number [dict get $result switching_point]] \
+        junction_bias_v [{*}$pair [dict get $result junction_bias]] \
+        cj_f_per_um2 [{*}$pair [dict get $result cj]] \
+        cjsw_f_per_um [{*}$pair [dict get $result cjsw]] \
+        cj_gate_edge_f_per_um [{*}$pair [dict get $result cj_edge]] \
         run [json::write string [dict get $result run]]]
 
     # sigma of one sample, sigma = A / sqrt(W L)
@@ -462,6 +573,32 @@ proc skew::characterise::load {corner device length kit} {
         set value [dict get $values $key]
         if {abs($value - $wanted) > 1e-6 * abs($wanted)} {
             skew::run_error "$path gives $key as $value where $device at $corner needs $wanted. Run make char."
+        }
+    }
+
+    # drain junction, one figure per bias
+    variable junction
+    set text [skew::read_text $path "the characterisation"]
+    set biases [dict get $junction biases]
+    foreach key {junction_bias_v cj_f_per_um2 cjsw_f_per_um cj_gate_edge_f_per_um} {
+        set list [numbers $path $text $values $quoted $key]
+        if {[llength $list] != [llength $biases]} {
+            skew::run_error "$path gives $key as \"$list\", where it needs [llength $biases] numbers. Run make char."
+        }
+        if {$key eq "junction_bias_v"} {
+            continue
+        }
+        foreach value $list {
+            if {!($value > 0)} {
+                skew::run_error "$path gives $key as \"$list\", where each must be positive. Run make char."
+            }
+        }
+    }
+    set vdd [dict get $values vdd_v]
+    set wanted [lmap fraction $biases {format %g [expr {$fraction * $vdd}]}]
+    foreach value [dict get $values junction_bias_v] bias $wanted {
+        if {abs($value - $bias) > 1e-6 * $vdd} {
+            skew::run_error "$path gives junction_bias_v as \"[dict get $values junction_bias_v]\" where $device at $corner needs \"$wanted\". Run make char."
         }
     }
     return $values
@@ -589,7 +726,8 @@ proc skew::characterise::show_command {arguments} {
     skew::kit::library $kit
     set result [load $corner $dev $L $kit]
     foreach key {device corner vdd_v temp_c w_um l_um kprime_a_per_v2 vt_v lambda_per_v cgd_f_per_um cgs_f_per_um
-                 square_law_vgs_window_v square_law_residual output_slope_vds_window_v output_slope_residual} {
+                 square_law_vgs_window_v square_law_residual output_slope_vds_window_v output_slope_residual
+                 junction_bias_v cj_f_per_um2 cjsw_f_per_um cj_gate_edge_f_per_um} {
         if {[dict exists $result $key]} {
             puts [format "%-26s %s" $key [dict get $result $key]]
         }

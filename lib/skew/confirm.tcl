@@ -17,7 +17,7 @@ proc skew::size::confirm {library corners request search command} {
     variable confirm_count
     variable jobs_max
     set bits [dict get $request bits]
-    set candidates [lrange [dict get $search ranked] 0 $confirm_count-1]
+    set candidates [confirm_pick [dict get $search ranked] $confirm_count]
     set points [points $corners]
 
     set jobs {}
@@ -46,6 +46,36 @@ proc skew::size::confirm {library corners request search command} {
     }
     set ranked [rank $confirmed]
     return [dict merge $search [dict create chosen [lindex $ranked 0] confirmed $ranked]]
+}
+
+# The candidates to simulate: the best of each limiting stage of the rising
+# edge at tt, then the rest in rank order. The predictor reads the range of a
+# sizing-limited design far too high (the top codes by 30% to 60% at tt with
+# the drain junctions in), so a ranked list led by such designs must still
+# send the best gain-limited one to the bench, and the other way round.
+proc skew::size::confirm_pick {ranked count} {
+    set picked {}
+    set stages {}
+    foreach figures $ranked {
+        set stage [dict get $figures corners tt limit]
+        if {$stage ni $stages && [llength $picked] < $count} {
+            lappend stages $stage
+            lappend picked $figures
+        }
+    }
+    foreach figures $ranked {
+        if {[llength $picked] >= $count} {
+            break
+        }
+        if {$figures ni $picked} {
+            lappend picked $figures
+        }
+    }
+    return [lsort -command [list skew::size::rank_order $ranked] $picked]
+}
+
+proc skew::size::rank_order {ranked a b} {
+    return [expr {[lsearch -exact $ranked $a] - [lsearch -exact $ranked $b]}]
 }
 
 # The run folders are named by the design and the allowance, so that a later

@@ -88,6 +88,24 @@ proc skew::predict::unit_caps {nmos pmos} {
         cgd [expr {[dict get $nmos cgd] * [dict get $nmos w] + [dict get $pmos cgd] * [dict get $pmos w]}]]
 }
 
+# Drain junction of one inverter unit, c_edge W + cj AD + cjsw (PD - W) for
+# each device, since the kit's FETs count the gate edge in PD. Each drain moves
+# between zero and half-supply reverse bias over the half of an edge that sets
+# the delay, so the mean of the two reads is taken.
+proc skew::predict::unit_drain {nmos pmos drains} {
+    set total 0.0
+    foreach device [list $nmos $pmos] polarity {n p} {
+        lassign [dict get $drains $polarity] w area perimeter
+        foreach bias {0 1} {
+            set junction [expr {[lindex [dict get $device cj_edge] $bias] * $w
+                + [lindex [dict get $device cj] $bias] * $area
+                + [lindex [dict get $device cjsw] $bias] * ($perimeter - $w)}]
+            set total [expr {$total + $junction / 2.0}]
+        }
+    }
+    return $total
+}
+
 proc skew::predict::series {a b} {
     if {$a <= 0 || $b <= 0} {
         return 0.0
@@ -110,14 +128,15 @@ proc skew::predict::stage_figures {context vdd vdda} {
         set pmos [dict get $devices p]
         set trip [expr {[dict get $properties trip] ? [gain $nmos $pmos $supply] : {}}]
         dict set figures $stage [dict merge [unit_caps $nmos $pmos] $trip \
-            [dict create req_n [req $nmos $supply] req_p [req $pmos $supply] supply $supply nmos $nmos pmos $pmos]]
+            [dict create req_n [req $nmos $supply] req_p [req $pmos $supply] supply $supply nmos $nmos pmos $pmos \
+                cdb [unit_drain $nmos $pmos [dict get $context drains $stage]]]]
     }
     return $figures
 }
 
 # Delay of every code, rising and falling clk_out, at one supply pair.
-# Node capacitances follow eq. 9. Cdb and Cds are left to the wiring
-# allowance, because the leaf schematics carry no junction areas.
+# Node capacitances follow eq. 9, each stage's drain junctions (Cdb) on its
+# own output node. Cds is not modelled apart.
 proc skew::predict::delays {context candidate {vdd {}} {vdda {}}} {
     variable ln2
     variable input_edge
@@ -144,9 +163,10 @@ proc skew::predict::delays {context candidate {vdd {}} {vdda {}}} {
 
     # a rail-to-rail stage sees its neighbour's and its own Cgd doubled (eq. 9, Av = -1)
     set c_a [expr {$sizing * ([dict get $stage sizing cgs] + 2 * [dict get $stage sizing cgd])
-        + 2 * $input * [dict get $stage input cgd] + $wiring + $neutral_c}]
-    set c_x1 [expr {2 * $sizing * [dict get $stage sizing cgd] + $wiring}]
-    set c_out [expr {$load + $wiring + 2 * $output * [dict get $stage output cgd]}]
+        + $input * (2 * [dict get $stage input cgd] + [dict get $stage input cdb]) + $wiring + $neutral_c}]
+    set c_x1 [expr {$sizing * (2 * [dict get $stage sizing cgd] + [dict get $stage sizing cdb]) + $wiring}]
+    set c_out [expr {$load + $wiring + $output * (2 * [dict get $stage output cgd] + [dict get $stage output cdb])}]
+    set cdb_gain [expr {$gain * [dict get $stage gain cdb]}]
     set cgd_gain [expr {$gain * [dict get $stage gain cgd]}]
     set cde_total [expr {$cde * $cmim}]
 
@@ -157,7 +177,7 @@ proc skew::predict::delays {context candidate {vdd {}} {vdda {}}} {
         set c_x2 [expr {$gain * [dict get $stage gain cgs] + $switches * [dict get $units c_switch_a]
             + $wiring + $rf_body / 2}]
         set c_y [expr {$output * ([dict get $stage output cgs] + 2 * [dict get $stage output cgd])
-            + $wiring + $rf_body / 2 + $neutral_c}]
+            + $cdb_gain + $wiring + $rf_body / 2 + $neutral_c}]
         foreach units_on $bits bit [lseq_bits $code [llength $bits]] {
             set node [expr {$wiring + $units_on * $gates * [dict get $units c_switch_b]}]
             if {$bit} {

@@ -205,6 +205,7 @@ proc skew::size::contexts {library corners request} {
     variable length
     variable load
     set contexts [dict create]
+    set drains [drains]
     foreach name {tt ss_hot ff_cold} {
         set corner [dict get $corners $name]
         set devices [dict create]
@@ -214,15 +215,63 @@ proc skew::size::contexts {library corners request} {
                 kprime [dict get $values kprime_a_per_v2] vt [dict get $values vt_v] \
                 lambda [dict get $values lambda_per_v] \
                 cgd [dict get $values cgd_f_per_um] cgs [dict get $values cgs_f_per_um] \
+                cj [dict get $values cj_f_per_um2] cjsw [dict get $values cjsw_f_per_um] \
+                cj_edge [dict get $values cj_gate_edge_f_per_um] \
                 w [dict get $values w_um] l [dict get $values l_um]]
         }
         set vdd [dict get $corner vdd]
         set trip [dict get [skew::predict::gain [dict get $devices n] [dict get $devices p] $vdd] trip]
         set units [units $library $corner $trip]
         dict set contexts $name [dict create corner $name vdd $vdd freq [dict get $request freq] \
-            devices $devices units $units wiring [dict get $request wiring] load $load]
+            devices $devices units $units drains $drains wiring [dict get $request wiring] load $load]
     }
     return $contexts
+}
+
+# The drawn drain of each stage's unit, as the leaf schematic gives it:
+# {stage {n {w ad pd} p {w ad pd}}}, the side on the output Y
+proc skew::size::drains {} {
+    variable cells
+    variable leaves
+    set result [dict create]
+    dict for {stage leaf} $leaves {
+        set cell [dict get $leaf leaf]
+        set path [file join $cells $cell.spice]
+        set text [skew::read_text $path "the schematic of $cell"]
+        foreach {polarity model} {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8} {
+            set found {}
+            foreach line [split $text \n] {
+                set words [regexp -all -inline {\S+} $line]
+                if {![string match {[Xx]*} $line] || [lindex $words 5] ne $model} {
+                    continue
+                }
+                set sizes [dict create]
+                foreach word [lrange $words 6 end] {
+                    if {[regexp {^([a-z]+)=(\S+)$} [string tolower $word] -> key value]} {
+                        dict set sizes $key $value
+                    }
+                }
+                set side [expr {[lindex $words 1] eq "Y" ? "d" : ([lindex $words 3] eq "Y" ? "s" : "")}]
+                if {$side eq ""} {
+                    continue
+                }
+                set drain {}
+                foreach key [list w a$side p$side] {
+                    if {![dict exists $sizes $key] || ![skew::characterise::finite [dict get $sizes $key]]
+                            || !([dict get $sizes $key] > 0)} {
+                        skew::run_error "$path gives no $key for the $model on Y. Run make cells."
+                    }
+                    lappend drain [dict get $sizes $key]
+                }
+                lappend found $drain
+            }
+            if {[llength $found] != 1} {
+                skew::run_error "$path has [llength $found] $model devices on Y, where the predictor needs 1"
+            }
+            dict set result $stage $polarity [lindex $found 0]
+        }
+    }
+    return $result
 }
 
 # Switch, Rf segment and MIM unit from the leaf schematics and the kit at a corner
@@ -620,9 +669,12 @@ proc skew::size::report {request contexts search} {
         [expr {[dict get $request wiring] * 1e15}]]
     lappend lines [format "searched %d cores, evaluated %d candidates in full" [dict get $search screened] [dict get $search evaluated]]
     lappend lines ""
-    lappend lines [format "%-18s %6s  %s" stage units "NMOS and PMOS, W/L"]
+    lappend lines [format "%-18s %6s  %-38s %s" stage units "NMOS and PMOS, W/L" "drain junction per unit at tt"]
+    set tt_context [dict get $contexts tt]
+    set tt_stages [skew::predict::stage_figures $tt_context [dict get $tt_context vdd] [dict get $tt_context vdd]]
     foreach {stage label} {input "input inverter" sizing "sizing inverter" gain "gain inverter" output "output inverter"} {
-        lappend lines [format "%-18s %6d  %s" $label [dict get $candidate $stage] [stage_size $stage [dict get $candidate $stage]]]
+        lappend lines [format "%-18s %6d  %-38s %.2f fF" $label [dict get $candidate $stage] \
+            [stage_size $stage [dict get $candidate $stage]] [expr {[dict get $tt_stages $stage cdb] * 1e15}]]
     }
     set tt [dict get $contexts tt units]
     lappend lines [format "%-18s %6d  %.1f kOhm at tt" "Rf segments" [dict get $candidate rf_segments] \
