@@ -161,11 +161,14 @@ many as the machine has cores if fewer. A folder is named by the design and
 the allowance, ``build/run/size-confirm-DESIGN-RUN`` with DESIGN, for
 example, ``input3_sizing7_gain6_output4_cde64_rf2_bank2-4-8_gates1_neutral0_wiring10f``,
 so that a later run of another candidate or tag never replaces the runs that
-an earlier choice names. Its ``cells.spice`` names the command that ran it.
+an earlier choice names. The name does not follow the leaf schematics, so
+the runs of the earlier choice made before the junctions were replaced when
+it was run again with them (``-tag old_choice``). Its ``cells.spice`` names
+the command that ran it.
 Each candidate costs about 10 CPU-minutes. The whole ``.ci/run`` on a clean
-clone (commit f92be37, with ``make size`` and its three candidates) took
-7 min 49 s on this machine's 8 cores and 14 min 55 s held to 2 cores with
-``taskset``.
+clone (commit 138038c, with ``make cells``, ``make char``, ``make size`` and
+its three candidates) took 7 min 42 s on this machine's 8 cores and 12 min
+21 s held to 2 cores with ``taskset``.
 
 After the bench, each row of a candidate is judged on the bench's figure
 where the bench gives one, and on the predicted figure everywhere else. The

@@ -504,7 +504,8 @@ proc size_hand_shift {context} {
 }
 
 test size-hand-1 {the predicted code-111 shift of the rising edge at tt against a hand calculation} -body {
-    set context [dict set ::size_context units r_switch 1e-3]
+    set context $::size_context
+    dict set context units r_switch 1e-3
     set hand [size_hand_shift $context]
     set predicted [dict get [skew::predict::shift $context [dict replace $::second_candidate gain 3]] rise]
     list [expr {abs($predicted / $hand - 1) < 0.05}] [expr {$hand > 20}]
@@ -537,7 +538,8 @@ test size-hand-4 {a context without the drawn drains or the junction reads fails
 # the wait for the kick where the bank's feed is below that current) move by
 # that share.
 test size-hand-2 {the predicted sigma against a hand calculation from the Pelgrom coefficients} -body {
-    set context [dict set ::size_context units r_switch 1e-3]
+    set context $::size_context
+    dict set context units r_switch 1e-3
     set pelgrom {n {id 0.013} p {id 0.0085}}
     set candidate [dict replace $::second_candidate gain 3]
     set sigma [skew::predict::sigma $context $candidate $pelgrom]
