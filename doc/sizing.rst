@@ -615,6 +615,9 @@ The two hand calculations of the shift and the sigma use the second cut with
 code 111, which they do not model. One unit's drain junction at tt is held to
 a hand calculation from the recorded characterisation (1.611 fF, within
 0.2%), and a context without the drawn drains or the junction reads fails.
+The drawn drains are read from the leaf schematics, and a schematic whose
+drain area is missing or garbled, or with two devices of one kind on Y,
+fails.
 These run with ``-predict-only`` where they do not test the confirmation. The
 recorded characterisations are in ``tests/cases/size_char`` and the tt context
 in ``tests/cases/size_context.tcl``.

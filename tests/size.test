@@ -611,6 +611,36 @@ proc size_simulated {name {ss_hot {}} {change 40} {failed_at ""}
     return [skew::size::simulated {bits 3 freq 1.25e9} $predicted $runs]
 }
 
+# The drawn drains of the stages, read from the leaf schematics in a folder
+proc size_drains {changes} {
+    set folder [tcltest::makeDirectory size_drains_[incr ::size_drain_runs]]
+    foreach path [glob -directory [file join $::project cells] *.spice] {
+        set text [skew::read_text $path "a leaf schematic"]
+        if {[file rootname [file tail $path]] eq "gain_inverter"} {
+            set text [string map $changes $text]
+        }
+        skew::write_atomic [file join $folder [file tail $path]] $text
+    }
+    set saved $skew::size::cells
+    set skew::size::cells $folder
+    try {
+        set code [catch {skew::size::drains} result]
+    } finally {
+        set skew::size::cells $saved
+    }
+    return [list $code $result]
+}
+
+test size-drains-1 {the drawn drains of every stage come from the leaf schematics} -body {
+    lassign [size_drains {}] code drains
+    list $code [dict get $drains gain] [dict get $drains output]
+} -result {0 {n {1 0.295 2.59} p {2 0.59 4.59}} {n {1 0.295 2.59} p {2 0.59 4.59}}}
+
+test size-drains-2 {a schematic without a drain area, with a garbled one or with two devices on Y fails} -body {
+    list [size_drains {" ad=0.295" ""}] [size_drains {ad=0.295 ad=0.29x}] \
+        [size_drains {".ends" "XMN2 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.295 as=0.265 pd=2.59 ps=2.53\n.ends"}]
+} -match glob -result {{1 {*gain_inverter.spice gives no ad for the sky130_fd_pr__nfet_01v8 on Y. Run make cells.}} {1 {*gain_inverter.spice gives no ad for the sky130_fd_pr__nfet_01v8 on Y. Run make cells.}} {1 {*gain_inverter.spice has 2 sky130_fd_pr__nfet_01v8 devices on Y, where the predictor needs 1}}}
+
 # Ranked candidates named by their rank and predicted limiting stage at tt
 proc size_ranked {stages} {
     set ranked {}

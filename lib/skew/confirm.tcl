@@ -54,28 +54,24 @@ proc skew::size::confirm {library corners request search command} {
 # the drain junctions in), so a ranked list led by such designs must still
 # send the best gain-limited one to the bench, and the other way round.
 proc skew::size::confirm_pick {ranked count} {
-    set picked {}
+    set chosen {}
     set stages {}
+    set index 0
     foreach figures $ranked {
         set stage [dict get $figures corners tt limit]
-        if {$stage ni $stages && [llength $picked] < $count} {
+        if {$stage ni $stages} {
             lappend stages $stage
-            lappend picked $figures
+            lappend chosen $index
+        }
+        incr index
+    }
+    set chosen [lrange $chosen 0 $count-1]
+    for {set index 0} {$index < [llength $ranked] && [llength $chosen] < $count} {incr index} {
+        if {$index ni $chosen} {
+            lappend chosen $index
         }
     }
-    foreach figures $ranked {
-        if {[llength $picked] >= $count} {
-            break
-        }
-        if {$figures ni $picked} {
-            lappend picked $figures
-        }
-    }
-    return [lsort -command [list skew::size::rank_order $ranked] $picked]
-}
-
-proc skew::size::rank_order {ranked a b} {
-    return [expr {[lsearch -exact $ranked $a] - [lsearch -exact $ranked $b]}]
+    return [lmap index [lsort -integer $chosen] {lindex $ranked $index}]
 }
 
 # The run folders are named by the design and the allowance, so that a later
