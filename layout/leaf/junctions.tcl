@@ -6,7 +6,6 @@
 # device takes half of its area and perimeter, as Magic's extraction does. The
 # perimeter counts the gate edge, as the kit's models (permod 1) expect.
 
-namespace eval leaf {}
 source [file join [file dirname [info script]] leaf.tcl]
 
 namespace eval leaf::junctions {
