@@ -223,11 +223,10 @@ order of work that will carry them.
      - high
      - The same shorter chain, and a sizer constraint from the total delay at
        ss_hot over all codes. The second cut gave 0.39 and 0.41 ps/mV.
-     - * the sizer's confirmation runs ``benches/phase.sp`` at ss_hot with
-         both supplies 50 mV up and down, over all codes and both edges
-         (``make size`` with the leaf junctions, runs ``build/run/size-confirm-input6_sizing7_gain6_output2_cde56_rf2_bank2-4-8_gates1_neutral0_wiring10f-ss_hot_high`` and
-         ``-ss_hot_low``): 0.455 ps/mV for the choice at code 111, rising
-         edge. Without junctions, at commit d463357, the second cut gave
+     - * the sizer's confirmation runs ``benches/supply.sp`` at ss_hot, both
+         supplies 50 mV up and down, over all codes and both edges
+         (``make size`` with the leaf junctions, run ``build/run/size-confirm-input6_sizing7_gain6_output2_cde56_rf2_bank2-4-8_gates1_neutral0_wiring10f-ss_hot_supply``):
+         0.455 ps/mV for the choice at code 111, rising edge. Without junctions, at commit d463357, the second cut gave
          0.416 ps/mV
        * the sizer's constraint on the predicted ss_hot sensitivity
          (``doc/sizing.rst``)
@@ -295,13 +294,13 @@ order of work that will carry them.
      - * ``skew::predict`` runs each stage at the shifted supplies, and the
          stall's ramp ends at the output inverter's own trip point on VDD
          (``doc/sizing.rst``)
-       * ``size-confirm-7`` in ``tests/size.test`` runs ``benches/phase.sp``
-         at ss_hot with both supplies 50 mV up and down on the earlier
+       * ``size-confirm-7`` in ``tests/size.test`` runs ``benches/supply.sp``
+         at ss_hot (both supplies 50 mV up and down) on the earlier
          choice (input 3, sizing 7, gain 6, output 4, Cde 64) with its
          junctions, and compares codes 000 and 111, both edges, with the
          prediction. Code 000 and the falling edge of code 111 are within
          17% to 20%, and the rising edge of code 111 reads 0.229 against
-         0.437 ps/mV, which stands as ``misses:test:size-confirm-7``
+         0.436 ps/mV, which stands as ``misses:test:size-confirm-7``
        * the sizer chooses from the simulated sensitivity (``make size``:
          predicted 0.453 ps/mV, simulated 0.455 ps/mV)
      - partly covered

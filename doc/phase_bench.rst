@@ -1,19 +1,66 @@
+Benches
+=======
+
+The block's benches are plain ngspice decks in ``benches/`` that instantiate
+``phase_shifter`` by name, feed VDD and VDDA from ``{vdd}`` and load clk_out
+with 10 fF, so ``signoff`` runs them as they stand. The sizer runs the phase
+and supply decks to confirm its candidates (``doc/sizing.rst``). They take the
+clock period and the settling count from ``build/netlist/phase_bench.spice``,
+which ``skew size`` writes beside the netlist: the settling count is five
+Rf (Cde + bank) at ss_hot, with the whole bank switched in, rounded up to
+whole periods and never below 8.
+
+Four of the decks run the block under a clock, and they share that part,
+``benches/clocked.inc``. It holds the sources, the block and its load, and one
+control loop that runs a transient for each entry of two vectors, the code
+and the supply, which the including deck sets first. Each run is its own
+transient. The clock starts at 100 ps with 30 ps edges. After the settling
+count the loop measures 8 cycles (the window) and simulates one spare period
+past them. Only the 8 periods before the window, the window and the spare
+period are kept. Under ``signoff`` and in the sizer, the deck's includes from
+its own folder are read in, and the bench parameters come from the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - runs
+     - figures
+   * - ``phase.sp``
+     - the eight codes at the corner's supply
+     - range, steps, FFT agreement, current, duty cycle and y excursion,
+       below
+   * - ``mc.sp``
+     - codes 000 and 111
+     - ``shift111_deg`` (mean edge) and ``shift111_rise_deg`` (rising edge of
+       clk_out), the code-111 delay less code 000's in degrees
+   * - ``supply.sp``
+     - the eight codes with VDD and VDDA both 50 mV above the corner's supply,
+       then 50 mV below
+     - ``sensitivity_ps_per_mv``, the largest absolute delay change per mV
+       over the codes and both edges, with ``worst_code`` and
+       ``worst_rising`` (1 for the rising edge of clk_out, 0 for the falling
+       one); ``change_rise_K_ps_per_mv`` and ``change_fall_K_ps_per_mv``
+       per code, signed (delay at the high supply less the delay at the low
+       one). Where two codes tie, the lower one is named
+   * - ``bias.sp``
+     - codes 000 and 111 running, then the operating point of each with
+       clk_in held low
+     - ``x2_frac_running`` (the x2 mean over the window) and
+       ``x2_frac_stopped``, both as a fraction of VDDA and printed once for
+       each code, 000 first, so that ``signoff`` judges both; the stopped
+       current ``idd_stopped_ma``, without a row
+   * - ``gain.sp``
+     - no clock, code 000; 1 A of AC current into ``xdut.x2`` at 1 kHz
+     - ``av``, \|v(y)\| over \|v(x2)\|, the gain stage's gain with Rf
+       and the bank in place; ``x2_ohm``, \|v(x2)\| per ampere. Since the
+       injected current flows through Rf into y, ``x2_ohm`` is
+       Rf/(1 + Av)
+
 Phase bench
-===========
+-----------
 
-``benches/phase.sp`` measures the block's delay at all eight codes. It is a
-plain ngspice deck that instantiates ``phase_shifter`` by name, feeds VDD and
-VDDA from ``{vdd}`` and loads clk_out with 10 fF, so ``signoff`` can run it
-as it stands. The sizer runs the same deck to confirm its candidates
-(``doc/sizing.rst``). It takes the clock period and the settling count from
-``build/netlist/phase_bench.spice``, which ``skew size`` writes beside the
-netlist: the settling count is five Rf (Cde + bank) at ss_hot, with the whole
-bank switched in, rounded up to whole periods and never below 8.
-
-Each code is its own transient. The clock starts at 100 ps with 30 ps edges.
-After the settling count the deck measures 8 cycles (the window) and
-simulates one spare period past them. Only the 8 periods before the window,
-the window and the spare period are kept.
+``benches/phase.sp`` measures the block's delay at all eight codes.
 
 .. list-table::
    :header-rows: 1
@@ -71,32 +118,61 @@ period shorter once the clock runs steadily, so the deck reads it as the
 delay less a period, without a failed measure. The step rows see such a code
 go backwards. This stands as ``misses:test:phase-fail-4``.
 
-The deck's largest time step is 5 ps, chosen from the run below on the
-sizer's choice at ss_hot (``benches/study/phase_step.tcl``, run folders in
-``build/study/phase_step``). The times are wall seconds of one ngspice thread
-each, with four runs at once on an otherwise quiet 8-core machine, and they
-matched the CPU time to within a second.
+Time step
+---------
+
+The transient's largest step sets most of the cost of a bench, so each
+clocked deck sets its own (``let tmax`` in its first control block). The
+steps were chosen from runs of each deck at 1, 2, 5 and 10 ps on the netlist
+of ``make size`` at ss_hot (input 6, sizing 7, gain 6, output 2, Cde 56,
+Rf 2, bank 2/4/8, with its leaf junctions and a settling count of 68
+periods), with the 10 fF wiring allowance on a copy of the netlist:
 
 ::
 
-    tclsh benches/study/phase_step.tcl build/netlist/phase_shifter-trial.spice ss_hot 1p 2p 5p 10p
+    tclsh benches/study/bench_step.tcl build/netlist/phase_shifter.spice ss_hot phase 1p 2p 5p 10p
+    tclsh benches/study/bench_step.tcl build/netlist/phase_shifter.spice ss_hot mc 1p 2p 5p 10p
+    tclsh benches/study/bench_step.tcl build/netlist/phase_shifter.spice ss_hot supply 1p 2p 5p 10p
+    tclsh benches/study/bench_step.tcl build/netlist/phase_shifter.spice ss_hot bias 1p 2p 5p 10p
+
+The script copies the deck with its step changed, and ``clocked.inc`` beside
+it, into ``build/study/bench_step/decks/tmaxT`` and runs the four steps of
+one deck at once, one ngspice thread each, in
+``build/study/bench_step/run``. The decks were run one after another on the
+8-core machine, whose 1-minute load stayed under 7. ngspice prints no CPU
+time for a deck driven from its control section, so the times are wall
+seconds of each run.
 
 =====  ======  ===============  ===============  ================  ================  =============
 tmax   time    range, mean      range, rise      steps, mean       steps, rise       FFT agreement
 =====  ======  ===============  ===============  ================  ================  =============
-1 ps   404 s   104.991 deg      103.824 deg      0.5967 to 1.4418  0.5989 to 1.4867  2.882 deg
-2 ps   214 s   104.985 deg      103.818 deg      0.5968 to 1.4418  0.5989 to 1.4866  2.880 deg
-5 ps   96 s    104.945 deg      103.769 deg      0.5967 to 1.4422  0.5989 to 1.4870  2.861 deg
-10 ps  60 s    104.777 deg      103.593 deg      0.5959 to 1.4422  0.5984 to 1.4869  2.764 deg
+1 ps   431 s   106.294 deg      106.577 deg      0.5505 to 1.4444  0.5855 to 1.4331  3.346 deg
+2 ps   223 s   106.292 deg      106.576 deg      0.5506 to 1.4444  0.5855 to 1.4329  3.344 deg
+5 ps   92 s    106.269 deg      106.540 deg      0.5513 to 1.4441  0.5860 to 1.4330  3.324 deg
+10 ps  50 s    106.220 deg      106.451 deg      0.5553 to 1.4430  0.5886 to 1.4328  3.252 deg
 =====  ======  ===============  ===============  ================  ================  =============
 
-Against 1 ps, 5 ps moves the rising-edge range by 0.055 deg and no step by
-more than 0.0004 LSB, for a quarter of the time. The netlist of that run is
-the earlier choice written with ``-counts "sizing=7 gain=6 cde=64 gates=1
-input=3 output=4 rf_segments=2 neutral=0 bit0=2 bit1=4 bit2=8" -tag trial``,
-with its settling count of 76 periods. It was made before the leaf schematics
-carried their drain and source junctions, and it has not been run again with
-them.
+=======================================  ============  ============  ============  ============
+deck and figure                          1 ps          2 ps          5 ps          10 ps
+=======================================  ============  ============  ============  ============
+mc, time                                 105 s         51 s          25 s          13 s
+mc, ``shift111_deg``                     106.294       106.292       106.269       106.220
+mc, ``shift111_rise_deg``                106.577       106.576       106.540       106.451
+supply, time                             812 s         426 s         178 s         95 s
+supply, ``sensitivity_ps_per_mv``        0.4552        0.4552        0.4555        0.4563
+bias, time                               88 s          46 s          20 s          14 s
+bias, ``x2_frac_running`` at 000         0.49574       0.49574       0.49574       0.49579
+bias, ``x2_frac_running`` at 111         0.49448       0.49448       0.49448       0.49448
+=======================================  ============  ============  ============  ============
+
+We take a step when every figure stays within 0.1 deg of range, 0.01 LSB of
+step, 0.005 ps/mV of sensitivity and 0.002 of x2 fraction of the 1 ps run.
+At 10 ps the rising-edge range moves 0.126 deg, so the phase and mc decks
+keep 5 ps, where the largest change is 0.037 deg. The supply deck moves
+0.0011 ps/mV at 10 ps, upwards, and names code 111 and the rising edge as
+the worst at every step, and the bias deck moves 0.00006, so both run at
+10 ps, in about half the time of 5 ps. mc repeats the phase deck's code-111
+figures, because both run codes 000 and 111 through the same loop.
 
 Tests
 -----
@@ -120,3 +196,25 @@ crossing read at code 001 and 3.61 deg at code 110, and the deck reads both
 within 0.01 deg. An output too slow to follow,
 an output that never moves, and an x2 mean drifting 3.1 mV each give the
 failed measure, and 2.9 mV passes.
+
+``tests/benches.test`` runs the other decks on stand-ins. On the phase
+stand-in, mc reads 70.875 deg (mean edge) and 63.0 deg (rising edge), where
+a read of the falling edge would give 78.75 deg, and a stand-in whose edges
+move the other way round reads 78.75 deg on the rising edge. The supply deck
+runs on the same stand-in with each line's delay moved by a slope per volt of
+vdd. It finds a worst change of 0.45 ps/mV at code 3 on the falling edge,
+picks the larger of 0.40 ps/mV (code 2, rising) and 0.45 ps/mV (code 5,
+falling) in both orders, and names the lower code of an exact tie. The
+operating points in its log show eight runs at 1.85 V and eight at 1.75 V.
+The bias deck reads an x2 of 0.47 of VDDA at both codes, and an x2 that
+differs by code in the order 000, 111, and an x2 mean drifting 3.1 mV fails
+``x2_settled`` while 2.9 mV passes. The gain deck runs on a stand-in with one
+gain inverter and an ideal 1 MOhm Rf. A second read from the operating
+point, (gm_n + gm_p)/(gds_n + gds_p) = 11.65, agrees with the deck's 11.30
+within 20% (Rf's loading takes 3%), and ``x2_ohm`` is Rf/(1 + Av) within
+2%. Cells without ``phase_shifter``, a missing bench parameter and an output
+edge missing at one code each fail the run or the measure.
+
+``tests/mc.test`` checks the statistics of ``make mc`` against values worked
+out by hand, its refusal of bad arguments, a single sample or a garbled
+value, and a run of two seeds on the phase stand-in.

@@ -80,7 +80,7 @@ The specification's phase rows take the mean of the rising and falling delays. T
 Rows of our own
 ---------------
 
-These rows will stand in ``signoff/phase_shifter.toml`` beside the locked specification, each added with the bench that measures it. The rising-edge and ss_hot Monte Carlo rows use the specification's own limits.
+These rows stand in ``signoff/phase_shifter.toml`` beside the locked specification. The rising-edge and ss_hot Monte Carlo rows use the specification's own limits.
 
 .. list-table::
    :header-rows: 1
@@ -109,9 +109,97 @@ These rows will stand in ``signoff/phase_shifter.toml`` beside the locked specif
      - ``phase.y_over_rail_v`` (highest y less VDDA), ``phase.y_under_rail_v`` (lowest y below VSS, as a positive number)
      - at most 0.3 V
      - the Miller kick through the bank must not forward-bias the gain NMOS drain in deep n-well or overstress the output inverter's gate oxide
-   * - bias and gain rows
-     - ``bias.x2_frac_stopped``, ``bias.x2_frac_running``, ``gain.av``, ``gain.x2_ohm``
-     - from a settled run of the sized design, with the reason
-     - catch an open Rf and a weak gain PMOS
+   * - ``bias_stopped``
+     - ``bias.x2_frac_stopped``
+     - 0.45 to 0.55 of VDDA
+     - catches a weak gain PMOS
+   * - ``bias_running``
+     - ``bias.x2_frac_running``
+     - 0.42 to 0.55 of VDDA
+     - catches an open Rf
+   * - ``gain_av``
+     - ``gain.av``
+     - at least 7.0
+     - catches a weak gain PMOS
+   * - ``x2_impedance``
+     - ``gain.x2_ohm``
+     - at most 3000 ohm
+     - catches an open Rf
 
-The y rows are relative to the rails, because one absolute limit cannot serve three supplies. Every point tried in the plan's runs drove y about 0.5 V below VSS at ff_cold, so those two rows are expected to stand open on the pending list until a circuit fix is found (design review, W4 and V1).
+The y rows are relative to the rails, because one absolute limit cannot serve three supplies. signoff fails a figure that meets a lone maximum only by being negative, so the phase bench prints 0 when y stays inside a rail.
+
+The bias and gain rows exist to catch faults, so their limits come from runs of the sized design rather than from the specification. Each limit leaves the nominal design a margin at every corner and sits where a fault of the plan's sign-off table moves the figure. Both were read on copies of the netlist that ``make size`` writes, with the bias and gain benches at the three corners:
+
+::
+
+    tclsh benches/study/bias_faults.tcl build/netlist/phase_shifter.spice
+
+(run folders in ``build/study/bias_faults/run``). The open resistor leaves out the first Rf segment, and the weak PMOS is the gain leaf's PMOS at 0.5 um, its drain and source areas cut to a quarter and their perimeters by 3 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - corner
+     - x2 stopped, 000 / 111
+     - x2 running, 000 / 111
+     - Av
+     - x2 impedance
+   * - nominal
+     - tt
+     - 0.4845 / 0.4845
+     - 0.4861 / 0.4595
+     - 7.98
+     - 1322 ohm
+   * - nominal
+     - ss_hot
+     - 0.5184 / 0.5184
+     - 0.4967 / 0.4931
+     - 8.24
+     - 1491 ohm
+   * - nominal
+     - ff_cold
+     - 0.4635 / 0.4635
+     - 0.4827 / 0.4542
+     - 7.36
+     - 1224 ohm
+   * - Rf open
+     - tt
+     - 0.4999 / 0.5000
+     - 0.8333 / 0.7561, edges missing
+     - 11.04
+     - 2.7e8 ohm
+   * - Rf open
+     - ss_hot
+     - 0.8983 / 0.9050
+     - 0.8494 / 0.9568, edges missing, x2 unsettled
+     - 0.001
+     - 2.0e8 ohm
+   * - Rf open
+     - ff_cold
+     - 0.5000 / 0.5000
+     - 0.8424 / 0.7748, edges missing
+     - 7.13
+     - 3.3e8 ohm
+   * - gain PMOS at a quarter
+     - tt
+     - 0.4409 / 0.4409
+     - 0.3860 / 0.2842
+     - 6.69
+     - 1544 ohm
+   * - gain PMOS at a quarter
+     - ss_hot
+     - 0.4667 / 0.4667
+     - 0.3768 / 0.3262
+     - 5.66
+     - 2069 ohm
+   * - gain PMOS at a quarter
+     - ff_cold
+     - 0.4193 / 0.4193
+     - 0.4020 / 0.2893
+     - 7.89
+     - 1151 ohm
+
+With Rf open, x2 has no DC path, so at the operating point it sits wherever the solver's conductances put it, and the stopped bias cannot see the fault at tt and ff_cold. With the clock running, x2 charges away from the trip point until the block stops toggling, which the running bias and the x2 impedance both catch by far. The weak PMOS pulls the trip point down: the stopped bias falls below 0.45 at tt and ff_cold, the running bias below 0.42 at every corner, and Av below 7.0 at tt and ss_hot, while at ff_cold Av rises, as design review R7 expected.
+
+The margins of the nominal design are thinnest at ff_cold: 0.014 of VDDA on the stopped bias (27 mV), 0.034 on the running bias, and 0.36 on Av. Bias and Av are DC and low-frequency figures of the gain stage and Rf, which extraction should hardly move, but mismatch is not run on these rows. The x2 impedance limit is twice the largest nominal figure.

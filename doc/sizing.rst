@@ -149,13 +149,16 @@ Confirmation by simulation
 
 The predictor cannot see everything that decides this design at ss_hot, so
 the last step runs three candidates of the ranked list (three different
-cores) through ``benches/phase.sp`` (``doc/phase_bench.rst``). They are the
+cores) through the benches (``doc/phase_bench.rst``). They are the
 best ranked candidate of each limiting stage of the rising edge at tt, then
 the next best, because the predictor reads sizing-limited designs far too
 high (see Choice). Each
-runs at tt, ss_hot and ff_cold, and at ss_hot with both supplies 50 mV up and
-down, with the wiring allowance added to a copy of its netlist and its own
-settling count. That is five runs of eight codes for each candidate, each in
+runs ``benches/phase.sp`` at tt, ss_hot and ff_cold and ``benches/supply.sp``
+(both supplies 50 mV up and then down) at ss_hot, with the wiring allowance
+added to a copy of its netlist and its own settling count. The supply deck is
+the one that ``signoff`` judges the supply row with, so the sensitivity is
+computed in one place. That is five sets of eight codes for each candidate, in
+four runs, each in
 its own folder, with one ngspice thread each and at most 8 at once, or as
 many as the machine has cores if fewer. A folder is named by the design and
 the allowance, ``build/run/size-confirm-DESIGN-RUN`` with DESIGN, for
@@ -295,8 +298,8 @@ y over / under rail (V)     0.12 / 0.19      0.04 / 0.03      0.14 / 0.22      0
 x2 drift (mV)               0.03             0.94             0.00             0.03             0.77             0.00
 ==========================  ===============  ===============  ===============  ===============  ===============  ===============
 
-At ss_hot with both supplies 50 mV up and down (runs
-``build/run/size-confirm-DESIGN-ss_hot_high`` and ``-ss_hot_low``), the largest
+At ss_hot with both supplies 50 mV up and down (run
+``build/run/size-confirm-DESIGN-ss_hot_supply``), the largest
 delay change is 0.455 ps/mV for the choice, at code 111 on the rising edge,
 against 0.453 ps/mV predicted. The earlier choice gives 0.437 ps/mV at code
 111, rising edge, against 0.469 ps/mV predicted.
@@ -346,7 +349,7 @@ The rows of the choice rest on these runs as follows.
      - the phase bench
      - met: 0.14 and 0.22 V at most (ff_cold)
    * - supply sensitivity at ss_hot
-     - the phase bench, supplies 50 mV up and down
+     - the supply bench, supplies 50 mV up and down
      - met: 0.455 ps/mV
    * - supply sensitivity at tt and ff_cold
      - prediction alone
@@ -573,9 +576,20 @@ seeds in the same deck,
 
 (run folders in ``build/study/mcchoice_junctions``). It gives 0.62 deg (mean
 edge) and 0.75 deg (rising edge) for the code-111 shift, against a prediction
-of 0.44 and 0.67 deg, so the prediction is 29% and 11% low. Both readings are
-well inside the 1.5 deg of the sigma rows, which still rest on prediction
-because no Monte Carlo bench is in ``signoff run`` yet.
+of 0.44 and 0.67 deg, so the prediction is 29% and 11% low.
+
+``make mc`` now runs ``benches/mc.sp`` on the choice with 200 seeds at tt and
+ss_hot, without the wiring allowance (``doc/phase_shifter.rst``). It gives
+0.588 and 0.850 deg at tt and 0.878 and 1.183 deg at ss_hot (mean and rising
+edge), against a prediction of 0.44 and 0.67 deg at tt and 0.54 and 0.61 deg
+at ss_hot, so the prediction is 25% and 21% low at tt and 38% and 48% low at
+ss_hot. The prediction carries the 10 fF allowance and the bench does not,
+so the two are not read on quite the same circuit. At tt the twelve seeds
+with the allowance (0.62 and 0.75 deg) sit close to the 200 without it, and
+ss_hot has not been run with the allowance. The sizer's sigma
+rows still rest on prediction, because its
+confirmation runs no mismatch. ``signoff run`` judges the four sigma rows on
+40 seeds of the same bench.
 
 Tests
 -----
@@ -636,19 +650,20 @@ just past 25% in both directions. With ``tests/cases/fake_ngspice_phase`` in
 place of ngspice for the phase bench, one run that fails stops the sizer with
 exit code 1, one line naming the run's folder and nothing written. Recorded
 bench figures (``tests/cases/phase_recorded.out``) reach the JSON and the
-report, with the runs at ss_hot 50 mV up and down given delays that differ by
-a known amount, so that the sensitivity reads 0.45 ps/mV at code 101 on the
-falling edge as a hand calculation gives, and every row in the JSON carries
+report, with the recorded supply figures (``tests/cases/supply_recorded.out``,
+cut from a run of the choice at ss_hot) edited so that the sensitivity reads
+0.45 ps/mV at code 101 on the falling edge, and every row in the JSON carries
 what it rests on. A tagged run of another candidate leaves the run folders of
 the first as they were.
 
 ``size-y-1`` compares the predicted y excursion of the earlier choice at tt
 and ff_cold with the bench's figures with its junctions and fails, as above.
-``size-confirm-7`` runs the bench on the earlier choice at ss_hot with both
-supplies 50 mV up and down and compares codes 000 and 111, both edges, with
+``size-confirm-7`` runs the supply bench on the earlier choice at ss_hot and
+compares codes 000 and 111, both edges, with
 the predicted sensitivity. Before the junctions, code 111 was within 5% and
 code 000 24% and 26.5% low. With them, code 000 is 17% to 20% low and code
-111 falling 17% low, but code 111 rising reads 0.229 against 0.437 ps/mV
-(ratio 0.524), so the test fails and stands as
+111 falling 17% low, but code 111 rising reads 0.229 against 0.436 ps/mV
+(ratio 0.524; 0.437 ps/mV from two phase runs at the phase deck's 5 ps
+step), so the test fails and stands as
 ``misses:test:size-confirm-7``. Why the rising edge of code 111 reads low
 has not been studied yet.

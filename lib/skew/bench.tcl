@@ -16,25 +16,53 @@ namespace eval skew::bench {
         delay_rise_%d_ps delay_fall_%d_ps phase_%d_deg phase_rise_%d_deg phase_fft_%d_deg
         idd_%d_ma duty_%d_pct x2_frac_%d y_max_%d_v y_min_%d_v
     }
+
+    # figures of the other decks, and those printed once for each code run
+    variable bench_figures {
+        mc {shift111_deg shift111_rise_deg x2_drift_max_mv delay_rise_0_ps delay_fall_0_ps delay_rise_7_ps delay_fall_7_ps}
+        supply {sensitivity_ps_per_mv worst_code worst_rising x2_drift_max_mv}
+        bias {x2_frac_stopped x2_frac_running idd_stopped_ma x2_drift_max_mv}
+        gain {av x2_ohm}
+    }
+    variable supply_code_figures {change_rise_%d_ps_per_mv change_fall_%d_ps_per_mv}
+    variable repeated {bias {x2_frac_stopped x2_frac_running idd_stopped_ma}}
 }
 
-# The deck's body as signoff takes it: no title, no .end, and none of its own
-# includes, because the models, the cells and the bench parameters come from
-# the run.
-proc skew::bench::body {text what} {
+# The deck's body as signoff takes it: no title and no .end. Its includes
+# from its own folder are read in, and the others are dropped, because the
+# models, the cells and the bench parameters come from the run.
+proc skew::bench::body {text what {folder ""}} {
     set lines [split $text \n]
     if {[string index [string trim [lindex $lines 0]] 0] ne "*"} {
         skew::run_error "$what has no title line"
     }
+    return [join [included [lrange $lines 1 end] $what $folder] \n]
+}
+
+proc skew::bench::included {lines what folder {depth 0}} {
     set body {}
-    foreach line [lrange $lines 1 end] {
-        set word [string tolower [lindex [regexp -inline {\S+} $line] 0]]
-        if {$word in {.include .inc .lib .end}} {
+    foreach line $lines {
+        set words [regexp -inline -all {\S+} $line]
+        set word [string tolower [lindex $words 0]]
+        if {$word eq ".end"} {
             continue
         }
-        lappend body $line
+        if {$word ni {.include .inc .lib}} {
+            lappend body $line
+            continue
+        }
+        set name [string trim [lindex $words 1] {"'}]
+        if {$word eq ".lib" || $folder eq "" || [file dirname $name] ne "."} {
+            continue
+        }
+        if {$depth > 4} {
+            skew::run_error "$what includes $name too deeply"
+        }
+        set path [file join $folder $name]
+        set text [skew::read_text $path "$name, included by $what"]
+        lappend body {*}[included [split $text \n] $what $folder [expr {$depth + 1}]]
     }
-    return [join $body \n]
+    return $body
 }
 
 # Files of one run of a deck: the models at the corner, the cells, the bench
@@ -43,7 +71,7 @@ proc skew::bench::files {deck library corner vdd cells parameters} {
     set text [skew::read_text $deck "the bench [file tail $deck]"]
     set title [lindex [split $text \n] 0]
     set run [join [list $title ".include corner.lib" ".temp [dict get $corner temp]" ".include cells.spice" \
-        ".include bench.spice" [body $text "the bench [file tail $deck]"] ".param vdd=$vdd" ".end"] \n]
+        ".include bench.spice" [body $text "the bench [file tail $deck]" [file dirname $deck]] ".param vdd=$vdd" ".end"] \n]
     return [list deck.sp $run corner.lib [skew::kit::section $library $corner] cells.spice $cells \
         bench.spice $parameters .spiceinit [skew::kit::spinit $library]]
 }
@@ -85,6 +113,32 @@ proc skew::bench::phase_job {name library corner vdd cells parameters} {
     return [list $name [files $phase_deck $library $corner $vdd $cells $parameters] [phase_wanted] 1]
 }
 
+# One job of any deck in benches/, by the bench's name
+proc skew::bench::job {bench name library corner vdd cells parameters} {
+    variable phase_deck
+    variable bench_figures
+    variable supply_code_figures
+    variable repeated
+    variable codes
+    if {$bench eq "phase"} {
+        return [phase_job $name $library $corner $vdd $cells $parameters]
+    }
+    if {![dict exists $bench_figures $bench]} {
+        skew::usage_error "no bench \"$bench\" (phase, [join [dict keys $bench_figures] {, }])"
+    }
+    set wanted [dict get $bench_figures $bench]
+    if {$bench eq "supply"} {
+        for {set code 0} {$code < $codes} {incr code} {
+            foreach pattern $supply_code_figures {
+                lappend wanted [format $pattern $code]
+            }
+        }
+    }
+    set deck [file join [file dirname $phase_deck] $bench.sp]
+    set many [expr {[dict exists $repeated $bench] ? [dict get $repeated $bench] : {}}]
+    return [list $name [files $deck $library $corner $vdd $cells $parameters] $wanted 1 $many]
+}
+
 proc skew::bench::phase_wanted {} {
     variable phase_figures
     variable code_figures
@@ -111,4 +165,48 @@ proc skew::bench::phase_result {result} {
     }
     return [dict create figures $figures failed [dict get $result failed] folder [dict get $result folder] \
         rise $rise fall $fall]
+}
+
+# The figures of a supply run as {figures failed folder sensitivity}, the
+# sensitivity as {value code edge codes} with each code's |change| per mV
+# as {code {rise fall}}
+proc skew::bench::supply_result {result} {
+    variable codes
+    variable supply_code_figures
+    set figures [dict get $result figures]
+    set folder [dict get $result folder]
+    set names {sensitivity_ps_per_mv worst_code worst_rising}
+    for {set code 0} {$code < $codes} {incr code} {
+        foreach pattern $supply_code_figures {
+            lappend names [format $pattern $code]
+        }
+    }
+    foreach name $names {
+        if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
+            skew::run_error "the supply run gives no $name (see $folder)"
+        }
+    }
+
+    set value [dict get $figures sensitivity_ps_per_mv]
+    if {$value < 0} {
+        skew::run_error "the supply run gives a negative sensitivity_ps_per_mv, $value (see $folder)"
+    }
+    set worst [dict get $figures worst_code]
+    if {$worst != round($worst) || $worst < 0 || $worst >= $codes} {
+        skew::run_error "the supply run gives worst_code $worst, not a code from 0 to [expr {$codes - 1}] (see $folder)"
+    }
+    set rising [dict get $figures worst_rising]
+    if {$rising != 0 && $rising != 1} {
+        skew::run_error "the supply run gives worst_rising $rising, not 0 or 1 (see $folder)"
+    }
+
+    set changes {}
+    for {set code 0} {$code < $codes} {incr code} {
+        dict set changes $code [lmap pattern $supply_code_figures {
+            expr {abs([dict get $figures [format $pattern $code]])}
+        }]
+    }
+    set sensitivity [dict create value $value code [expr {int(round($worst))}] \
+        edge [expr {$rising == 1 ? "rise" : "fall"}] codes $changes]
+    return [dict create figures $figures failed [dict get $result failed] folder $folder sensitivity $sensitivity]
 }

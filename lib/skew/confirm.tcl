@@ -4,15 +4,14 @@ namespace eval skew::size {
     # candidates simulated, and ngspice runs at once
     variable confirm_count 3
     variable jobs_max 8
-    variable supply_step 0.05
 
     # the study's bound on the prediction at tt
     variable prediction_bound 25.0
 }
 
-# The phase bench at the three corners, and at ss_hot with both supplies
-# moved by the step, for each of the best candidates. The choice is the best
-# of them by the simulated rows.
+# The phase bench at the three corners and the supply bench at ss_hot, for
+# each of the best candidates. The choice is the best of them by the
+# simulated rows.
 proc skew::size::confirm {library corners request search command} {
     variable confirm_count
     variable jobs_max
@@ -27,8 +26,8 @@ proc skew::size::confirm {library corners request search command} {
         set cells [skew::bench::with_allowance [netlist $request $candidate $command] [dict get $request wiring] $bits]
         set parameters [skew::bench::parameters [dict get $request freq] [dict get $figures settling] $command]
         foreach point $points {
-            lassign $point name corner vdd
-            lappend jobs [skew::bench::phase_job $prefix-$name $library [dict get $corners $corner] $vdd \
+            lassign $point name bench corner vdd
+            lappend jobs [skew::bench::job $bench $prefix-$name $library [dict get $corners $corner] $vdd \
                 $cells $parameters]
         }
     }
@@ -39,7 +38,8 @@ proc skew::size::confirm {library corners request search command} {
     foreach figures $candidates {
         set runs [dict create]
         foreach point $points {
-            dict set runs [lindex $point 0] [skew::bench::phase_result [lindex $results $index]]
+            lassign $point name bench
+            dict set runs $name [skew::bench::${bench}_result [lindex $results $index]]
             incr index
         }
         lappend confirmed [simulated $request $figures $runs]
@@ -83,16 +83,13 @@ proc skew::size::run_name {candidate wiring} {
         $input $sizing $gain $output $cde $rf_segments [join $bits -] $gates $neutral [expr {$wiring * 1e15}]]
 }
 
-# {run corner vdd} of each bench run
+# {run bench corner vdd} of each bench run
 proc skew::size::points {corners} {
-    variable supply_step
     set points {}
     foreach corner {tt ss_hot ff_cold} {
-        lappend points [list $corner $corner [dict get $corners $corner vdd]]
+        lappend points [list $corner phase $corner [dict get $corners $corner vdd]]
     }
-    set vdd [dict get $corners ss_hot vdd]
-    lappend points [list ss_hot_high ss_hot [expr {$vdd + $supply_step}]]
-    lappend points [list ss_hot_low ss_hot [expr {$vdd - $supply_step}]]
+    lappend points [list ss_hot_supply supply ss_hot [dict get $corners ss_hot vdd]]
     return $points
 }
 
@@ -106,10 +103,9 @@ proc skew::size::cores {} {
 # A candidate's predicted figures with the simulated ones beside them, and
 # its rows judged on the bench's figure wherever the bench gives one and on
 # the predicted one everywhere else (settling, the sigma rows, y reach and
-# the supply sensitivity at the corners run at one supply only).
+# the supply sensitivity at tt and ff_cold).
 proc skew::size::simulated {request figures runs} {
     variable limits
-    variable supply_step
     set freq [dict get $request freq]
     set sim [dict create]
     dict for {name run} $runs {
@@ -138,11 +134,9 @@ proc skew::size::simulated {request figures runs} {
         lappend rows {*}[rail_rows $corner $entry simulated]
     }
 
-    set high [dict get $runs ss_hot_high]
-    set low [dict get $runs ss_hot_low]
-    set sensitivity [skew::predict::largest_change $high $low [expr {2 * $supply_step}]]
-    dict set sensitivity codes [skew::predict::changes $high $low [expr {2 * $supply_step}]]
-    dict set sensitivity folders [list [dict get $high folder] [dict get $low folder]]
+    set supply [dict get $runs ss_hot_supply]
+    set sensitivity [dict get $supply sensitivity]
+    dict set sensitivity folders [list [dict get $supply folder]]
     dict set sim sensitivity $sensitivity
     lappend rows [list supply_sensitivity ss_hot [dict get $sensitivity value] [dict get $limits supply_sensitivity] max simulated]
     dict for {name run} $runs {
@@ -177,7 +171,8 @@ proc skew::size::confirm_report {request search} {
     set bits [dict get $request bits]
     set chosen [dict get $search chosen]
     set lines {}
-    lappend lines "simulated: benches/phase.sp with the wiring allowance on a copy of each netlist"
+    lappend lines "simulated: benches/phase.sp at tt, ss_hot and ff_cold and benches/supply.sp at ss_hot,\
+        with the wiring allowance on a copy of each netlist"
     lappend lines [format "%-4s %-70s %8s  %s" "" candidate margin missed]
     foreach figures [dict get $search confirmed] {
         set candidate [dict get $figures candidate]

@@ -760,7 +760,7 @@ proc skew::size::report {request contexts search} {
         set alone [lsort -unique [lmap row [dict get $chosen rows] {
             expr {[lindex $row 5] eq "predicted" ? "[lindex $row 0] [lindex $row 1]" : [continue]}
         }]]
-        lappend lines "resting on prediction alone, because the phase bench does not give them: [join $alone {, }]"
+        lappend lines "resting on prediction alone, because the benches do not give them: [join $alone {, }]"
     } else {
         lappend lines "not simulated (-predict-only): every row rests on prediction alone, and fft_agreement,\
             which the predictor has no model for, is not judged"

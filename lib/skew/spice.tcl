@@ -12,11 +12,12 @@ proc skew::spice::run {name files wanted} {
     return [dict get $result figures]
 }
 
-# Runs the jobs {name files wanted ?measures?}, at most limit at a time, and
-# returns a dict per job: folder, log, figures, and the measures that failed.
-# A job given measures 1 may fail a measure, which a deck does when the
-# circuit misses an edge; any other error fails the step after every job
-# has ended, naming the first job's folder.
+# Runs the jobs {name files wanted ?measures? ?repeated?}, at most limit at a
+# time, and returns a dict per job: folder, log, figures, and the measures that
+# failed. A job given measures 1 may fail a measure, which a deck does when
+# the circuit misses an edge; any other error fails the step after every job
+# has ended, naming the first job's folder. The figures named in repeated are
+# printed once a case, as signoff judges each value, and come back as lists.
 proc skew::spice::run_jobs {jobs limit} {
     variable running
     variable finished
@@ -54,7 +55,7 @@ proc skew::spice::run_jobs {jobs limit} {
     set results {}
     set first ""
     foreach job $jobs folder $folders {
-        lassign $job name files wanted measures
+        lassign $job name files wanted measures repeated
         set log [file join $folder ngspice.log]
         if {[catch {
             set status [dict get $finished $folder]
@@ -63,7 +64,7 @@ proc skew::spice::run_jobs {jobs limit} {
             }
             set text [skew::read_text $log "the ngspice log"]
             set failed [expr {$measures eq "1" ? [failed_measures $text] : {}}]
-            set figures [figures $text $log $failed]
+            set figures [figures $text $log $failed $repeated]
             foreach figure $wanted {
                 if {![dict exists $figures $figure]} {
                     skew::run_error "ngspice printed no $figure (see $log)"
@@ -129,7 +130,7 @@ proc skew::spice::failed_measures {text} {
 
 # Every line between the markers must read name = number, and an error line
 # anywhere fails the run, but for the reports of the failed measures named.
-proc skew::spice::figures {text log {failed {}}} {
+proc skew::spice::figures {text log {failed {}} {repeated {}}} {
     variable begin
     variable end
     set figures {}
@@ -158,6 +159,10 @@ proc skew::spice::figures {text log {failed {}}} {
             }
             if {[string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
                 skew::run_error "$name is $value on line $number (see $log)"
+            }
+            if {$name in $repeated} {
+                dict lappend figures $name $value
+                continue
             }
             if {[dict exists $figures $name]} {
                 skew::run_error "$name printed twice, line $number (see $log)"

@@ -7,10 +7,17 @@
 * At outlier_code alone y swings outlier_swing further, x2 ramps by
 * outlier_slope, and a quarter of the rising edge comes outlier_lag late, so
 * the FFT read of that code moves from its crossing read.
+* Each line's delay moves with the supply by its slope (rK_slope, fK_slope,
+* in s per V of vdd away from 1.8 V). With rise_first=1 the output is the
+* larger of the two lines instead, so it rises with the first and falls with
+* the second when rK < fK (no outlier then). x2 steps by x2_code_step a code.
 .param r0=250p r1=268p r2=290p r3=310p r4=330p r5=350p r6=372p r7=390p
 .param f0=150p f1=175p f2=200p f3=225p f4=250p f5=275p f6=300p f7=325p
 .param x2_slope=0 y_offset=0.85 y_swing=1.1 idd_step=0.1m idd_order=1 late_code=-1 missing_code=-1
 .param outlier_code=-1 outlier_swing=0.2 outlier_slope=0.375meg outlier_lag=100p
+.param r0_slope=0 r1_slope=0 r2_slope=0 r3_slope=0 r4_slope=0 r5_slope=0 r6_slope=0 r7_slope=0
+.param f0_slope=0 f1_slope=0 f2_slope=0 f3_slope=0 f4_slope=0 f5_slope=0 f6_slope=0 f7_slope=0
+.param rise_first=0 x2_code_step=0
 
 .subckt standin_line in out VSS params: delay=100p
 tline in VSS out VSS z0=50 td={delay}
@@ -18,22 +25,22 @@ rend out VSS 50
 .ends standin_line
 
 .subckt phase_shifter clk_in clk_out code0 code1 code2 VDDA VDD VSS
-xr0 clk_in r0 VSS standin_line delay={r0}
-xr1 clk_in r1 VSS standin_line delay={r1}
-xr2 clk_in r2 VSS standin_line delay={r2}
-xr3 clk_in r3 VSS standin_line delay={r3}
-xr4 clk_in r4 VSS standin_line delay={r4}
-xr5 clk_in r5 VSS standin_line delay={r5}
-xr6 clk_in r6 VSS standin_line delay={r6}
-xr7 clk_in r7 VSS standin_line delay={r7}
-xf0 clk_in f0 VSS standin_line delay={f0}
-xf1 clk_in f1 VSS standin_line delay={f1}
-xf2 clk_in f2 VSS standin_line delay={f2}
-xf3 clk_in f3 VSS standin_line delay={f3}
-xf4 clk_in f4 VSS standin_line delay={f4}
-xf5 clk_in f5 VSS standin_line delay={f5}
-xf6 clk_in f6 VSS standin_line delay={f6}
-xf7 clk_in f7 VSS standin_line delay={f7}
+xr0 clk_in r0 VSS standin_line delay={r0 + r0_slope*(vdd - 1.8)}
+xr1 clk_in r1 VSS standin_line delay={r1 + r1_slope*(vdd - 1.8)}
+xr2 clk_in r2 VSS standin_line delay={r2 + r2_slope*(vdd - 1.8)}
+xr3 clk_in r3 VSS standin_line delay={r3 + r3_slope*(vdd - 1.8)}
+xr4 clk_in r4 VSS standin_line delay={r4 + r4_slope*(vdd - 1.8)}
+xr5 clk_in r5 VSS standin_line delay={r5 + r5_slope*(vdd - 1.8)}
+xr6 clk_in r6 VSS standin_line delay={r6 + r6_slope*(vdd - 1.8)}
+xr7 clk_in r7 VSS standin_line delay={r7 + r7_slope*(vdd - 1.8)}
+xf0 clk_in f0 VSS standin_line delay={f0 + f0_slope*(vdd - 1.8)}
+xf1 clk_in f1 VSS standin_line delay={f1 + f1_slope*(vdd - 1.8)}
+xf2 clk_in f2 VSS standin_line delay={f2 + f2_slope*(vdd - 1.8)}
+xf3 clk_in f3 VSS standin_line delay={f3 + f3_slope*(vdd - 1.8)}
+xf4 clk_in f4 VSS standin_line delay={f4 + f4_slope*(vdd - 1.8)}
+xf5 clk_in f5 VSS standin_line delay={f5 + f5_slope*(vdd - 1.8)}
+xf6 clk_in f6 VSS standin_line delay={f6 + f6_slope*(vdd - 1.8)}
+xf7 clk_in f7 VSS standin_line delay={f7 + f7_slope*(vdd - 1.8)}
 bcode code VSS v = (v(code0) > 0.5*v(VDDA)) + 2*(v(code1) > 0.5*v(VDDA)) + 4*(v(code2) > 0.5*v(VDDA))
 rcode code VSS 1meg
 boutlier outlier VSS v = abs(v(code) - {outlier_code}) < 0.5
@@ -51,9 +58,9 @@ xlag lag_in lag VSS standin_line delay={outlier_lag}
 
 vslow slow VSS pulse(0 {vdd} 100p 30p 30p 570p 1.2n)
 bout clk_out VSS v = abs(v(code) - {late_code}) < 0.5 ? v(slow) : abs(v(code) - {missing_code}) < 0.5 ? 0 :
-+ min(v(outlier) > 0.5 ? 0.75*v(rising) + 0.25*v(lag) : v(rising), v(falling))
++ {rise_first} > 0.5 ? max(v(rising), v(falling)) : min(v(outlier) > 0.5 ? 0.75*v(rising) + 0.25*v(lag) : v(rising), v(falling))
 
-bx2 x2 VSS v = {0.47*vdd} + ({x2_slope} + {outlier_slope}*v(outlier))*time
+bx2 x2 VSS v = {0.47*vdd} + {x2_code_step}*v(code) + ({x2_slope} + {outlier_slope}*v(outlier))*time
 by y VSS v = {y_offset} + ({y_swing} + {outlier_swing}*v(outlier))*sin(2*pi*1.25g*time)
 rvdd VDD VSS 3.6k
 rvdda VDDA VSS 1.8k
