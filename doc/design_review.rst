@@ -6,9 +6,10 @@ sizer, with the status of each in this repository. Findings R1 to R10 come from
 the first review of the plan, whose fixes are already in the plan, and S1 to S4
 come from a second reading of the plan and specification. W1 to W4 come from the
 plan's schematic runs with a 10 fF wiring allowance on every node, and V1 to V5
-from the review of the plan as changed after those runs. Only the six leaf
-cells exist so far, so most covering tests are named with the stage of the
-order of work that will carry them.
+from the review of the plan as changed after those runs. The leaf cells and
+the block's benches on the sized schematic exist so far, and the tiled block
+does not, so a row covered on the schematic still waits for extraction, and
+the tests still to come are named with the stage that will carry them.
 
 .. list-table::
    :header-rows: 1
@@ -98,6 +99,10 @@ order of work that will carry them.
          3.1 mV each give a failed measure, and 2.9 mV passes. A steady
          delay just past one period is read as the delay less a period,
          which stands as ``misses:test:phase-fail-4``
+       * every clocked deck shares that window and pairing
+         (``benches/clocked.inc``), and ``tests/benches.test`` gives the
+         same failures in the mc, supply and bias decks. In ``signoff run`` at d3af936 on the
+         schematic no run of any bench failed a measure (``doc/phase_shifter.rst``)
      - partly covered
    * - R6
      - An open Rf is not caught by the rows first named
@@ -108,9 +113,16 @@ order of work that will carry them.
      - Catch it with the running x2 mean (0.19 to 0.21 of VDDA against 0.46)
        and the x2 impedance at 1 kHz (about 4 kOhm, over 100 MOhm open). A
        missing edge is a failed measure.
-     - feedback_resistor_open fault entries (planned, stage 4: block through
-       ``signoff run``)
-     - planned
+     - * ``bias_running`` (0.42 to 0.55 of VDDA) and ``x2_impedance`` (at
+         most 3000 ohm) in ``signoff run`` at d3af936, met by the schematic. On a copy of the
+         netlist with Rf open the running x2 mean reads 0.76 to 0.96 of
+         VDDA with output edges missing, and the impedance 2.0e8 to 3.3e8 ohm
+         at every corner (``benches/study/bias_faults.tcl``, run
+         ``build/study/bias_faults``; ``doc/phase_shifter.rst``). In this
+         design the running bias rises instead of collapsing, because x2
+         is AC-coupled and charges away from the trip point
+       * feedback_resistor_open fault entries (planned, with the tiled block)
+     - partly covered
    * - R7
      - A quarter-width gain PMOS raises the range, and Av catches it thinly
      - The range rises (tt 72 to 120 deg, ff_cold 45 to 100 deg). Av falls at
@@ -118,9 +130,14 @@ order of work that will carry them.
      - medium
      - Catch it with the stopped x2 bias (0.435, 0.461 and 0.412 under the
        fault, outside a 0.45 to 0.52 window at tt and ff_cold) and with Av.
-     - gain_pmos_quarter fault entries (planned, stage 4: block through
-       ``signoff run``)
-     - planned
+     - * ``bias_stopped`` (0.45 to 0.55 of VDDA) and ``gain_av`` (at least
+         7.0) in ``signoff run`` at d3af936, met by the schematic. With the gain PMOS at a quarter
+         width on a copy of the netlist, the stopped bias reads 0.441 and
+         0.419 at tt and ff_cold and Av 6.69 and 5.66 at tt and ss_hot, each
+         past its limit, while Av rises to 7.89 at ff_cold
+         (``benches/study/bias_faults.tcl``, run ``build/study/bias_faults``)
+       * gain_pmos_quarter fault entries (planned, with the tiled block)
+     - partly covered
    * - R8
      - The Miller kick drives y past the rails
      - At ff_cold, code 111, y swings from -0.69 V to 2.27 V on a 1.98 V
@@ -128,19 +145,23 @@ order of work that will carry them.
      - medium
      - Project rows hold y within 0.3 V of the rails at every corner, and the
        sizing must meet them.
-     - ``phase.y_over_rail_v`` and ``phase.y_under_rail_v``, each at most
-       0.3 V from its rail (named so after V4; planned, stage 3: ``skew
-       size`` and schematic benches)
-     - planned
+     - ``y_over_rail`` and ``y_under_rail`` on ``phase.y_over_rail_v`` and
+       ``phase.y_under_rail_v``, each at most 0.3 V, in ``signoff run`` at d3af936. On the
+       schematic y stays within 0.186 V over VDDA but goes 0.329 V under VSS
+       at ff_cold and 0.315 V at tt, so ``y_under_rail`` stands open
+     - open
    * - R9
      - The Monte Carlo budget was optimistic
      - 12 tt_mm seeds gave 1.16 deg at a 72 deg range, which scales to about
        1.4 deg at the range the ff target needs, against 1.5 deg.
      - medium
      - A wider gain stage, and a budget taken from a 40-seed run.
-     - mc row with 40 seeds and ``make mc`` with 200 (planned, stage 5:
-       ``skew verify`` and Monte Carlo)
-     - planned
+     - * ``mc_sigma`` with 40 seeds in ``signoff run`` at d3af936: 0.586 deg at tt on the
+         schematic
+       * ``make mc`` with 200 seeds of the same bench (``build/mc``):
+         0.588 deg at tt, 0.878 deg at ss_hot, and 0.850 and 1.183 deg on
+         the rising edge
+     - covered on the schematic
    * - R10
      - The resistor segment value was low
      - The model gives 10.9 kOhm at tt for a 0.35 x 10 um res_high_po
@@ -159,10 +180,11 @@ order of work that will carry them.
      - The rising edge of clk_out samples, as named in the port table of
        doc/phase_shifter.rst. The phase bench adds rising-edge range and step
        rows from its crossings.
-     - ``phase.range_rise_deg`` (min 45 deg), ``phase.step_min_rise_lsb``
-       (min 0.5) and ``phase.step_max_rise_lsb`` (max 1.5) (planned, stage 3:
-       ``skew size`` and schematic benches)
-     - not built yet
+     - ``range_rise``, ``step_min_rise`` and ``step_max_rise`` in ``signoff run`` at d3af936.
+       The schematic's rising edge has 0.616 to 1.415 LSB steps at ss_hot
+       but 44.58 deg of range at ff_cold, where the mean edge has 45.73 deg,
+       so ``range_rise`` stands open
+     - open
    * - S2
      - The supply bench runs only codes 000 and 111
      - The limit is the largest over codes. At ss_hot code 110 can be worst
@@ -170,8 +192,11 @@ order of work that will carry them.
      - high
      - The supply bench runs all eight codes and reports the largest absolute
        sensitivity.
-     - supply bench (planned, stage 3: ``skew size`` and schematic benches)
-     - not built yet
+     - ``benches/supply.sp`` in ``signoff run`` at d3af936: all eight codes and both edges,
+       0.441 ps/mV at most, at ss_hot. ``tests/benches.test`` checks its
+       pick at a middle code on the falling edge and between unequal codes
+       in both orders
+     - covered on the schematic
    * - S3
      - The mismatch budget was taken at tt only
      - 1.20 deg at tt on an 88 deg range (1.36% of the shift). At ss_hot the
@@ -180,9 +205,12 @@ order of work that will carry them.
      - The sizer constrains predicted sigma at ss_hot, scaling the gain stage,
        bank, Cde and sizing stage together. 40 ss_hot seeds are run on the
        schematic before layout.
-     - sizer constraint and an ss_hot sigma row of 40 samples, max 1.5 deg
-       (planned, stages 3 and 5: ``skew size`` and Monte Carlo)
-     - not built yet
+     - * ``mc_sigma_ss`` and ``mc_sigma_ss_rise``, 40 seeds at ss_hot, in
+         ``signoff run`` at d3af936: 0.867 and 1.135 deg on the schematic
+       * ``make mc``, 200 seeds at ss_hot: 0.878 and 1.183 deg
+       * the sizer's predicted ss_hot sigma, which reads 38% and 48% low
+         against those (``misses:size:sigma_prediction``)
+     - covered on the schematic
    * - S4
      - With clk_in stopped, supply ripple toggles clk_out
      - 50 mVpp at 20 MHz on VDDA gives 1.59 to 1.80 V peak-to-peak on clk_out
@@ -213,8 +241,9 @@ order of work that will carry them.
          (rise) at ss_hot. Without junctions, at commit d463357, the
          second cut gave 0.46 to 1.59 and 0.49 to 1.54 LSB in the same
          bench (``doc/sizing.rst``)
-       * the same rows after extraction (planned, stage 4: block through
-         ``signoff run``)
+       * the step rows in ``signoff run`` at d3af936, on the schematic without the allowance:
+         0.638 to 1.384 LSB (mean) and 0.616 to 1.415 LSB (rise) at ss_hot
+       * the same rows after extraction (planned, with the tiled block)
      - partly covered
    * - W2
      - The supply sensitivity fails once wiring is counted
@@ -230,7 +259,8 @@ order of work that will carry them.
          0.416 ps/mV
        * the sizer's constraint on the predicted ss_hot sensitivity
          (``doc/sizing.rst``)
-       * the supply bench in ``signoff run`` (planned, the block's benches)
+       * ``benches/supply.sp`` in ``signoff run`` at d3af936: 0.441 ps/mV at ss_hot on the
+         schematic
      - partly covered
    * - W3
      - The rising edge alone fails the Monte Carlo sigma
@@ -248,8 +278,10 @@ order of work that will carry them.
          ``build/study/mcchoice_junctions``): 0.62 deg (mean) and 0.75 deg
          (rise). The phase bench does not run mismatch, so the confirmation
          keeps the predicted sigma
-       * ``mc_sigma_rise``, ``mc_sigma_ss`` and ``mc_sigma_ss_rise`` rows
-         with 40 seeds (planned, the block's benches)
+       * ``mc_sigma_rise``, ``mc_sigma_ss`` and ``mc_sigma_ss_rise`` with
+         40 seeds in ``signoff run`` at d3af936: 0.821 deg at tt and 0.867 and 1.135 deg at
+         ss_hot on the schematic; 200 seeds of ``make mc`` give 0.850,
+         0.878 and 1.183 deg
      - partly covered
    * - W4
      - The Miller kick drives y below ground at ff_cold
@@ -266,8 +298,11 @@ order of work that will carry them.
          d463357, the second cut went 0.54 V below VSS at ff_cold
        * the sizer's y rows and its report of the nearest candidate
          (``doc/sizing.rst``)
-       * the same rows after extraction (planned, stage 4)
-     - partly covered
+       * ``y_under_rail`` in ``signoff run`` at d3af936: on the schematic without the
+         allowance y goes 0.329 V under VSS at ff_cold and 0.315 V at tt,
+         so the row stands open
+       * the same rows after extraction (planned, with the tiled block)
+     - open
    * - V1
      - The y constraint had no way out
      - Settled, the second cut drives y 0.49 V below VSS at tt and 0.56 V at
@@ -281,7 +316,8 @@ order of work that will carry them.
          given with ``-counts``, misses rows and is still written, marked in
          the report and in ``build/size/miller-second.json``
        * ``-range 400`` is the only refusal (``size-run-3``)
-       * y rows of the phase bench (planned, stage 3)
+       * ``y_over_rail`` and ``y_under_rail`` in ``signoff run`` at d3af936, with
+         ``y_under_rail`` on the pending list while the schematic misses it
      - partly covered
    * - V2
      - The analytic supply sensitivity over-predicts the top codes
@@ -318,8 +354,10 @@ order of work that will carry them.
          periods before the window and the window; ``phase-fail-3`` in
          ``tests/phase.test``). The choice drifts 0.94 mV at ss_hot
          with the leaf junctions (``build/run/size-confirm-input6_sizing7_gain6_output2_cde56_rf2_bank2-4-8_gates1_neutral0_wiring10f-ss_hot``)
-       * CI wall time on a clean clone (planned, stage 4: block through
-         ``signoff run``)
+       * the whole ``signoff run`` at d3af936 on the schematic, 92 ngspice
+         runs and about 38 CPU-minutes: 4 min 49 s on 8 cores and
+         19 min 39 s held to 2 cores (``doc/phase_shifter.rst``, CI time);
+         the extracted block is not timed yet
      - partly covered
    * - V4
      - One absolute voltage limit cannot hold y at three supplies
@@ -328,8 +366,9 @@ order of work that will carry them.
      - low
      - Report the excursion relative to the rails (``y_over_rail_v``,
        ``y_under_rail_v``), each at most 0.3 V.
-     - y rows of the phase bench (planned, stage 3)
-     - planned
+     - ``y_over_rail`` and ``y_under_rail`` in ``signoff run`` at d3af936, each at most 0.3 V
+       from its own rail at every corner
+     - covered
    * - V5
      - Own rows with limits from a settled run would ease the specification
      - A limit taken from a settled schematic run either eases the
@@ -338,40 +377,39 @@ order of work that will carry them.
      - The rising-edge and ss_hot Monte Carlo rows use the specification's
        limits, and only the bias and gain rows take theirs from a run.
      - the rows as written in ``signoff/phase_shifter.toml`` and
-       ``doc/phase_shifter.rst`` (planned, stages 3 and 5, as each bench
-       lands)
-     - planned
+       ``doc/phase_shifter.rst``: the Monte Carlo and rising-edge rows at
+       the specification's limits, and the bias and gain limits with the
+       runs of the nominal design and its two faults beside them
+     - covered
 
 Second reading
 --------------
 
-S1 to S3 were judged by reading the plan and specification. Nothing was
-simulated for them because no block exists yet, and each is held for the plan
-as written.
+S1 to S3 were judged by reading the plan and specification. Each now has its
+rows in ``signoff run`` on the sized schematic, named in the table.
 
 S1
    The receiver samples on one edge of clk_out, but the phase rows take the
    mean of the rising and falling delays. In the ff_cold example the mean of
    52 deg passes, while the falling edge alone moves 96 ps, which is 43 deg at
    1.25 GHz. We name the rising edge as the sampling edge and hold it to the
-   same range and step limits. The reason of the pending row
-   ``phase_shifter:spec:phase_range*`` carries this case.
+   same range and step limits in the rows ``range_rise``,
+   ``step_min_rise`` and ``step_max_rise``.
 
 S2
    The specification limits the largest absolute sensitivity over all codes,
    and nothing in the plan makes an end code the worst. In the example, code
    110 reaches 0.51 ps/mV at ss_hot while code 111 gives 0.48 ps/mV, so a bench
    that runs only codes 000 and 111 would pass a design that fails.
-   The reason of ``phase_shifter:spec:supply_sensitivity*`` carries this case.
+   ``benches/supply.sp`` runs all eight codes and both edges.
 
 S3
    Sigma grows with the shift, so a budget set at tt is short at ss_hot.
    Note that signoff runs a row's mismatch samples at the typical corner unless
    the row names corners, so the locked mc_sigma row is judged at tt. We still
    hold the design to 1.5 deg at ss_hot with a project row (corners =
-   ["ss_hot"], samples = 40, statistic sigma, max 1.5 deg). The reasons of
-   ``todo:tool:size_miller`` and ``phase_shifter:spec:mc_sigma*`` carry this
-   case.
+   ["ss_hot"], samples = 40, statistic sigma, max 1.5 deg), the rows
+   ``mc_sigma_ss`` and ``mc_sigma_ss_rise``.
 
 S4
    This case was simulated on the schematic in the stopped-clock study
@@ -391,9 +429,9 @@ Wiring allowance
 ----------------
 
 W1 to W4 and V1 to V5 rest on the plan's own schematic runs (kit device
-models, ideal capacitors for the allowance, no extraction). Nothing was
-simulated for them in this repository yet. Every figure in their rows is
-quoted from those runs, and each is replaced by a figure of our own benches
-as the stage that covers it lands. W4 stays open, because no point tried so
-far holds y within 0.3 V of VSS at ff_cold without failing the first ss_hot
-step.
+models, ideal capacitors for the allowance, no extraction). The failing
+cases in their rows are quoted from those runs, and the covering figures come
+from our own benches, in the sizer's confirmation with the allowance and in
+``signoff run`` on the schematic without it. W4 stays open, because no point
+tried so far holds y within 0.3 V of VSS at ff_cold without failing the first
+ss_hot step, and the chosen schematic misses it at tt and ff_cold.

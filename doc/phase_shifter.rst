@@ -75,7 +75,7 @@ clk_out is a valid clock only while clk_in runs and after the bias at x2 has set
 Sampling edge
 -------------
 
-The specification's phase rows take the mean of the rising and falling delays. The two edges are set by the gain stage's pull-up and pull-down separately, so they can move by different amounts, and a sampler on one edge sees only that edge's range. The phase bench will therefore also report the range and the smallest and largest step of the rising edge of clk_out, held to the same limits as the mean. The Monte Carlo bench reports the code-111 shift of both edges, and the supply bench takes the largest absolute sensitivity over all eight codes and both edges, because the worst code need not be an end code where the top steps compress.
+The specification's phase rows take the mean of the rising and falling delays. The two edges are set by the gain stage's pull-up and pull-down separately, so they can move by different amounts, and a sampler on one edge sees only that edge's range. The phase bench therefore also reports the range and the smallest and largest step of the rising edge of clk_out, held to the same limits as the mean. The Monte Carlo bench reports the code-111 shift of both edges, and the supply bench takes the largest absolute sensitivity over all eight codes and both edges, because the worst code need not be an end code where the top steps compress.
 
 Rows of our own
 ---------------
@@ -203,3 +203,225 @@ The bias and gain rows exist to catch faults, so their limits come from runs of 
 With Rf open, x2 has no DC path, so at the operating point it sits wherever the solver's conductances put it, and the stopped bias cannot see the fault at tt and ff_cold. With the clock running, x2 charges away from the trip point until the block stops toggling, which the running bias and the x2 impedance both catch by far. The weak PMOS pulls the trip point down: the stopped bias falls below 0.45 at tt and ff_cold, the running bias below 0.42 at every corner, and Av below 7.0 at tt and ss_hot, while at ff_cold Av rises, as design review R7 expected.
 
 The margins of the nominal design are thinnest at ff_cold: 0.014 of VDDA on the stopped bias (27 mV), 0.034 on the running bias, and 0.36 on Av. Bias and Av are DC and low-frequency figures of the gain stage and Rf, which extraction should hardly move, but mismatch is not run on these rows. The x2 impedance limit is twice the largest nominal figure.
+
+Figures on the schematic
+------------------------
+
+``signoff run`` runs the phase, mc, supply, bias and gain benches on the netlist that ``make size`` writes, at tt, ss_hot and ff_cold, with 40 mismatch seeds at tt and at ss_hot for the sigma rows. The block has no layout yet, so every row fails on the extracted netlist and stands on the pending list, and its ``ROW/schematic`` item holds the schematic to the same limit. The table below is that run at d3af936 on 8 cores (``spec/table.md`` and ``spec/values.csv`` in ``build/signoff/phase_shifter``), for the choice of ``make size``: input 6, sizing 7, gain 6, output 2, Cde 56, Rf 2 segments, bank 2/4/8. Unlike the sizer's confirmation, it carries no wiring allowance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - unit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``phase_range``
+     - at least 45
+     - deg
+     - 75.03
+     - 109.0
+     - 45.73
+   * - ``step_min``
+     - at least 0.5
+     - LSB
+     - 0.749
+     - 0.638
+     - 0.842
+   * - ``step_max``
+     - at most 1.5
+     - LSB
+     - 1.149
+     - 1.384
+     - 1.136
+   * - ``fft_agreement``
+     - at most 1
+     - deg
+     - 1.229
+     - 2.834
+     - 0.720
+   * - ``mc_sigma``
+     - at most 1.5, 40 seeds
+     - deg
+     - 0.586
+     - 
+     - 
+   * - ``supply_current``
+     - at most 1.5
+     - mA
+     - 1.158
+     - 0.915
+     - 1.184
+   * - ``supply_sensitivity``
+     - at most 0.5
+     - ps/mV
+     - 0.277
+     - 0.441
+     - 0.147
+   * - ``duty_low``
+     - at least 45 (stretch)
+     - %
+     - 50.29
+     - 50.59
+     - 50.29
+   * - ``duty_high``
+     - at most 55 (stretch)
+     - %
+     - 51.37
+     - 51.37
+     - 51.27
+   * - ``range_rise``
+     - at least 45
+     - deg
+     - 75.09
+     - 107.7
+     - 44.58
+   * - ``step_min_rise``
+     - at least 0.5
+     - LSB
+     - 0.779
+     - 0.616
+     - 0.907
+   * - ``step_max_rise``
+     - at most 1.5
+     - LSB
+     - 1.140
+     - 1.415
+     - 1.057
+   * - ``mc_sigma_rise``
+     - at most 1.5, 40 seeds
+     - deg
+     - 0.821
+     - 
+     - 
+   * - ``mc_sigma_ss``
+     - at most 1.5, 40 seeds
+     - deg
+     - 
+     - 0.867
+     - 
+   * - ``mc_sigma_ss_rise``
+     - at most 1.5, 40 seeds
+     - deg
+     - 
+     - 1.135
+     - 
+   * - ``y_over_rail``
+     - at most 0.3
+     - V
+     - 0.175
+     - 0.100
+     - 0.186
+   * - ``y_under_rail``
+     - at most 0.3
+     - V
+     - 0.315
+     - 0.084
+     - 0.329
+   * - ``bias_stopped``
+     - 0.45 to 0.55
+     - of VDDA
+     - 0.485
+     - 0.518
+     - 0.464
+   * - ``bias_running``
+     - 0.42 to 0.55
+     - of VDDA
+     - 0.459
+     - 0.493
+     - 0.454
+   * - ``gain_av``
+     - at least 7.0
+     - 
+     - 7.980
+     - 8.242
+     - 7.359
+   * - ``x2_impedance``
+     - at most 3000
+     - ohm
+     - 1322.5
+     - 1491.5
+     - 1224.1
+
+The schematic misses three rows. The FFT agreement fails at tt and ss_hot, because one output inverter on y's slow ramp bends clk_out's edges at the top codes (design review O1 to O5). The rising-edge range at ff_cold is 44.58 deg, where the mean edge has 45.73 deg and the confirmation with the allowance gave 46.2 deg. y goes 0.329 V below VSS at ff_cold and 0.315 V at tt. Those three items stay on the pending list with their figures, and every other schematic item passes.
+
+Monte Carlo
+-----------
+
+``make mc`` runs ``benches/mc.sp`` on the same netlist with seeds 1 to 200 at tt and ss_hot, each seed with the kit's mismatch models (``tt_mm``, ``ss_mm``) and ``.option seed``, as ``signoff`` runs its samples:
+
+::
+
+    tclsh benches/mc.tcl -samples 200 -jobs 4 tt ss_hot
+
+It took 35 minutes on 4 cores (run folders in ``build/mc/run``, results in ``build/mc/mc.json``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - edge
+     - mean
+     - sigma, 200 seeds
+     - sigma, seeds 1 to 40
+     - sigma in ``signoff run``, 40 seeds
+     - least to greatest
+   * - tt
+     - mean
+     - 75.02 deg
+     - 0.588 deg
+     - 0.586 deg
+     - 0.586 deg
+     - 73.44 to 76.86 deg
+   * - tt
+     - rising
+     - 75.07 deg
+     - 0.850 deg
+     - 0.821 deg
+     - 0.821 deg
+     - 72.92 to 77.29 deg
+   * - ss_hot
+     - mean
+     - 109.03 deg
+     - 0.878 deg
+     - 0.867 deg
+     - 0.867 deg
+     - 106.56 to 111.82 deg
+   * - ss_hot
+     - rising
+     - 107.71 deg
+     - 1.183 deg
+     - 1.135 deg
+     - 1.135 deg
+     - 104.74 to 110.85 deg
+
+Our own runner and ``signoff`` agree exactly on the first 40 seeds, so they draw the same mismatch, and the 200-seed sigmas are 0.3% to 4.2% above the 40-seed ones. The means agree with the nominal code-111 phase of the phase bench (75.03 and 109.0 deg, mean edge). The rising edge spreads 1.35 to 1.45 times as much as the mean edge, and ss_hot 1.4 to 1.5 times as much as tt. The worst, 1.183 deg on the rising edge at ss_hot, leaves 0.32 deg below the 1.5 deg rows. The shifts of one seed at the two corners correlate at 0.97, so the two corners are not independent samples.
+
+CI time
+-------
+
+One whole ``signoff run`` makes 92 ngspice runs: the phase, supply, bias and gain benches at the three corners, and 80 runs of the mc bench (40 seeds at tt and 40 at ss_hot). Together they hold 238 transients of one code each: 24 in the phase bench, 48 in the supply bench, 6 in the bias bench and 160 in the mc bench. Each run takes one thread. At d3af936 on the 8-core machine, quiet but for the run itself:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cores
+     - wall time
+     - spec check
+     - DRC of the leaves
+     - CPU time
+   * - 8
+     - 4 min 49 s
+     - 288 s
+     - 24 s
+     - 37.6 min
+   * - 2 (``taskset -c 0,1 signoff run signoff/phase_shifter.toml``)
+     - 19 min 39 s
+     - 1178 s
+     - 100 s
+     - 39.1 min
+
+Both runs ended in ``SIGNOFF OPEN`` with the same figures. The settling count of the choice is 68 periods (54 ns), well inside the sizer's 75 ns budget, so nothing was shortened. Once the block is laid out, the benches run on the extracted netlist in place of the schematic. Those runs will be slower, and the 2-core run stays within 40 minutes only while they take less than about twice as long as the schematic's.
+
