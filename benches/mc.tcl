@@ -25,17 +25,11 @@ proc mc::statistics {values what} {
         skew::run_error "$what: a sigma needs two samples or more, not $count"
     }
 
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + $value}]
-    }
-    set mean [expr {$sum / $count}]
-    set squares 0.0
+    lassign [skew::characterise::spread $values] mean sigma
     set least_at 0
     set greatest_at 0
     set index 0
     foreach value $values {
-        set squares [expr {$squares + ($value - $mean) ** 2}]
         if {$value < [lindex $values $least_at]} {
             set least_at $index
         }
@@ -44,7 +38,7 @@ proc mc::statistics {values what} {
         }
         incr index
     }
-    return [dict create count $count mean $mean sigma [expr {sqrt($squares / ($count - 1))}] \
+    return [dict create count $count mean $mean sigma $sigma \
         least [expr {double([lindex $values $least_at])}] least_at $least_at \
         greatest [expr {double([lindex $values $greatest_at])}] greatest_at $greatest_at]
 }
@@ -167,19 +161,14 @@ proc mc::json {results command netlist bench} {
 proc mc::write_results {folder files} {
     set partials {}
     foreach {name text} $files {
-        set partial [file join $folder $name.partial[pid]]
-        lappend partials $partial [file join $folder $name]
-        if {[catch {
-            set channel [open $partial w]
-            puts -nonewline $channel $text
-            close $channel
-        } message]} {
-            catch {close $channel}
-            foreach {scratch path} $partials {
-                file delete -force $scratch
+        set path [file join $folder $name]
+        if {[catch {skew::write_atomic $path.new[pid] $text} message]} {
+            foreach {partial done} $partials {
+                file delete -force $partial
             }
-            skew::run_error "cannot write [file join $folder $name]: $message"
+            skew::run_error "cannot write $path: $message"
         }
+        lappend partials $path.new[pid] $path
     }
     foreach {partial path} $partials {
         file rename -force $partial $path
