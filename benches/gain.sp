@@ -1,6 +1,5 @@
 * phase_shifter gain bench: gain stage at its trip point and the impedance at x2, clock stopped
 .param vdd=1.8
-.csparam supply={vdd}
 
 vvdd vdd 0 {vdd}
 vvdda vdda 0 {vdd}
