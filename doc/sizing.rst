@@ -171,7 +171,9 @@ the command that ran it.
 Each candidate costs about 10 CPU-minutes. The whole ``.ci/run`` on a clean
 clone (commit 138038c, with ``make cells``, ``make char``, ``make size`` and
 its three candidates) took 7 min 42 s on this machine's 8 cores and 12 min
-21 s held to 2 cores with ``taskset``.
+21 s held to 2 cores with ``taskset``. With the block's benches in
+``signoff run`` it took 13 min 13 s on 8 cores (commit befe7ff) and 29 min
+56 s held to 2 cores (commit 97233af).
 
 After the bench, each row of a candidate is judged on the bench's figure
 where the bench gives one, and on the predicted figure everywhere else. The
