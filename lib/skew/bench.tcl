@@ -116,13 +116,21 @@ proc skew::bench::phase_job {name library corner vdd cells parameters} {
 # One job of any deck in benches/, by the bench's name
 proc skew::bench::job {bench name library corner vdd cells parameters} {
     variable phase_deck
-    variable bench_figures
-    variable supply_code_figures
     variable repeated
-    variable codes
     if {$bench eq "phase"} {
         return [phase_job $name $library $corner $vdd $cells $parameters]
     }
+    set wanted [wanted $bench]
+    set deck [file join [file dirname $phase_deck] $bench.sp]
+    set many [expr {[dict exists $repeated $bench] ? [dict get $repeated $bench] : {}}]
+    return [list $name [files $deck $library $corner $vdd $cells $parameters] $wanted 1 $many]
+}
+
+# The figures that a run of one of the other decks must print
+proc skew::bench::wanted {bench} {
+    variable bench_figures
+    variable supply_code_figures
+    variable codes
     if {![dict exists $bench_figures $bench]} {
         skew::usage_error "no bench \"$bench\" (phase, [join [dict keys $bench_figures] {, }])"
     }
@@ -134,9 +142,7 @@ proc skew::bench::job {bench name library corner vdd cells parameters} {
             }
         }
     }
-    set deck [file join [file dirname $phase_deck] $bench.sp]
-    set many [expr {[dict exists $repeated $bench] ? [dict get $repeated $bench] : {}}]
-    return [list $name [files $deck $library $corner $vdd $cells $parameters] $wanted 1 $many]
+    return $wanted
 }
 
 proc skew::bench::phase_wanted {} {
@@ -175,13 +181,7 @@ proc skew::bench::supply_result {result} {
     variable supply_code_figures
     set figures [dict get $result figures]
     set folder [dict get $result folder]
-    set names {sensitivity_ps_per_mv worst_code worst_rising}
-    for {set code 0} {$code < $codes} {incr code} {
-        foreach pattern $supply_code_figures {
-            lappend names [format $pattern $code]
-        }
-    }
-    foreach name $names {
+    foreach name [wanted supply] {
         if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
             skew::run_error "the supply run gives no $name (see $folder)"
         }
