@@ -390,7 +390,7 @@ its source, and its body has a source of its own. The reference copy has a
 drain 0.3 um long beside the gate (AD = 0.3 W um2, PD = 2 (W + 0.3) um), the
 second has 0.3 W um2 more area and the third 2 W um more perimeter. The
 geometry, the steps and the biases are set in the ``junction`` plan of
-``lib/skew/characterise.tcl``. We keep the reference away from AD = 0, where
+``lib/skew/junction.tcl``. We keep the reference away from AD = 0, where
 the model behaves differently, and from PD <= W, where PD - W leaves no
 sidewall to measure.
 
