@@ -49,13 +49,14 @@ $(LEAF_DIR)/.drawn: $(LEAF_SOURCES)
 
 char: $(CHAR_FILES)
 
-# A characterisation made without -mismatch has no pelgrom_id_um, and one made
-# before the drain junctions were read has no cj_f_per_um2. Size needs both, so
-# such a file is made again however new it is.
-CHAR_INCOMPLETE := $(foreach file,$(wildcard $(CHAR_FILES)),$(if $(and $(shell grep -s -l -F '"pelgrom_id_um"' $(file)),$(shell grep -s -l -F '"cj_f_per_um2"' $(file))),,$(file)))
-.PHONY: char_incomplete
-char_incomplete:
-$(CHAR_INCOMPLETE): char_incomplete
+# A characterisation that the reader refuses is made again however new it
+# is, so make asks the reader itself, as skew size will read the file.
+char_usable = $(shell SKEW_BUILD= bin/skew show -corner $(word 3,$(subst /, ,$(1))) \
+	-dev $(patsubst %_$(CHAR_LENGTH).json,%,$(notdir $(1))) -L $(CHAR_LENGTH) -mismatch >/dev/null 2>&1 && echo usable)
+CHAR_REFUSED := $(foreach file,$(wildcard $(CHAR_FILES)),$(if $(call char_usable,$(file)),,$(file)))
+.PHONY: char_refused
+char_refused:
+$(CHAR_REFUSED): char_refused
 
 build/char/%_$(CHAR_LENGTH).json: $(SKEW_SOURCES)
 	bin/skew characterise -corner $(patsubst %/,%,$(dir $*)) -dev $(notdir $*) -L $(CHAR_LENGTH) -mismatch

@@ -19,8 +19,10 @@ proc make_files {folder} {
 
 # A scratch copy of what the char rule reads, with the sources an hour old and
 # the make char files of tests/cases/size_char written now. Lacking maps a file
-# to what it lacks: mismatch takes out every member from mismatch_seeds on, and
-# junction takes out cj_f_per_um2.
+# to what it lacks or how it is spoilt: mismatch takes out every member from
+# mismatch_seeds on, junction takes out cj_f_per_um2, cjsw takes out
+# cjsw_f_per_um, pelgrom_vt takes out pelgrom_vt_v_um, kit names the kit
+# nokit, and kprime gives kprime_a_per_v2 as the string "NaN".
 proc char_project {lacking} {
     set copy [tcltest::makeDirectory make_char_[incr ::make_runs]]
     foreach name {Makefile bin lib templates} {
@@ -43,6 +45,18 @@ proc char_project {lacking} {
             }
             if {$kind eq "junction" && ![regsub {\s*"cj_f_per_um2"\s*:\s*\[[^]]*\],} $text "" text]} {
                 error "no cj_f_per_um2 in $name"
+            }
+            if {$kind eq "cjsw" && ![regsub {\s*"cjsw_f_per_um"\s*:\s*\[[^]]*\],} $text "" text]} {
+                error "no cjsw_f_per_um in $name"
+            }
+            if {$kind eq "pelgrom_vt" && ![regsub {\s*"pelgrom_vt_v_um"\s*:\s*[^,]*,} $text "" text]} {
+                error "no pelgrom_vt_v_um in $name"
+            }
+            if {$kind eq "kit" && ![regsub {"kit"(\s*):(\s*)"sky130A"} $text {"kit"\1:\2"nokit"} text]} {
+                error "no kit in $name"
+            }
+            if {$kind eq "kprime" && ![regsub {"kprime_a_per_v2"(\s*):(\s*)[^,]*,} $text {"kprime_a_per_v2"\1:\2"NaN",} text]} {
+                error "no kprime_a_per_v2 in $name"
             }
             skew::write_atomic [file join $copy build char $name] $text
         }
@@ -89,3 +103,41 @@ test make-char-6 {the junction test takes out cj_f_per_um2 and nothing else} -bo
     set values [json::json2dict [skew::read_text [file join $copy build char tt nfet_01v8_0.15.json] "a make char file"]]
     list [dict exists $values cj_f_per_um2] [dict exists $values cjsw_f_per_um] [dict exists $values pelgrom_id_um]
 } -result {0 1 1}
+
+# The four spoilt files that make once left alone while skew size refused them
+foreach {number kind corner device} {
+    7 kit tt nfet_01v8
+    8 kprime tt nfet_01v8
+    9 cjsw ss_hot pfet_01v8
+    10 pelgrom_vt ff_cold nfet_01v8
+} {
+    test make-char-$number "a file with $kind spoilt, which the reader refuses, is made again" -body {
+        set copy [char_project [list [file join $corner ${device}_0.15.json] $kind]]
+        list [make_in $copy -n char] [lindex [make_in $copy -q char] 0]
+    } -result [list [list 0 "bin/skew characterise -corner $corner -dev $device -L 0.15 -mismatch"] 1]
+}
+
+test make-char-11 {each spoilt file is refused by skew size with the advice to run make char} -body {
+    lmap kind {kit kprime cjsw pelgrom_vt} {
+        set copy [char_project [list [file join tt nfet_01v8_0.15.json] $kind]]
+        lassign [run_child [list SKEW_BUILD [file join $copy build]] [file join $copy bin skew] show \
+            -corner tt -dev nfet_01v8 -L 0.15 -mismatch] code output
+        list $code [string match "*Run make char.*" $output]
+    }
+} -result {{1 1} {1 1} {1 1} {1 1}}
+
+test make-char-12 {the spoilt files differ from the fixture in the one member} -body {
+    set fixture [json::json2dict [skew::read_text [file join $::make_cases size_char tt nfet_01v8_0.15.json] "a make char file"]]
+    lmap kind {kit kprime cjsw pelgrom_vt} {
+        set copy [char_project [list [file join tt nfet_01v8_0.15.json] $kind]]
+        set values [json::json2dict [skew::read_text [file join $copy build char tt nfet_01v8_0.15.json] "a make char file"]]
+        set changed {}
+        foreach key [lsort -unique [concat [dict keys $fixture] [dict keys $values]]] {
+            if {![dict exists $values $key] || ![dict exists $fixture $key]
+                    || [dict get $values $key] ne [dict get $fixture $key]} {
+                lappend changed $key
+            }
+        }
+        set changed
+    }
+} -result {kit kprime_a_per_v2 cjsw_f_per_um pelgrom_vt_v_um}

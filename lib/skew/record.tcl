@@ -192,8 +192,15 @@ proc skew::characterise::numbers {path text values quoted key} {
     return $list
 }
 
+# With -mismatch the Pelgrom members are read as skew size reads them, so
+# the exit code says whether skew size would take the file; make char asks it.
 proc skew::characterise::show_command {arguments} {
-    set values [skew::options $arguments {{corner {}} {dev {}} {L {}} {kit sky130A}}]
+    foreach argument $arguments {
+        if {[string match -mismatch=* $argument]} {
+            skew::usage_error "-mismatch takes no value, not \"$argument\""
+        }
+    }
+    set values [skew::options $arguments {{corner {}} {dev {}} {L {}} {kit sky130A} {mismatch 0 flag}}]
     dict with values {}
     skew::kit::device $dev
     skew::kit::corner $corner
@@ -205,6 +212,12 @@ proc skew::characterise::show_command {arguments} {
                  junction_bias_v cj_f_per_um2 cjsw_f_per_um cj_gate_edge_f_per_um} {
         if {[dict exists $result $key]} {
             puts [format "%-26s %s" $key [dict get $result $key]]
+        }
+    }
+    if {$mismatch} {
+        set spread [skew::characterise::mismatch $corner $dev $L $kit]
+        foreach key {pelgrom_vt_v_um pelgrom_k_um pelgrom_id_um samples correlation} {
+            puts [format "%-26s %s" $key [dict get $spread $key]]
         }
     }
 }
