@@ -27,17 +27,74 @@ proc run_child {environment args} {
     return [list $code $output]
 }
 
+# tcltest's report of each test is caught here, so that a failure can be
+# told apart: a result other than the expected one, or a test that broke
+namespace eval report {
+    variable text ""
+    namespace export initialize finalize watch write
+    namespace ensemble create
+}
+proc report::initialize {channel mode} {
+    return {initialize finalize watch write}
+}
+proc report::finalize {channel} {}
+proc report::watch {channel events} {}
+proc report::write {channel data} {
+    variable text
+    append text $data
+    return [string length $data]
+}
+set ::report_channel [chan create write ::report]
+
+# Only a result, output or return code other than the expected one counts
+# as a listed miss. A setup, body or cleanup that raises an error where none
+# was expected, or a match command that fails, is a broken test.
+proc broke {text} {
+    foreach pattern {
+        "---- Test setup failed" "---- Test cleanup failed" "---- Test generated "
+        "---- Error testing " "---- Core file produced"
+    } {
+        if {[string first $pattern $text] >= 0} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # Each test that fails is noted, so that a failure listed as a misses: row of
-# signoff/pending is reported without failing the run.
+# signoff/pending is reported without failing the run. A name used twice
+# fails the run, because -match and the misses: rows could not tell the two
+# tests apart.
 set ::failed_tests {}
+set ::broken_tests {}
 set ::ran_tests {}
+set ::test_names {}
+set ::twice {}
 rename test tcltest_test
 proc test {name args} {
+    if {[dict exists $::test_names $name]} {
+        lappend ::twice "$name in [dict get $::test_names $name] and [file tail [info script]]"
+    } else {
+        dict set ::test_names $name [file tail [info script]]
+    }
     set before $::tcltest::numTests(Failed)
     set passed $::tcltest::numTests(Passed)
-    uplevel 1 [list tcltest_test $name {*}$args]
+    # outputChannel would open a file by that name, so its variable is set
+    set output [outputChannel]
+    set report::text ""
+    set ::tcltest::outputChannel $::report_channel
+    set code [catch {uplevel 1 [list tcltest_test $name {*}$args]} message options]
+    flush $::report_channel
+    set ::tcltest::outputChannel $output
+    puts -nonewline $output $report::text
+    if {$code != 0} {
+        return -options $options $message
+    }
     if {$::tcltest::numTests(Failed) > $before} {
         lappend ::failed_tests $name
+        if {[broke $report::text]} {
+            lappend ::broken_tests $name
+        }
     }
     # a test that -match or a constraint skips has not run
     if {$::tcltest::numTests(Failed) > $before || $::tcltest::numTests(Passed) > $passed} {
@@ -74,13 +131,19 @@ foreach name $misses {
     if {$name ni $::ran_tests} {
         continue
     }
-    if {$name in $::failed_tests} {
+    if {$name in $::broken_tests} {
+        puts "listed miss $name broke, which a listed miss must not do: only a result other than the expected one is the miss"
+    } elseif {$name in $::failed_tests} {
         puts "miss: $name fails, as listed in signoff/pending"
         incr failed -1
     } else {
         puts "listed miss $name did not fail; remove its row from signoff/pending"
         incr failed
     }
+}
+foreach entry $::twice {
+    puts "test name used twice: $entry"
+    incr failed
 }
 set skipped $::tcltest::numTests(Skipped)
 cleanupTests
