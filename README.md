@@ -34,7 +34,7 @@ Then `make` runs the main job (it draws the leaf cells, characterises the device
 | `make` | `leaves`, `char`, `size`, then `signoff` |
 | `make cells` | writes the leaf schematics `cells/*.spice` from `cells/src/` with the junctions that `layout/leaf/leaf.tcl` draws |
 | `make leaves` | draws the leaf cells into `build/layout/leaf/` (`.mag` and `.gds`) |
-| `make char` | `skew characterise -mismatch` for nfet_01v8 and pfet_01v8 at L = 0.15 um at tt, ss_hot and ff_cold, into `build/char/`. A file made without `-mismatch` is made again, however new it is. |
+| `make char` | `skew characterise -mismatch` for nfet_01v8 and pfet_01v8 at L = 0.15 um at tt, ss_hot and ff_cold, into `build/char/`. A file that the reader refuses (`skew show -mismatch` exits non-zero on it, as `skew size` would refuse it) is made again, however new it is. |
 | `make size` | `skew size -freq 1.25e9 -range 45 -bits 3 -vdd 1.8 -topology miller`: the search, then the three best candidates through `benches/phase.sp` at the three corners and `benches/supply.sp` at ss_hot, into `build/size/miller.json`, `build/netlist/phase_shifter.spice` and `build/netlist/phase_bench.spice` |
 | `make signoff` | `signoff run signoff/phase_shifter.toml`: the leaves, and the block's benches on the netlist of `make size` |
 | `make mc` | `benches/mc.sp` with 200 mismatch seeds at tt and ss_hot, outside CI, into `build/mc/mc.json` and `build/mc/mc.txt` (about 35 minutes on 4 cores) |
@@ -65,7 +65,7 @@ Everything built goes into `build/`, which is never committed. `.ci/run` is what
 
 ```
 bin/skew characterise -corner tt -dev nfet_01v8 -L 0.15 -mismatch   # k', VT, lambda, Cgd, Cgs and the Pelgrom coefficients into build/char/tt/nfet_01v8_0.15.json
-bin/skew show -corner tt -dev nfet_01v8 -L 0.15           # prints a characterisation
+bin/skew show -corner tt -dev nfet_01v8 -L 0.15 -mismatch # prints a characterisation, and exits 1 where skew size would refuse it
 bin/skew size -freq 1.25e9 -range 45 -bits 3 -vdd 1.8 -topology miller   # counts, netlist and report, confirmed by the phase bench
 ```
 
