@@ -188,8 +188,9 @@ table gives every row at its worst corner once for each of the two, marked
 alone. The JSON gives every row at every corner with ``rests_on``, and
 ``"rests_on": "simulation and prediction"`` for the whole. The candidates
 are ranked again on these rows in the same way, and the first is written.
-When it misses a row, the report names each one with its figure, its limit,
-what it rests on and how far short it is, and the JSON says
+When it misses a row, the report names each one at every corner where it
+misses, with its figure, its limit, what it rests on and how far short it
+is, the candidates' table does the same, and the JSON says
 ``"meets_every_row": false``. A run that fails in ngspice stops the sizer
 with the run's folder, and nothing is written.
 
@@ -374,8 +375,12 @@ of 47.02 deg (45 deg plus three predicted sigmas), so the sizer marks
 step at ss_hot 4% inside. It misses the FFT agreement by more than the
 earlier choice did (1.68 deg at tt and 3.32 deg at ss_hot against 1.0 deg),
 which fits its output inverter of 2 units against the earlier choice's 4
-(see below). The choice misses two rows, counting a row once at each corner, and
-the other two candidates miss five and six.
+(see below). The choice misses three rows, counting a row once at each corner
+where it misses (the FFT agreement at tt and at ss_hot, and the rising range
+target at ff_cold), and the other two candidates miss six and seven. The
+report of commit c9aedc2 and earlier named only two, five and six of them,
+because it gave each row once at its worst corner; it now names each at every
+corner where it misses, as the ranking counts them (``size-report-1``).
 
 The confirmation first sent the three best ranked candidates to the bench.
 All three were sizing-limited on the rising edge at tt in prediction, with

@@ -127,7 +127,7 @@ proc skew::size::report {request contexts search} {
         lappend lines "every row is met"
     } else {
         lappend lines "written, marked as missing:"
-        foreach row [worst_groups $missed] {
+        foreach row [missed_rows $chosen] {
             lappend lines "  [miss_text $row]"
         }
     }
@@ -363,7 +363,7 @@ proc skew::size::confirm_report {request search} {
     lappend lines [format "%-4s %-70s %8s  %s" "" candidate margin missed]
     foreach figures [dict get $search confirmed] {
         set candidate [dict get $figures candidate]
-        set missed [lmap row [worst_groups [dict get $figures missed]] {lrange $row 0 1}]
+        set missed [missed_names $figures]
         lappend lines [format "%-4s %-70s %7.0f%%  %s" [expr {$figures eq $chosen ? "*" : ""}] [summary $candidate] \
             [expr {100 * [dict get $figures worst]}] [expr {[llength $missed] ? [join $missed {, }] : "none"}]]
     }

@@ -637,13 +637,21 @@ proc skew::size::code_name {code bits} {
     return $name
 }
 
-proc skew::size::missed_names {figures} {
+# Every missed row at every corner where it misses, once for each name and
+# corner, as the ranking counts them
+proc skew::size::missed_rows {figures} {
     set names {}
+    set rows {}
     foreach row [dict get $figures missed] {
         lassign $row name corner
         if {"$name $corner" ni $names} {
             lappend names "$name $corner"
+            lappend rows $row
         }
     }
-    return $names
+    return $rows
+}
+
+proc skew::size::missed_names {figures} {
+    return [lmap row [missed_rows $figures] {lrange $row 0 1}]
 }
