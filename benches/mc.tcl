@@ -53,7 +53,7 @@ proc mc::whole {name value least} {
 # Options may stand anywhere, and every other word is a corner.
 proc mc::arguments {arguments} {
     variable repo
-    set values [dict create samples "" jobs [skew::size::cores] \
+    set values [dict create samples "" jobs [skew::spice::cores] \
         netlist [file join $repo build netlist phase_shifter.spice] \
         bench [file join $repo build netlist phase_bench.spice]]
     set given {}

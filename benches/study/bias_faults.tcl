@@ -58,7 +58,7 @@ dict for {design cells} $designs {
         }
     }
 }
-set results [skew::spice::run_jobs $jobs 8]
+set results [skew::spice::run_jobs $jobs [skew::spice::cores]]
 
 set table [dict create]
 foreach key $keys result $results {

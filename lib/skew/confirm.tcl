@@ -28,7 +28,7 @@ proc skew::size::confirm {library corners request search command} {
                 $cells $parameters]
         }
     }
-    set results [skew::spice::run_jobs $jobs [expr {min($jobs_max, [cores])}]]
+    set results [skew::spice::run_jobs $jobs [expr {min($jobs_max, [skew::spice::cores])}]]
 
     set confirmed {}
     set index 0
@@ -88,13 +88,6 @@ proc skew::size::points {corners} {
     }
     lappend points [list ss_hot_supply supply ss_hot [dict get $corners ss_hot vdd]]
     return $points
-}
-
-proc skew::size::cores {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
-        return 1
-    }
-    return $count
 }
 
 # A candidate's predicted figures with the simulated ones beside them, and

@@ -81,6 +81,15 @@ proc skew::spice::run_jobs {jobs limit} {
     return $results
 }
 
+# The job pool: as many ngspice runs at once as nproc gives cores, which
+# follows the affinity that the caller was started with
+proc skew::spice::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
 # The shell stays until ngspice ends and then prints its exit status, so the
 # pipe closes only then and a free slot is refilled at once.
 proc skew::spice::start {folder deck} {
