@@ -200,7 +200,7 @@ The bias and gain rows exist to catch faults, so their limits come from runs of 
      - 7.89
      - 1151 ohm
 
-With Rf open, x2 has no DC path, so at the operating point it sits wherever the solver's conductances put it, and the stopped bias cannot see the fault at tt and ff_cold. With the clock running, x2 charges away from the trip point until the block stops toggling, which the running bias and the x2 impedance both catch by far. The weak PMOS pulls the trip point down: the stopped bias falls below 0.45 at tt and ff_cold, the running bias below 0.42 at every corner, and Av below 7.0 at tt and ss_hot, while at ff_cold Av rises, as design review R7 expected.
+With Rf open, x2 has no DC path, so at the operating point it sits wherever the solver's conductances put it, and the stopped bias cannot see the fault at tt and ff_cold. With the clock running, x2 charges away from the trip point until the block stops toggling. Our study script prints the running x2 mean all the same (0.756 to 0.957 of VDDA above), but in ``signoff`` neither bias row is ever judged on this fault. The bias deck's figures rest on the edge-pairing measures, and with the output edges missing those measures find nothing, so ``signoff`` reports both rows as not measured. We checked that with ``signoff sim signoff/phase_shifter.toml bias --schematic --corner C`` on a copy of the project whose netlist has ``xrf0`` left out, at tt, ss_hot and ff_cold: at every corner both rows read "not measured" (out_rise and out_fall found nothing, and at ss_hot x2_settled too). The running-bias limits therefore do not guard this fault. The x2 impedance row catches it, at 2.73e8, 1.95e8 and 3.33e8 ohm (``signoff sim ... gain``, same copy), and Av falls to 0.001 at ss_hot. The weak PMOS pulls the trip point down: the stopped bias falls below 0.45 at tt and ff_cold, the running bias below 0.42 at every corner, and Av below 7.0 at tt and ss_hot, while at ff_cold Av rises, as design review R7 expected.
 
 The margins of the nominal design are thinnest at ff_cold: 0.014 of VDDA on the stopped bias (27 mV), 0.034 on the running bias, and 0.36 on Av. Bias and Av are DC and low-frequency figures of the gain stage and Rf, which extraction should hardly move, but mismatch is not run on these rows. The x2 impedance limit is twice the largest nominal figure.
 
