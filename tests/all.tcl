@@ -29,22 +29,22 @@ proc run_child {environment args} {
 
 # tcltest's report of each test is caught here, so that a failure can be
 # told apart: a result other than the expected one, or a test that broke
-namespace eval report {
+namespace eval runner_report {
     variable text ""
     namespace export initialize finalize watch write
     namespace ensemble create
 }
-proc report::initialize {channel mode} {
+proc runner_report::initialize {channel mode} {
     return {initialize finalize watch write}
 }
-proc report::finalize {channel} {}
-proc report::watch {channel events} {}
-proc report::write {channel data} {
+proc runner_report::finalize {channel} {}
+proc runner_report::watch {channel events} {}
+proc runner_report::write {channel data} {
     variable text
     append text $data
     return [string length $data]
 }
-set ::report_channel [chan create write ::report]
+set ::report_channel [chan create write ::runner_report]
 
 # Only a result, output or return code other than the expected one counts
 # as a listed miss. A setup, body or cleanup that raises an error where none
@@ -81,18 +81,18 @@ proc test {name args} {
     set passed $::tcltest::numTests(Passed)
     # outputChannel would open a file by that name, so its variable is set
     set output [outputChannel]
-    set report::text ""
+    set runner_report::text ""
     set ::tcltest::outputChannel $::report_channel
     set code [catch {uplevel 1 [list tcltest_test $name {*}$args]} message options]
     flush $::report_channel
     set ::tcltest::outputChannel $output
-    puts -nonewline $output $report::text
+    puts -nonewline $output $runner_report::text
     if {$code != 0} {
         return -options $options $message
     }
     if {$::tcltest::numTests(Failed) > $before} {
         lappend ::failed_tests $name
-        if {[broke $report::text]} {
+        if {[broke $runner_report::text]} {
             lappend ::broken_tests $name
         }
     }
