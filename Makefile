@@ -10,14 +10,14 @@ LEAF_DIR := build/layout/leaf
 LEAF_SOURCES := layout/leaf/leaf.tcl layout/leaf/render.tcl layout/leaf/draw.tcl
 SKEW_SOURCES := bin/skew $(wildcard lib/skew/*.tcl) templates/characterise.sp templates/mismatch.sp signoff/phase_shifter.limits.toml
 CELL_FILES := $(patsubst cells/src/%,cells/%,$(wildcard cells/src/*.spice))
-SIZE_SOURCES := $(SKEW_SOURCES) templates/units.sp templates/phase_shifter.spice benches/clocked.inc benches/phase.sp benches/supply.sp $(CELL_FILES)
+SIZE_SOURCES := $(SKEW_SOURCES) templates/units.sp templates/phase_shifter.spice benches/clocked.inc benches/phase.sp benches/supply.sp $(wildcard benches/steady.json) $(CELL_FILES)
 SIZE_COMMAND := bin/skew size -freq 1.25e9 -range 45 -bits 3 -vdd 1.8 -topology miller
 CHAR_CORNERS := tt ss_hot ff_cold
 CHAR_DEVICES := nfet_01v8 pfet_01v8
 CHAR_LENGTH := 0.15
 CHAR_FILES := $(foreach corner,$(CHAR_CORNERS),$(foreach device,$(CHAR_DEVICES),build/char/$(corner)/$(device)_$(CHAR_LENGTH).json))
 
-.PHONY: all lock cells leaves char size signoff mc test clean
+.PHONY: all lock cells leaves char size signoff mc steady test clean
 
 all: cells leaves char size signoff
 
@@ -72,6 +72,12 @@ signoff: leaves size
 # 200 mismatch seeds at tt and ss_hot, outside CI
 mc: size
 	tclsh benches/mc.tcl -samples 200 tt ss_hot
+
+# The benches' steady state of the sized netlist after 1600 periods, outside
+# CI, into the committed benches/steady.json; make size then starts the
+# benches there
+steady: size
+	tclsh benches/steady.tcl build/netlist/phase_shifter.spice
 
 test:
 	tclsh tests/all.tcl

@@ -7,6 +7,8 @@
 .csparam supply={vdd}
 .csparam period={period}
 .csparam settle_periods={settle_periods}
+.csparam steady_periods={steady_periods}
+.csparam steady_corners={steady_corners}
 .csparam start={start}
 
 vvdd vdd 0 {vdd}
@@ -18,17 +20,39 @@ vcode2 code2 0 {vdd*bit2}
 xdut clk_in clk_out code0 code1 code2 vdda vdd 0 phase_shifter
 cload clk_out 0 10f
 
-.save v(clk_in) v(clk_out) v(xdut.x2) v(xdut.y) i(vvdd) i(vvdda)
+.save v(clk_in) v(clk_out) v(xdut.x1) v(xdut.x2) v(xdut.y) v(xdut.bank0) v(xdut.bank1) v(xdut.bank2)
+.save i(vvdd) i(vvdda)
 
 .control
+* A run at a corner of the recorded steady state (steady_corners > 0)
+* starts from that state of x1, x2, y and the bank plates and settles for
+* steady_periods. Any other run settles for settle_periods, from its
+* operating point, or from the record's first corner where there is one.
+setplot const
+let settle = settle_periods
+let steady_at = -1
+let steady_from = -1
+if steady_corners > 0
+  let steady_from = 0
+  let here = $temp
+  let corner = 0
+  while corner < steady_corners
+    if abs(steady_temps[corner] - here) < 0.5 & abs(steady_supplies[corner] - supply) < 1m
+      let steady_at = corner
+      let steady_from = corner
+      let settle = steady_periods
+    end
+    let corner = corner + 1
+  end
+end
+
 * Window of 8 cycles after the settling count, with one spare period to
 * pair its last edges. The FFT wants exactly 8192 samples over the window.
-setplot const
 let cycles = 8
 let points = 1024
 let x2_drift_max = 3m
 let tstep = period/points
-let t_window = start + settle_periods*period
+let t_window = start + settle*period
 let t_first = t_window - cycles*period
 let t_stop = t_window + (cycles + 1)*period
 let shown = cycles*points
@@ -39,6 +63,8 @@ let in_rise = 0
 let in_fall = 0
 let out_rise = 0
 let out_fall = 0
+let delay_in_rise = 0
+let delay_in_fall = 0
 let x2_settled = 0
 
 setplot new
@@ -52,6 +78,12 @@ let x2_mean = vector(runs)*0
 let x2_drift = vector(runs)*0
 let y_max = vector(runs)*0
 let y_min = vector(runs)*0
+let state_x1 = vector(runs)*0
+let state_x2 = vector(runs)*0
+let state_y = vector(runs)*0
+let state_bank0 = vector(runs)*0
+let state_bank1 = vector(runs)*0
+let state_bank2 = vector(runs)*0
 
 let run = 0
 while run < runs
@@ -62,11 +94,29 @@ while run < runs
   set half = "$&run_half"
   alterparam code = $&run_code
   alterparam vdd = $&run_supply
+  if steady_from >= 0
+    let steady_index = steady_from*steady_codes + run_code
+    let value = steady_x1[steady_index]*run_supply
+    alterparam ic_x1 = $&value
+    let value = steady_x2[steady_index]*run_supply
+    alterparam ic_x2 = $&value
+    let value = steady_y[steady_index]*run_supply
+    alterparam ic_y = $&value
+    let value = steady_bank0[steady_index]*run_supply
+    alterparam ic_bank0 = $&value
+    let value = steady_bank1[steady_index]*run_supply
+    alterparam ic_bank1 = $&value
+    let value = steady_bank2[steady_index]*run_supply
+    alterparam ic_bank2 = $&value
+  end
   reset
   tran $&tstep $&t_stop $&t_first $&tmax
   set tran_plot = $curplot
 
-  * each input edge against the next output edge, at most one period later
+  * Each input edge against the next output edge, at most one period later.
+  * A measure's result keeps 7 digits, so out_rise - in_rise would lose
+  * 0.1 ps after 400 periods; the delay is one trig/targ measure instead,
+  * and out_rise stays in it so that its failure voids the figure.
   let rises = vector(cycles)*0
   let falls = vector(cycles)*0
   let cycle = 0
@@ -75,18 +125,20 @@ while run < runs
     meas tran in_rise when v(clk_in)=$half rise=1 from=$&from
     let to = in_rise + period
     meas tran out_rise when v(clk_out)=$half rise=1 from=$&in_rise to=$&to
-    let rises[cycle] = out_rise - in_rise
+    meas tran delay_in_rise trig v(clk_in) val=$half rise=1 td=$&from targ v(clk_out) val=$half rise=1 td=$&in_rise
+    let rises[cycle] = delay_in_rise + 0*out_rise
     meas tran in_fall when v(clk_in)=$half fall=1 from=$&from
     let to = in_fall + period
     meas tran out_fall when v(clk_out)=$half fall=1 from=$&in_fall to=$&to
-    let falls[cycle] = out_fall - in_fall
+    meas tran delay_in_fall trig v(clk_in) val=$half fall=1 td=$&from targ v(clk_out) val=$half fall=1 td=$&in_fall
+    let falls[cycle] = delay_in_fall + 0*out_fall
     let cycle = cycle + 1
   end
   let dr = mean(rises)
   let df = mean(falls)
 
   * uniform samples: the cycles before the window, then the window
-  linearize v(clk_in) v(clk_out) v(xdut.x2) v(xdut.y) i(vvdd) i(vvdda)
+  linearize v(clk_in) v(clk_out) v(xdut.x1) v(xdut.x2) v(xdut.y) v(xdut.bank0) v(xdut.bank1) v(xdut.bank2) i(vvdd) i(vvdda)
   set uniform_plot = $curplot
   let before = v(xdut.x2)[0,shown-1]
   let last = 2*shown - 1
@@ -102,6 +154,15 @@ while run < runs
   let y_top = maximum(v(xdut.y)[shown,last])
   let y_bottom = minimum(v(xdut.y)[shown,last])
   let t_fft = time[shown,last]
+
+  * the state at the run's last instant of the clock's phase at t = 0
+  let state_index = floor(2*shown + points - start/tstep + 0.5)
+  let x1_end = v(xdut.x1)[state_index]
+  let x2_end = v(xdut.x2)[state_index]
+  let y_end = v(xdut.y)[state_index]
+  let bank0_end = v(xdut.bank0)[state_index]
+  let bank1_end = v(xdut.bank1)[state_index]
+  let bank2_end = v(xdut.bank2)[state_index]
   let in_fft = v(clk_in)[shown,last]
   let out_fft = v(clk_out)[shown,last]
 
@@ -135,6 +196,12 @@ while run < runs
   let x2_drift[run] = {$uniform_plot}.x2_d
   let y_max[run] = {$uniform_plot}.y_top
   let y_min[run] = {$uniform_plot}.y_bottom
+  let state_x1[run] = {$uniform_plot}.x1_end/run_supply
+  let state_x2[run] = {$uniform_plot}.x2_end/run_supply
+  let state_y[run] = {$uniform_plot}.y_end/run_supply
+  let state_bank0[run] = {$uniform_plot}.bank0_end/run_supply
+  let state_bank1[run] = {$uniform_plot}.bank1_end/run_supply
+  let state_bank2[run] = {$uniform_plot}.bank2_end/run_supply
   destroy $tran_plot $uniform_plot $fft_source $fft_plot
   let run = run + 1
 end

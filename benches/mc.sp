@@ -1,5 +1,5 @@
 * phase_shifter Monte Carlo bench: codes 000 and 111, the code-111 shift of both edges
-* period and settle_periods are written by skew size (five Rf (Cde + bank) at ss_hot)
+* period, the settling counts and the recorded steady state are written by skew size
 .include ../build/netlist/phase_bench.spice
 .control
 setplot const

@@ -1,5 +1,5 @@
 * phase_shifter phase bench: all eight codes, delay by crossings and by FFT
-* period and settle_periods are written by skew size (five Rf (Cde + bank) at ss_hot)
+* period, the settling counts and the recorded steady state are written by skew size
 .include ../build/netlist/phase_bench.spice
 .control
 setplot const
@@ -57,6 +57,7 @@ let value = under
 echo "y_under_rail_v = $&value"
 let value = maximum(x2_drift)*1e3
 echo "x2_drift_max_mv = $&value"
+echo "settle_periods_run = $&settle"
 let code = 0
 while code < codes
   set index = "$&code"
@@ -80,6 +81,18 @@ while code < codes
   echo "y_max_{$index}_v = $&value"
   let value = y_min[code]
   echo "y_min_{$index}_v = $&value"
+  let value = state_x1[code]
+  echo "state_x1_{$index} = $&value"
+  let value = state_x2[code]
+  echo "state_x2_{$index} = $&value"
+  let value = state_y[code]
+  echo "state_y_{$index} = $&value"
+  let value = state_bank0[code]
+  echo "state_bank0_{$index} = $&value"
+  let value = state_bank1[code]
+  echo "state_bank1_{$index} = $&value"
+  let value = state_bank2[code]
+  echo "state_bank2_{$index} = $&value"
   let code = code + 1
 end
 echo skew-figures-end

@@ -1,5 +1,5 @@
 * phase_shifter supply bench: all eight codes with VDD and VDDA 50 mV above and below the supply
-* period and settle_periods are written by skew size (five Rf (Cde + bank) at ss_hot)
+* period, the settling counts and the recorded steady state are written by skew size
 .include ../build/netlist/phase_bench.spice
 .control
 setplot const

@@ -5,7 +5,7 @@ package require skew
 
 set ::benches_cases [file join $::project tests cases]
 set ::benches_library [skew::kit::library sky130A]
-set ::benches_parameters ".param period=800p settle_periods=8\n"
+set ::benches_parameters ".param period=800p settle_periods=8 steady_periods=8 steady_corners=0\n"
 
 # Runs the jobs one at a time with SKEW_BUILD in the test's scratch folder
 proc benches_jobs {jobs} {
@@ -250,18 +250,25 @@ test benches-input-2 {a missing bench parameter fails the clocked decks} -body {
     set cells [benches_cells phase_standin.spice ""]
     set found {}
     foreach bench {mc supply bias} {
-        foreach {missing parameters} {period ".param settle_periods=8\n" settle_periods ".param period=800p\n"} {
+        foreach {missing parameters} {
+            period ".param settle_periods=8 steady_periods=8 steady_corners=0\n"
+            settle_periods ".param period=800p steady_periods=8 steady_corners=0\n"
+            steady_periods ".param period=800p settle_periods=8 steady_corners=0\n"
+            steady_corners ".param period=800p settle_periods=8 steady_periods=8\n"
+        } {
             lassign [benches_refused $bench $bench-no-$missing $cells $parameters] code named text
             lappend found $bench $missing [list $code $named [string match "*Undefined parameter \\\[$missing\\\]*" $text]]
         }
     }
     set found
-} -result {mc period {{SKEW RUN} 1 1} mc settle_periods {{SKEW RUN} 1 1} supply period {{SKEW RUN} 1 1} supply settle_periods {{SKEW RUN} 1 1} bias period {{SKEW RUN} 1 1} bias settle_periods {{SKEW RUN} 1 1}}
+} -result [concat {*}[lmap bench {mc supply bias} {
+    concat {*}[lmap missing {period settle_periods steady_periods steady_corners} {list $bench $missing {{SKEW RUN} 1 1}}]
+}]]
 
 test benches-input-3 {an output edge missing at code 111 is a failed measure in mc} -body {
     lindex [benches_run mc mc-missing {.param missing_code=7}] 0
-} -result {out_rise out_fall}
+} -result {out_rise delay_in_rise out_fall delay_in_fall}
 
 test benches-input-4 {an output edge missing at code 011 is a failed measure in supply} -body {
     lindex [benches_run supply supply-missing {.param missing_code=3}] 0
-} -result {out_rise out_fall}
+} -result {out_rise delay_in_rise out_fall delay_in_fall}

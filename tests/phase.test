@@ -8,15 +8,14 @@ set ::phase_library [skew::kit::library sky130A]
 
 # Runs the bench at tt on the stand-in, with extra .param lines after its
 # own, and returns {failed figures folder}.
-proc phase_standin {name {changes ""}} {
+proc phase_standin {name {changes ""} {parameters ".param period=800p settle_periods=8 steady_periods=8 steady_corners=0\n"}} {
     set cells [skew::read_text [file join $::phase_cases phase_standin.spice] "the stand-in"]
     append cells $changes \n
     set build [tcltest::makeDirectory phase_build]
     set saved [expr {[info exists ::env(SKEW_BUILD)] ? [list $::env(SKEW_BUILD)] : {}}]
     set ::env(SKEW_BUILD) $build
     try {
-        set job [skew::bench::phase_job phase-$name $::phase_library [skew::kit::corner tt] 1.8 $cells \
-            ".param period=800p settle_periods=8\n"]
+        set job [skew::bench::phase_job phase-$name $::phase_library [skew::kit::corner tt] 1.8 $cells $parameters]
         set result [lindex [skew::spice::run_jobs [list $job] 1] 0]
     } finally {
         if {[llength $saved]} {
@@ -156,6 +155,95 @@ test phase-read-6 {FFT error, y excursion and x2 drift each largest at code 110 
         [phase_check $figures {x2_frac_6 0.47202} 0.00001] [phase_largest $figures 6]
 } -result {{} {fft_error_deg 1 delay_rise_6_ps 1} {y_over_rail_v 1 y_under_rail_v 1 x2_drift_max_mv 1} {x2_frac_6 1} {fft_error_deg {1 1} y_over_rail_v {1 1} y_under_rail_v {1 1} x2_drift_max_mv {1 1}}}
 
+# After 400 periods the window's edges lie near 320 ns, where a measure's
+# 7 digits resolve 0.1 ps, so a delay taken as the difference of two
+# measured instants would be off by up to 0.1 ps. The lines' delays here
+# are not whole multiples of 0.1 ps, and each must still read as given.
+set ::phase_fine_delays {}
+for {set code 0} {$code < 8} {incr code} {
+    append ::phase_fine_delays [format ".param r%d=%.4fp f%d=%.4fp\n" \
+        $code [expr {[lindex {250 268 290 310 330 350 372 390} $code] + 0.0437 * ($code + 1)}] \
+        $code [expr {150 + 25 * $code + 0.0713 * ($code + 1)}]]
+}
+
+test phase-read-7 {delays read to 0.005 ps after 400 periods} -body {
+    lassign [phase_standin long $::phase_fine_delays [skew::bench::parameter_text 800e-12 400 400 test {}]] failed figures
+    set off {}
+    for {set code 0} {$code < 8} {incr code} {
+        set rise [expr {[lindex {250 268 290 310 330 350 372 390} $code] + 0.0437 * ($code + 1)}]
+        set fall [expr {150 + 25 * $code + 0.0713 * ($code + 1)}]
+        foreach {edge expected} [list rise $rise fall $fall] {
+            set value [dict get $figures delay_${edge}_${code}_ps]
+            if {abs($value - $expected) > 0.005} {
+                lappend off "$edge $code $value"
+            }
+        }
+    }
+    list $failed [dict get $figures settle_periods_run] $off
+} -result {{} 400 {}}
+
+# A recorded steady state made up for the stand-in: x1 and the bank plates
+# hold what the run starts them at, and each value differs by node, code
+# and corner, so the state read at the end of a run shows which corner and
+# code the deck started from. Corners given as {name temp vdd offset}.
+proc phase_record {corners} {
+    set record {}
+    foreach corner $corners {
+        lassign $corner name temp vdd offset
+        set state {}
+        for {set code 0} {$code < 8} {incr code} {
+            set values {}
+            foreach node {1 2 3 4 5 6} {
+                lappend values [expr {$offset + 0.01 * $code + 0.1 * $node}]
+            }
+            lappend state $values
+        }
+        lappend record [dict create name $name temp $temp vdd $vdd state $state]
+    }
+    return [dict create periods 400 source "a test record" corners $record]
+}
+
+# {settle count, each held node's start at each code as the recorded value}
+proc phase_started {figures offset} {
+    set held {}
+    foreach {node position} {x1 1 bank0 4 bank1 5 bank2 6} {
+        set same 1
+        for {set code 0} {$code < 8} {incr code} {
+            set expected [expr {$offset + 0.01 * $code + 0.1 * $position}]
+            if {abs([dict get $figures state_${node}_$code] - $expected) > 1e-4} {
+                set same 0
+            }
+        }
+        lappend held $node $same
+    }
+    return [list [dict get $figures settle_periods_run] $held]
+}
+
+test phase-steady-1 {a run at a recorded corner starts from its state at each code and settles for the short count} -body {
+    set record [phase_record {{ss_hot 125 1.62 0.2} {tt 27 1.8 0.5}}]
+    lassign [phase_standin steady_second "" [skew::bench::parameter_text 800e-12 68 8 test $record]] failed figures
+    set other [phase_record {{tt 27 1.8 0.5} {ss_hot 125 1.62 0.2}}]
+    lassign [phase_standin steady_first "" [skew::bench::parameter_text 800e-12 68 8 test $other]] failed_first first
+    list $failed [phase_started $figures 0.5] $failed_first [phase_started $first 0.5]
+} -result {{} {8 {x1 1 bank0 1 bank1 1 bank2 1}} {} {8 {x1 1 bank0 1 bank1 1 bank2 1}}}
+
+test phase-steady-2 {a run at no recorded corner starts from the first corner's state and settles for the long count} -body {
+    set record [phase_record {{ss_hot 125 1.62 0.2} {ff_cold -40 1.98 0.3}}]
+    lassign [phase_standin steady_none "" [skew::bench::parameter_text 800e-12 20 8 test $record]] failed figures
+    list $failed [phase_started $figures 0.2]
+} -result {{} {20 {x1 1 bank0 1 bank1 1 bank2 1}}}
+
+test phase-steady-3 {a corner of the same temperature at another supply is no match} -body {
+    set record [phase_record {{tt 27 1.62 0.2}}]
+    lassign [phase_standin steady_supply "" [skew::bench::parameter_text 800e-12 20 8 test $record]] failed figures
+    list $failed [dict get $figures settle_periods_run]
+} -result {{} 20}
+
+test phase-steady-4 {without a record the held nodes start from the operating point} -body {
+    lassign $::phase_known failed figures
+    list [dict get $figures settle_periods_run] [dict get $figures state_x1_3] [dict get $figures state_bank2_7]
+} -result {8 0 0}
+
 # failures of the circuit are failed measures, never an ngspice error
 test phase-fail-1 {an output too slow to follow leaves an input edge without an output edge within a period} -body {
     lindex [phase_standin late {.param late_code=5}] 0
@@ -163,7 +251,7 @@ test phase-fail-1 {an output too slow to follow leaves an input edge without an 
 
 test phase-fail-2 {a code whose output never moves} -body {
     lindex [phase_standin missing {.param missing_code=3}] 0
-} -result {out_rise out_fall}
+} -result {out_rise delay_in_rise out_fall delay_in_fall}
 
 # The x2 mean is compared over the 8 periods before the window and the
 # window itself, 6.4 ns apart, against 3 mV.
@@ -187,7 +275,7 @@ test phase-input-1 {cells without phase_shifter fail the run with its folder} -b
     set ::env(SKEW_BUILD) $build
     try {
         set job [skew::bench::phase_job phase-nocell $::phase_library [skew::kit::corner tt] 1.8 \
-            "* no cells\n" ".param period=800p settle_periods=8\n"]
+            "* no cells\n" ".param period=800p settle_periods=8 steady_periods=8 steady_corners=0\n"]
         catch {skew::spice::run_jobs [list $job] 1} message options
     } finally {
         unset ::env(SKEW_BUILD)
@@ -201,7 +289,7 @@ test phase-input-2 {a missing bench parameter fails the run} -body {
     try {
         set cells [skew::read_text [file join $::phase_cases phase_standin.spice] "the stand-in"]
         set job [skew::bench::phase_job phase-noparameter $::phase_library [skew::kit::corner tt] 1.8 $cells \
-            ".param period=800p\n"]
+            ".param period=800p steady_periods=8 steady_corners=0\n"]
         catch {skew::spice::run_jobs [list $job] 1} message options
     } finally {
         unset ::env(SKEW_BUILD)

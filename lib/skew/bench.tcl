@@ -11,11 +11,22 @@ namespace eval skew::bench {
     variable phase_figures {
         range_deg step_min_lsb step_max_lsb range_rise_deg step_min_rise_lsb step_max_rise_lsb
         fft_error_deg idd_max_ma duty_min_pct duty_max_pct y_over_rail_v y_under_rail_v x2_drift_max_mv
+        settle_periods_run
     }
     variable code_figures {
         delay_rise_%d_ps delay_fall_%d_ps phase_%d_deg phase_rise_%d_deg phase_fft_%d_deg
         idd_%d_ma duty_%d_pct x2_frac_%d y_max_%d_v y_min_%d_v
+        state_x1_%d state_x2_%d state_y_%d state_bank0_%d state_bank1_%d state_bank2_%d
     }
+
+    # The recorded steady state of the benches: the nodes that hold the
+    # circuit's slow charge, at the clock's phase of t = 0, as fractions of
+    # the supply. A mismatch sample starts from the nominal state and must
+    # still settle its own x2 offset, which 1.2 Rf (Cde + bank) at ss_hot
+    # does within the bounds (doc/phase_bench.rst, Settling).
+    variable steady_record [file join $::skew::root benches steady.json]
+    variable steady_nodes {x1 x2 y bank0 bank1 bank2}
+    variable steady_constants 1.2
 
     # figures of the other decks, and those printed once for each code run
     variable bench_figures {
@@ -98,13 +109,69 @@ proc skew::bench::with_allowance {netlist wiring bits} {
     return [string map [list $end "[join $lines \n]\n$end"] $netlist]
 }
 
-# Parameters of the benches: the clock period, and the periods discarded
-# while the bias settles
-proc skew::bench::parameters {freq settling command} {
+# Parameters of the benches: the clock period, the periods discarded while
+# the bias settles from the operating point (five Rf (Cde + bank) at ss_hot),
+# and, where the netlist has a recorded steady state, that state and the
+# shorter count of a run that starts there
+proc skew::bench::parameters {freq settling command {steady {}}} {
+    lassign [counts $freq $settling] periods short
+    return [parameter_text [expr {1.0 / $freq}] $periods $short $command $steady]
+}
+
+# The settling counts in periods, from the operating point and from the
+# recorded state, given the sizer's settling time of five Rf (Cde + bank)
+# at ss_hot. The x2 drift check needs 8 periods before the window.
+proc skew::bench::counts {freq settling} {
+    variable steady_constants
     set period [expr {1.0 / $freq}]
-    set periods [expr {max(8, int(ceil($settling / $period)))}]
-    return [format "* bench parameters: written by lib/skew/size.tcl; do not edit\n* command: %s\n.param period=%.6g settle_periods=%d\n" \
-        $command $period $periods]
+    set cold [expr {max(8, int(ceil($settling / $period)))}]
+    set short [expr {max(8, int(ceil($steady_constants * $settling / 5.0 / $period)))}]
+    return [list $cold $short]
+}
+
+proc skew::bench::parameter_text {period periods short command steady} {
+    variable steady_nodes
+    variable codes
+    set text [format "* bench parameters: written by lib/skew/size.tcl; do not edit\n* command: %s\n" $command]
+    if {$steady eq ""} {
+        append text [format ".param period=%.6g settle_periods=%d steady_periods=%d steady_corners=0\n" \
+            $period $periods $periods]
+        return $text
+    }
+
+    set corners [dict get $steady corners]
+    append text [format ".param period=%.6g settle_periods=%d steady_periods=%d steady_corners=%d\n" \
+        $period $periods $short [llength $corners]]
+    append text "* steady state at t = 0 after [dict get $steady periods] periods from the operating point,\n"
+    append text "* as fractions of the supply: [dict get $steady source]\n"
+    append text ".param [join [lmap node $steady_nodes {string cat ic_$node =0}] { }]\n"
+    append text ".ic [join [lmap node $steady_nodes {format "v(xdut.%s)={ic_%s}" $node $node}] { }]\n"
+    append text ".control\nsetplot const\n"
+    append text "let steady_codes = $codes\n"
+    set count [llength $corners]
+    # ngspice takes a vector of one element for a scalar, which cannot be indexed
+    foreach {vector key} {steady_temps temp steady_supplies vdd} {
+        append text "let $vector = vector([expr {max(2, $count)}])\n"
+        set index 0
+        foreach corner $corners {
+            append text [format "let %s\[%d\] = %.6g\n" $vector $index [dict get $corner $key]]
+            incr index
+        }
+    }
+    set position 0
+    foreach node $steady_nodes {
+        append text "let steady_$node = vector([expr {$count * $codes}])\n"
+        set index 0
+        foreach corner $corners {
+            foreach values [dict get $corner state] {
+                append text [format "let steady_%s\[%d\] = %.8g\n" $node $index [lindex $values $position]]
+                incr index
+            }
+        }
+        incr position
+    }
+    append text ".endc\n"
+    return $text
 }
 
 # One job of the phase deck; a failed measure is the circuit's, not an error
@@ -209,4 +276,107 @@ proc skew::bench::supply_result {result} {
     set sensitivity [dict create value $value code [expr {int(round($worst))}] \
         edge [expr {$rising == 1 ? "rise" : "fall"}] codes $changes]
     return [dict create figures $figures failed [dict get $result failed] folder $folder sensitivity $sensitivity]
+}
+
+# The recorded steady state for a netlist, as {periods source corners} with
+# each corner {name temp vdd state}, the state a list per code of the
+# fractions of steady_nodes; or {} when there is no record or it is of
+# another netlist, and the benches then settle from the operating point.
+# A record that does not parse, or that disagrees with the specification's
+# corners, fails, because the benches would start from a wrong state.
+proc skew::bench::steady {path netlist} {
+    variable steady_nodes
+    variable codes
+    if {![file exists $path]} {
+        return {}
+    }
+    lassign [skew::read_json $path "the steady-state record"] record quoted
+    foreach key {generated_by netlist_md5 command periods codes nodes corners} {
+        if {![dict exists $record $key]} {
+            skew::run_error "$path has no $key"
+        }
+    }
+    set md5 [dict get $record netlist_md5]
+    if {![regexp {^[0-9a-f]{32}$} $md5] || "netlist_md5" ni $quoted} {
+        skew::run_error "$path gives netlist_md5 as \"$md5\", not 32 hex digits"
+    }
+    set periods [dict get $record periods]
+    if {![string is integer -strict $periods] || $periods < 8} {
+        skew::run_error "$path gives periods as \"$periods\", not a whole number of 8 or more"
+    }
+    if {[dict get $record codes] ne $codes} {
+        skew::run_error "$path gives codes as \"[dict get $record codes]\", where the benches run $codes"
+    }
+    if {[dict get $record nodes] ne $steady_nodes} {
+        skew::run_error "$path gives nodes as \"[dict get $record nodes]\", where the benches start \"$steady_nodes\""
+    }
+
+    foreach key {periods codes} {
+        if {$key in $quoted} {
+            skew::run_error "$path gives $key in quotes"
+        }
+    }
+    # json2dict reads "0.5" and 0.5 alike, so the corners' own text must
+    # hold no number in quotes
+    set text [skew::read_text $path "the steady-state record"]
+    if {[regexp {"corners"\s*:(.*)$} $text -> tail] && [regexp {"[-+]?[0-9.][0-9.eE+-]*"} $tail quoted_number]} {
+        skew::run_error "$path gives $quoted_number in quotes among its corners"
+    }
+
+    set corners {}
+    set names {}
+    foreach entry [dict get $record corners] {
+        foreach key {corner temp_c vdd_v run state} {
+            if {[catch {dict exists $entry $key} present] || !$present} {
+                skew::run_error "$path has a corner without $key"
+            }
+        }
+        set name [dict get $entry corner]
+        if {$name in $names} {
+            skew::run_error "$path gives the corner $name twice"
+        }
+        lappend names $name
+        if {[catch {skew::kit::corner $name} corner]} {
+            skew::run_error "$path gives the corner $name, which the specification does not have"
+        }
+        foreach {key wanted} [list temp_c [dict get $corner temp] vdd_v [dict get $corner vdd]] {
+            set value [dict get $entry $key]
+            if {![skew::characterise::finite $value] || abs($value - $wanted) > 1e-6 * max(1.0, abs($wanted))} {
+                skew::run_error "$path gives $key \"$value\" at $name, where the specification has $wanted"
+            }
+        }
+        set state [dict get $entry state]
+        if {[llength $state] != $codes} {
+            skew::run_error "$path gives [llength $state] codes of state at $name, not $codes"
+        }
+        foreach values $state {
+            if {[llength $values] != [llength $steady_nodes]} {
+                skew::run_error "$path gives \"$values\" at $name, not one value for each of $steady_nodes"
+            }
+            foreach value $values {
+                if {![skew::characterise::finite $value] || $value < -0.5 || $value > 1.5} {
+                    skew::run_error "$path gives \"$value\" at $name, not a fraction of the supply from -0.5 to 1.5"
+                }
+            }
+        }
+        lappend corners [dict create name $name temp [dict get $corner temp] vdd [dict get $corner vdd] state $state]
+    }
+    if {[llength $corners] == 0} {
+        skew::run_error "$path records no corner"
+    }
+
+    if {$md5 ne [netlist_md5 $netlist]} {
+        return {}
+    }
+    set shown [file normalize $path]
+    set root $::skew::root/
+    if {[string first $root $shown] == 0} {
+        set shown [string range $shown [string length $root] end]
+    }
+    return [dict create periods $periods corners $corners source "$shown, made by [dict get $record generated_by]"]
+}
+
+proc skew::bench::netlist_md5 {netlist} {
+    package require md5
+    return [string tolower [md5::md5 -hex [encoding convertto utf-8 $netlist]]]
 }

@@ -311,7 +311,26 @@ proc skew::size::rests_on {rows} {
     error "rows resting on \"$bases\""
 }
 
-proc skew::size::to_json {request contexts search command} {
+# How the benches settle for the written netlist
+proc skew::size::settling_text {freq settling steady} {
+    lassign [skew::bench::counts $freq $settling] cold short
+    if {$steady eq ""} {
+        set record [file tail $::skew::bench::steady_record]
+        if {![file exists $::skew::bench::steady_record]} {
+            set record "benches/$record is missing"
+        } else {
+            set record "benches/$record is of another netlist"
+        }
+        return "benches: no steady state is recorded for this netlist ($record), so every run settles\
+            for $cold periods from its operating point (make steady records one)"
+    }
+    set names [join [lmap corner [dict get $steady corners] {dict get $corner name}] {, }]
+    return "benches: runs at $names start from the steady state after [dict get $steady periods] periods\
+        ([dict get $steady source]) and settle for $short periods; runs elsewhere\
+        settle for $cold periods"
+}
+
+proc skew::size::to_json {request contexts search command {steady {}}} {
     variable settling_budget
     variable range_sigmas
     set bits [dict get $request bits]
@@ -334,6 +353,10 @@ proc skew::size::to_json {request contexts search command} {
         vdd_v [format %g [dict get $request vdd]] \
         wiring_f [format %.6g [dict get $request wiring]] \
         settling_budget_ns [format %g [expr {$settling_budget * 1e9}]] \
+        bench_steady [expr {$steady eq "" ? "null" : [json::write object \
+            periods [dict get $steady periods] source [json::write string [dict get $steady source]] \
+            corners [json::write array {*}[lmap corner [dict get $steady corners] {json::write string [dict get $corner name]}]] \
+            settle_periods [lindex [skew::bench::counts [dict get $request freq] [dict get $chosen settling]] 1]]}] \
         range_margin_sigmas [format %g $range_sigmas] \
         units [json::write object {*}$units] \
         chosen [json_candidate $chosen $bits] \

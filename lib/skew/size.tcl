@@ -112,16 +112,20 @@ proc skew::size::command {arguments} {
         dict set pelgrom $corner [pelgrom $corner $kit]
     }
 
+    # a record that cannot be read fails here, before the search
+    skew::bench::steady $::skew::bench::steady_record ""
+
     set command [shell_words [list bin/skew size {*}$arguments]]
     set search [search $contexts $pelgrom $request $fixed]
     if {$simulate} {
         set search [confirm $library $corners $request $search $command]
     }
     set chosen [dict get $search chosen]
-    set report [report $request $contexts $search]
-    set json [to_json $request $contexts $search $command]
     set netlist [netlist $request [dict get $chosen candidate] $command]
-    set parameters [skew::bench::parameters $freq [dict get $chosen settling] $command]
+    set steady [skew::bench::steady $::skew::bench::steady_record $netlist]
+    set parameters [skew::bench::parameters $freq [dict get $chosen settling] $command $steady]
+    set report [report $request $contexts $search]\n[settling_text $freq [dict get $chosen settling] $steady]
+    set json [to_json $request $contexts $search $command $steady]
 
     set suffix [expr {$tag eq "" ? "" : "-$tag"}]
     skew::write_atomic [skew::build_dir size $topology$suffix.json] $json

@@ -60,6 +60,17 @@ vslow slow VSS pulse(0 {vdd} 100p 30p 30p 570p 1.2n)
 bout clk_out VSS v = abs(v(code) - {late_code}) < 0.5 ? v(slow) : abs(v(code) - {missing_code}) < 0.5 ? 0 :
 + {rise_first} > 0.5 ? max(v(rising), v(falling)) : min(v(outlier) > 0.5 ? 0.75*v(rising) + 0.25*v(lag) : v(rising), v(falling))
 
+* x1 and the bank plates hold the value that the run starts them at, so
+* that the tests see the deck's .ic of a recorded steady state
+rx1 x1 VSS 1g
+cx1 x1 VSS 1p
+rbank0 bank0 VSS 1g
+cbank0 bank0 VSS 1p
+rbank1 bank1 VSS 1g
+cbank1 bank1 VSS 1p
+rbank2 bank2 VSS 1g
+cbank2 bank2 VSS 1p
+
 bx2 x2 VSS v = {0.47*vdd} + {x2_code_step}*v(code) + ({x2_slope} + {outlier_slope}*v(outlier))*time
 by y VSS v = {y_offset} + ({y_swing} + {outlier_swing}*v(outlier))*sin(2*pi*1.25g*time)
 rvdd VDD VSS 3.6k
