@@ -6,7 +6,11 @@ sizer, with the status of each in this repository. Findings R1 to R10 come from
 the first review of the plan, whose fixes are already in the plan, and S1 to S4
 come from a second reading of the plan and specification. W1 to W4 come from the
 plan's schematic runs with a 10 fF wiring allowance on every node, and V1 to V5
-from the review of the plan as changed after those runs. The leaf cells and
+from the review of the plan as changed after those runs. O1 to O5 come from the
+review of the output-stage change, J1 from the runs that put the drawn
+junctions into the leaf schematics, L1 from the runs on the extracted leaves,
+and P1 to P5 from the review of the plan as changed for the leaves'
+parasitics. The leaf cells and
 the block's benches on the sized schematic exist so far, and the tiled block
 does not, so a row covered on the schematic still waits for extraction, and
 the tests still to come are named with the stage that will carry them.
@@ -91,9 +95,12 @@ the tests still to come are named with the stage that will carry them.
      - Discard five Rf(Cde + bank) time constants at the slowest corner and
        simulate one spare period. Pair edges within one period, and fail on a
        late or missing edge and on x2 drift between windows.
-     - * ``benches/phase.sp`` discards five Rf (Cde + bank) at ss_hot,
-         written by ``skew size`` into ``build/netlist/phase_bench.spice``,
-         and simulates one spare period (``doc/phase_bench.rst``)
+     - * the clocked decks start from the steady state recorded in
+         ``benches/steady.json`` and settle for 1.2 Rf (Cde + bank) at
+         ss_hot, or, for a netlist or corner without a record, for five
+         Rf (Cde + bank) at ss_hot from the operating point, both written by
+         ``skew size`` into ``build/netlist/phase_bench.spice``, and simulate
+         one spare period (``doc/phase_bench.rst``, Settling)
        * ``tests/phase.test`` on a stand-in with known delays: an output too
          slow to follow, an output that never moves and an x2 mean drifting
          3.1 mV each give a failed measure, and 2.9 mV passes. A steady
@@ -381,6 +388,197 @@ the tests still to come are named with the stage that will carry them.
        the specification's limits, and the bias and gain limits with the
        runs of the nominal design and its two faults beside them
      - covered
+   * - O1
+     - The variants without an input inverter were measured from an ideal source
+     - With the reference driver (1 then 3 buffer_inverter units on VDD,
+       10 fF on the pin) at ss_hot the first rising step is 1.508 LSB, where
+       an ideal 30 ps source gave 1.449 LSB, and the code-111 rising delay
+       grows from 497 to 516 ps.
+     - high
+     - The clk_in port defines the reference driver, used by every bench and
+       by the sizer's confirmation, and the datasheet states it with the
+       pin's input capacitance.
+     - Open. The benches still drive clk_in from an ideal pulse with 30 ps
+       edges (``benches/clocked.inc``). The driver comes with the next design
+       step (two output inverters, a reference driver on clk_in and a chain
+       that never inverts), and the datasheet's pin table with the views.
+     - open
+   * - O2
+     - A driver on a supply of its own hides supply sensitivity
+     - At ss_hot, code 111, falling edge, 0.419 ps/mV with the driver's supply
+       held, against 0.490 ps/mV with it moved with VDD.
+     - high
+     - The supply bench moves the driver with VDD.
+     - Open, with O1: ``benches/supply.sp`` moves VDD and VDDA of the block,
+       and there is no driver yet to move.
+     - open
+   * - O3
+     - The output polarity followed the sizer's choice and no row could see it
+     - With the input inverter kept and two output inverters, clk_out rises
+       616 ps after clk_in at tt, code 000, against 162 ps without the input
+       inverter, and range, steps, FFT and sigma read the same.
+     - high
+     - clk_out is in phase with clk_in at code 000, the count of inversions
+       is even, and the netlist writer refuses an odd count.
+     - Open. Today's netlists have one input and one output inverter, four
+       inversions in all, so the chain does not invert, but
+       ``skew::size::netlist`` does not check the count. The refusal and its
+       test come with the two-inverter output stage.
+     - open
+   * - O4
+     - No two-inverter variant met every row, and the budgets were stale
+     - Input 3 misses the sensitivity (0.549 to 0.555 ps/mV), no input with
+       gain 6 misses the rising step with the driver (1.508 LSB), and no
+       input with gain 7 leaves 1.4 deg of ff_cold range over 45.
+     - medium
+     - A gain strength finer than a whole unit (a half-width gain leaf), the
+       budgets quoted with the driver, and three recorded attempts for any
+       row that stays short.
+     - Open. The half-width gain leaf and the shared-drain units are the
+       leaves issue, and the search on them is the output-stage step after
+       the confirmation on the extracted leaves.
+     - open
+   * - O5
+     - With the clock stopped, every output stage idles at its trip point
+     - The stopped block draws 0.72 mA at ff_cold with two output inverters
+       (0.52 mA with one), with clk_out at 0.92 V.
+     - medium
+     - The first output inverter's trip point sits away from the gain
+       stage's, so that yb and clk_out rest at a rail, and the bias bench
+       measures the stopped current.
+     - * ``benches/bias.sp`` prints ``idd_stopped_ma`` at codes 000 and 111,
+         without a row
+       * the stopped-clock study (``doc/stopped_clock.rst``) measured clk_out
+         at 0.84 to 0.92 V and 51 to 155 uA in the output buffer on the
+         schematic
+       * the output inverter with a skewed trip point is not drawn yet (the
+         leaves issue)
+     - partly covered
+   * - J1
+     - The leaf schematics carried no junction capacitance
+     - No leaf schematic gave AD, AS, PD or PS, and the kit's subcircuit
+       defaults them to 0. With the extracted leaves' values, the earlier
+       choice's ss_hot code-000 rising delay grows from 224 to 264 ps and its
+       largest ss_hot mean step from 1.44 to 1.508 LSB, which fails.
+     - high
+     - The leaf schematics carry their drawn junctions from a generator that
+       reads the leaf geometry, the characterisation measures Cj per area and
+       perimeter, and the predictor puts Cdb into eq. 9.
+     - * ``tests/junction.test``: the committed ``cells/*.spice`` are the
+         output of ``layout/leaf/junctions.tcl`` (``junction-generated-*``),
+         and ``junction-extract-1`` draws the leaves in a scratch copy, runs
+         ``signoff extract`` and holds every MOSFET's AD, AS, PD and PS to
+         the extraction within 2%
+       * the junction read of ``skew characterise`` against a second AC deck
+         (``tests/cases/drain_junction_read.sp``, all twelve figures within
+         0.9%) and a hand calculation from cjs, mjs and pbs
+         (``doc/characterisation.rst``)
+       * ``size-hand-3`` in ``tests/size.test``: one unit's Cdb in the
+         predictor against a hand calculation, 1.611 fF at tt
+       * the sizer's confirmation with the junctions, and the earlier choice
+         run again with them (``-tag old_choice``: 264 ps, 1.508 / 1.449 LSB,
+         0.437 ps/mV; ``doc/sizing.rst``)
+     - covered
+   * - L1
+     - The sizer confirmed on leaf schematics with a flat 10 fF a node
+     - With every leaf subcircuit of the choice replaced by its own
+       ``signoff extract`` netlist (rc), the code-000 rising delay at tt
+       grows from 125.5 to 221.6 ps, and at ss_hot y stops completing its
+       swing at code 111, so the largest mean step becomes 1.566 LSB. The
+       leaves add 36.6 fF on x1 and 24.3 fF on x2.
+     - high
+     - The sizer confirms on a netlist of the extracted leaves with in-array
+       MIM parasitics and the floorplan's wiring, and the predictor carries
+       plate capacitance, leaf resistance and each junction at the bias it
+       sweeps on its edge.
+     - Open. The confirmation on the extracted leaves and the predictor with
+       the leaves' parasitics are the next two issues after the tiler, and
+       the test that holds the confirmation netlist to the extracted block
+       within 2 deg and 0.05 LSB comes with them. Until then the sizer
+       confirms with the 10 fF allowance (``doc/sizing.rst``).
+     - open
+   * - P1
+     - The CI budget breaks, and the named lever was already ruled out
+     - ``.ci/run`` took 29.9 min on 2 cores with 38 CPU-minutes of
+       ``signoff run``. Extraction costs 2.16 times, and the fault entries
+       and the stretch and code-change benches add about as many periods
+       again. The settling count (68 periods of 77 in every transient) could
+       not be cut by the rule, because the ss_hot tail is 0.19 deg off after
+       68 periods, and the x2 drift check cannot see a tail of 0.5 mV a
+       window.
+     - high
+     - Start each transient near its steady state, set the settling count by
+       measurement, and time every new bench and fault run on an extracted
+       run before its length is fixed.
+     - * the settling table in ``doc/phase_bench.rst`` (``benches/study/settling.tcl``,
+         runs in ``build/study/settling*``): from the operating point no
+         count up to 68 periods holds 0.1 deg, 0.01 LSB and 0.005 ps/mV of
+         a 400-period run at ss_hot, because the off units' bank plates
+         float, which stands as ``misses:bench:settling``
+       * ``make steady`` records x1, x2, y and the bank plates after 1600
+         periods in ``benches/steady.json``; runs at its corners start there
+         by ``.ic`` and settle for 1.2 Rf (Cde + bank) at ss_hot (17
+         periods), and ``signoff run`` then reads every phase figure within
+         0.0005 deg of the 1600-period runs (``tests/steady.test``,
+         ``phase-steady-1`` to ``-4``, ``benches/study/steady_seeds.tcl``
+         for mismatch seeds)
+       * ``signoff run`` at 30f9323 takes 1 min 42 s on 8 cores against
+         4 min 49 s at d3af936, and ``.ci/run`` on clean clones is timed on 8
+         and 2 cores in ``doc/phase_shifter.rst`` (CI time)
+       * not yet: the extracted block, the fault entries and the stretch and
+         code-change benches are not timed, and the record must be made again
+         on the extracted block once it exists
+     - partly covered
+   * - P2
+     - The code-change row failed a glitch-free delay line
+     - Changing from code 111 to 000 between the clk_in edges leaves one pulse
+       of T/2 - (d111 - d000), 300 ps or 37.5% of the period at the 45 deg
+       minimum range, so a 40% limit would stay open for good.
+     - high
+     - Judge each pulse against its ideal width T/2 + dB - dA from the
+       settled delays of the same run, at least 0.9 of it.
+     - Open. The code-change bench and its recorded-waveform tests come with
+       the corner crossings.
+     - open
+   * - P3
+     - The extraction loop would count the leaves' capacitance twice
+     - The confirmation netlist already holds the extracted leaves (36.6 fF
+       on x1, 24.3 on x2, 32.5 from x1 to x2), and the loop as first filed
+       read each node's total extracted capacitance and grounded the
+       coupling, while an x2 to y coupling is Miller-multiplied about nine
+       times.
+     - high
+     - The loop takes only the wiring between leaves (node total less the
+       leaves' own), keeps coupling as capacitors between the named nodes,
+       and holds the result to the extracted block within 2 deg and
+       0.05 LSB.
+     - Open. The loop is part of the issue of the three circuit faults, and
+       its check against the extracted block comes with it.
+     - open
+   * - P4
+     - The output-stage step still sized on the schematic with the allowance
+     - Its starting design held 0.008 LSB and 0.9 deg with 10 fF a node,
+       while the extracted leaves moved the first ss_hot step by 0.18 LSB and
+       the ss_hot code-000 delay by 125 ps.
+     - high
+     - End that step and file it again on the confirmation netlist, once the
+       ripple study says which stages the next step builds.
+     - Open. The step is filed after the confirmation on the extracted
+       leaves and the stretch study; no search has been run on the
+       schematic for it here.
+     - open
+   * - P5
+     - The views' record lacked their data
+     - signoff's ``values.csv`` holds one figure a row, corner and netlist,
+       so the Verilog model's per-code delays and the datasheet's per-code
+       plots and Monte Carlo histograms had no source.
+     - medium
+     - ``skew views`` collects every figure the decks print from the run's
+       kept logs into a committed ``views/figures.csv`` that CI compares with
+       each run.
+     - Open. It comes with ``skew views``; the model's delays against that
+       record under iverilog are its test.
+     - open
 
 Second reading
 --------------

@@ -5,10 +5,9 @@ The block's benches are plain ngspice decks in ``benches/`` that instantiate
 ``phase_shifter`` by name, feed VDD and VDDA from ``{vdd}`` and load clk_out
 with 10 fF, so ``signoff`` runs them as they stand. The sizer runs the phase
 and supply decks to confirm its candidates (``doc/sizing.rst``). They take the
-clock period and the settling count from ``build/netlist/phase_bench.spice``,
-which ``skew size`` writes beside the netlist: the settling count is five
-Rf (Cde + bank) at ss_hot, with the whole bank switched in, rounded up to
-whole periods and never below 8.
+clock period, the settling counts and the recorded steady state from
+``build/netlist/phase_bench.spice``, which ``skew size`` writes beside the
+netlist (see Settling below).
 
 Four of the decks run the block under a clock, and they share that part,
 ``benches/clocked.inc``. It holds the sources, the block and its load, and one
@@ -16,7 +15,10 @@ control loop that runs a transient for each entry of two vectors, the code
 and the supply, which the including deck sets first. Each run is its own
 transient. The clock starts at 100 ps with 30 ps edges. After the settling
 count the loop measures 8 cycles (the window) and simulates one spare period
-past them. Only the 8 periods before the window, the window and the spare
+past them. Each delay is one ``trig``/``targ`` measure from the input edge to
+the next output edge of the same sense. A measure's result keeps 7 digits, so
+the difference of two measured instants would resolve only 0.1 ps after 400
+periods (``phase-read-7`` reads non-round delays to 0.005 ps there). Only the 8 periods before the window, the window and the spare
 period are kept. Under ``signoff`` and in the sizer, the deck's includes from
 its own folder are read in, and the bench parameters come from the run.
 
@@ -104,7 +106,8 @@ Per code the deck also prints ``delay_rise_K_ps``, ``delay_fall_K_ps``,
 
 A circuit that does not do what is measured gives a failed measure, never an
 ngspice error. An input edge with no output edge within one period fails
-``out_rise`` or ``out_fall``, and an x2 mean that moves by more than 3 mV
+``out_rise`` or ``out_fall`` (and ``delay_in_rise`` or ``delay_in_fall``
+where no output edge follows at all), and an x2 mean that moves by more than 3 mV
 between the two windows fails ``x2_settled`` (a ``find`` placed past the end of
 the run). Every one of these names is used again in the deck, so that
 ``signoff`` counts the figures as resting on them, and ``skew size`` reads the
@@ -117,6 +120,115 @@ A delay that is longer than a period at every cycle cannot be told from one a
 period shorter once the clock runs steadily, so the deck reads it as the
 delay less a period, without a failed measure. The step rows see such a code
 go backwards. This stands as ``misses:test:phase-fail-4``.
+
+Settling
+--------
+
+Each run starts with the clock stopped, at the operating point, and the
+bias at x2 then settles under the running clock. Until this change the
+decks discarded five Rf (Cde + bank) at ss_hot, 68 periods for the choice,
+which was 68 of the 77 periods of every transient. We measured what that
+count leaves, with ``benches/study/settling.tcl`` on the netlist of
+``make size`` (the schematic, no allowance) at the decks of commit af7422e.
+The bounds are 0.1 deg on ranges and the FFT agreement, 0.01 LSB on steps and
+0.005 ps/mV on the sensitivity, against a run of 400 periods.
+
+From the operating point (``tclsh benches/study/settling.tcl
+build/netlist/phase_shifter.spice table``, runs in
+``build/study/settling/run/table``), the largest difference from the
+400-period run, as a share of its bound:
+
+=======  ===========================  ===========================  ===========================
+count    tt                           ss_hot                       ff_cold
+=======  ===========================  ===========================  ===========================
+12       30.6 (rising range -3.06)    67.5 (rising range -6.75)    11.3 (rising range -1.13)
+16       12.8 (rising range -1.28)    13.0 (rising range -1.30)    5.3 (rising range -0.53)
+24       2.4 (rising range -0.24)     9.2 (rising range +0.92)     1.0 (rising range -0.10)
+32       0.77                         6.5 (rising range +0.65)     0.42
+48       0.64                         2.2 (range -0.22)            0.40
+68       0.63                         1.8 (range -0.18)            0.40
+=======  ===========================  ===========================  ===========================
+
+So no count up to 68 holds the bounds at ss_hot, where the mean-edge range
+is still 0.18 deg short at 68 periods. A further run of ss_hot alone needed
+192 periods (0.67 of the bound; 128 periods gave 1.11). The rising edge
+settles slowest and overshoots on the way.
+
+The slow part is the bank. A unit whose switch is off leaves its bank node
+floating between the MIM plate on y and the off transmission gates, so its
+charge moves only by leakage and junction clamping. At ss_hot, code 000, the
+off plates' mean falls from 1115 mV over periods 64 to 71 to 1006 mV over
+periods 392 to 399 and 949 mV over periods 1592 to 1599, still moving about
+0.5 mV a window, while x2 follows them by leakage (805.3, 800.9 and
+800.5 mV) and code 111, with every plate switched in, is settled within 64
+periods (``build/study/settling/tail.txt`` and
+``build/study/settling_trig_long/tail.txt``). Even the 400-period run is not
+the end: 1600 periods move the ss_hot range by a further +0.084 deg and the
+tt range by +0.045 deg (``build/study/settling_trig_long``). Those runs use
+study copies of the decks with the ``trig``/``targ`` delay that
+``clocked.inc`` now has, because the old subtraction had lost 1 ps of
+resolution by 1600 periods.
+
+The lever is to start each run near its steady state. ``.ic`` holds the named
+nodes at the operating point and releases them at t = 0, so a run started
+from the state of a long run at the clock's phase of t = 0 continues that
+run. With only x2 and the bank plates held, 24 periods were needed, because
+y and x1 then start from the operating point. With x1, x2, y and the three
+bank plates held at their values 100 ps before a rising clock edge at the end
+of a 400-period run (the phase of t = 0), the largest difference from the
+400-period run was 0.96 of the bound after 2 periods and 0.52 after 8
+(``build/study/settling_trig/ic-low-x1-y_end-x1-y.txt``). The supply deck's
+runs at 50 mV above and below the corner's supply start from the same state
+scaled by the supply, and they set the worst case there (the sensitivity at
+tt and ff_cold).
+
+A mismatch sample starts from the nominal state and must still settle its
+own x2 offset. ``benches/study/steady_seeds.tcl`` runs the mc deck from the
+recorded state for the seeds with the largest x2 drift in ``signoff run``
+(seeds 16, 23, 30 and 35 at ss_hot, and 16, 23 and 30 at tt), against the
+same seed after 400 periods (``build/study/steady_seeds.out``):
+
+=======  ==========================  ======================
+count    largest difference, deg     largest x2 drift, mV
+=======  ==========================  ======================
+8        0.283 (ss_hot, seed 23)     2.71
+16       0.038 (ss_hot, seed 23)     1.12
+24       0.012 (tt, seed 23)         0.46
+32       0.009 (ss_hot, seed 23)     0.19
+=======  ==========================  ======================
+
+So the benches now settle as follows. ``make steady`` (``benches/steady.tcl``,
+outside CI, 28 minutes on 3 cores) runs the phase deck for 1600 periods at
+the three corners on the netlist of ``make size`` and records x1, x2, y and
+the bank plates at the end of each code's run, as fractions of the supply, in
+the committed ``benches/steady.json`` with the netlist's md5. When the record
+is of the netlist that ``skew size`` writes, the bench parameters carry it,
+and a run at one of its corners (matched by ``$temp`` and the corner's supply)
+starts there and settles for 1.2 Rf (Cde + bank) at ss_hot, which is 17
+periods for the choice. 16 periods held every seed above within 0.04 deg,
+and the count follows the x2 node's time constant for any other design. Every
+other run, and every design without a record (each candidate of the sizer's
+confirmation among them), settles from its operating point for five
+Rf (Cde + bank) at ss_hot, 68 periods for the choice, and carries the residual
+above, which stands as ``misses:bench:settling``. The count never goes below
+8, because the x2 drift check compares the 8 periods before the window.
+
+On the choice, ``signoff run`` with the record (commit 30f9323, run in
+``build/signoff/phase_shifter``) reads every phase figure within 0.0005 deg
+and 0.00002 LSB of the 1600-period runs that made the record
+(``build/run/steady-CORNER``), for example 109.306 against 109.305 deg of
+range at ss_hot. Against the old count of 68 periods from the operating point
+(commit d3af936), the ss_hot range moved from 109.03 to 109.31 deg and the
+rising ss_hot Monte Carlo sigma from 1.135 to 1.144 deg, and the supply
+sensitivity lies within 0.0005 ps/mV of the 400-period runs of the table.
+The largest x2 drift of any run in that signoff run is 1.00 mV.
+
+The record belongs to one netlist and is stale after any change of the
+netlist, which ``steady-record-1`` catches for the leaves and the netlist
+writer. When the block is laid out, its extracted netlist will differ from
+the schematic that made the record, so the settling must then be measured
+again on the extracted block before the count is trusted there, and the
+block's top cell must carry the labels x1, x2, y and bank0 to bank2.
 
 Time step
 ---------

@@ -207,7 +207,7 @@ The margins of the nominal design are thinnest at ff_cold: 0.014 of VDDA on the 
 Figures on the schematic
 ------------------------
 
-``signoff run`` runs the phase, mc, supply, bias and gain benches on the netlist that ``make size`` writes, at tt, ss_hot and ff_cold, with 40 mismatch seeds at tt and at ss_hot for the sigma rows. The block has no layout yet, so every row fails on the extracted netlist and stands on the pending list, and its ``ROW/schematic`` item holds the schematic to the same limit. The table below is that run at d3af936 on 8 cores (``spec/table.md`` and ``spec/values.csv`` in ``build/signoff/phase_shifter``), for the choice of ``make size``: input 6, sizing 7, gain 6, output 2, Cde 56, Rf 2 segments, bank 2/4/8. Unlike the sizer's confirmation, it carries no wiring allowance.
+``signoff run`` runs the phase, mc, supply, bias and gain benches on the netlist that ``make size`` writes, at tt, ss_hot and ff_cold, with 40 mismatch seeds at tt and at ss_hot for the sigma rows. The block has no layout yet, so every row fails on the extracted netlist and stands on the pending list, and its ``ROW/schematic`` item holds the schematic to the same limit. The table below is that run at 30f9323 on 8 cores (``spec/table.md`` and ``spec/values.csv`` in ``build/signoff/phase_shifter``), where the benches start from the recorded steady state (``doc/phase_bench.rst``, Settling), for the choice of ``make size``: input 6, sizing 7, gain 6, output 2, Cde 56, Rf 2 segments, bank 2/4/8. Unlike the sizer's confirmation, it carries no wiring allowance. The same run at d3af936 settled 68 periods from the operating point and read up to 0.28 deg lower at ss_hot (the mean-edge range, 109.03 against 109.31 deg).
 
 .. list-table::
    :header-rows: 1
@@ -221,31 +221,31 @@ Figures on the schematic
    * - ``phase_range``
      - at least 45
      - deg
-     - 75.03
-     - 109.0
-     - 45.73
+     - 75.11
+     - 109.3
+     - 45.74
    * - ``step_min``
      - at least 0.5
      - LSB
-     - 0.749
-     - 0.638
+     - 0.748
+     - 0.640
      - 0.842
    * - ``step_max``
      - at most 1.5
      - LSB
-     - 1.149
-     - 1.384
-     - 1.136
+     - 1.148
+     - 1.382
+     - 1.138
    * - ``fft_agreement``
      - at most 1
      - deg
-     - 1.229
-     - 2.834
-     - 0.720
+     - 1.226
+     - 2.838
+     - 0.721
    * - ``mc_sigma``
      - at most 1.5, 40 seeds
      - deg
-     - 0.586
+     - 0.589
      - 
      - 
    * - ``supply_current``
@@ -258,8 +258,8 @@ Figures on the schematic
      - at most 0.5
      - ps/mV
      - 0.277
-     - 0.441
-     - 0.147
+     - 0.440
+     - 0.148
    * - ``duty_low``
      - at least 45 (stretch)
      - %
@@ -275,50 +275,50 @@ Figures on the schematic
    * - ``range_rise``
      - at least 45
      - deg
-     - 75.09
-     - 107.7
-     - 44.58
+     - 75.18
+     - 107.9
+     - 44.59
    * - ``step_min_rise``
      - at least 0.5
      - LSB
-     - 0.779
-     - 0.616
+     - 0.778
+     - 0.617
      - 0.907
    * - ``step_max_rise``
      - at most 1.5
      - LSB
-     - 1.140
-     - 1.415
-     - 1.057
+     - 1.138
+     - 1.416
+     - 1.056
    * - ``mc_sigma_rise``
      - at most 1.5, 40 seeds
      - deg
-     - 0.821
+     - 0.829
      - 
      - 
    * - ``mc_sigma_ss``
      - at most 1.5, 40 seeds
      - deg
      - 
-     - 0.867
+     - 0.870
      - 
    * - ``mc_sigma_ss_rise``
      - at most 1.5, 40 seeds
      - deg
      - 
-     - 1.135
+     - 1.144
      - 
    * - ``y_over_rail``
      - at most 0.3
      - V
      - 0.175
-     - 0.100
+     - 0.105
      - 0.186
    * - ``y_under_rail``
      - at most 0.3
      - V
      - 0.315
-     - 0.084
+     - 0.083
      - 0.329
    * - ``bias_stopped``
      - 0.45 to 0.55
@@ -345,7 +345,7 @@ Figures on the schematic
      - 1491.5
      - 1224.1
 
-The schematic misses three rows. The FFT agreement fails at tt and ss_hot, because one output inverter on y's slow ramp bends clk_out's edges at the top codes (design review O1 to O5). The rising-edge range at ff_cold is 44.58 deg, where the mean edge has 45.73 deg and the confirmation with the allowance gave 46.2 deg. y goes 0.329 V below VSS at ff_cold and 0.315 V at tt. Those three items stay on the pending list with their figures, and every other schematic item passes.
+The schematic misses three rows. The FFT agreement fails at tt and ss_hot, because one output inverter on y's slow ramp bends clk_out's edges at the top codes (design review O1 to O5). The rising-edge range at ff_cold is 44.59 deg, where the mean edge has 45.74 deg and the confirmation with the allowance gave 46.2 deg. y goes 0.329 V below VSS at ff_cold and 0.315 V at tt. Those three items stay on the pending list with their figures, and every other schematic item passes.
 
 Monte Carlo
 -----------
@@ -356,7 +356,7 @@ Monte Carlo
 
     tclsh benches/mc.tcl -samples 200 -jobs 4 tt ss_hot
 
-It took 35 minutes on 4 cores (run folders in ``build/mc/run``, results in ``build/mc/mc.json``).
+It took 35 minutes on 4 cores (run folders in ``build/mc/run``, results in ``build/mc/mc.json``). These runs and the ``signoff run`` column are from d3af936, when every run settled 68 periods from the operating point; at 30f9323, from the recorded state, ``signoff run`` gives 0.589 and 0.829 deg at tt and 0.870 and 1.144 deg at ss_hot.
 
 .. list-table::
    :header-rows: 1
@@ -423,5 +423,38 @@ One whole ``signoff run`` makes 92 ngspice runs: the phase, supply, bias and gai
      - 100 s
      - 39.1 min
 
-Both runs ended in ``SIGNOFF OPEN`` with the same figures. The settling count of the choice is 68 periods (54 ns), well inside the sizer's 75 ns budget, so nothing was shortened. Once the block is laid out, the benches run on the extracted netlist in place of the schematic. Those runs will be slower, and the 2-core run stays within 40 minutes only while they take less than about twice as long as the schematic's.
+Both runs ended in ``SIGNOFF OPEN`` with the same figures. The settling count of the choice was then 68 periods (54 ns), well inside the sizer's 75 ns budget, so nothing was shortened.
+
+Since 30f9323 the benches start from the steady state recorded in ``benches/steady.json`` and settle for 17 periods, so each transient holds 26 periods where it held 77 (``doc/phase_bench.rst``, Settling). The runs, the same 238 transients and the same rows, now take:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - cores
+     - settling
+     - ``.ci/run`` on a clean clone
+     - spec check of ``signoff run``
+   * - af7422e
+     - 2 (``taskset -c 6,7 .ci/run``)
+     - 68 periods from the operating point
+     - 29 min 54 s
+     - 1081 s
+   * - 30f9323
+     - 2 (``taskset -c 6,7 .ci/run``)
+     - 17 periods from the recorded state
+     - 19 min 47 s
+     - 407 s
+   * - c9aedc2 (the previous measurement)
+     - 8
+     - 68 periods from the operating point
+     - 12 min 33 s
+     - 
+   * - 30f9323
+     - 8
+     - 17 periods from the recorded state
+     - 11 min 6 s
+     - 110 s
+
+On 8 cores most of ``.ci/run`` is now the tests, the characterisation and the sizer's confirmation, which still settles every candidate for 68 periods from its operating point. A whole ``signoff run`` alone took 1 min 42 s on 8 cores at 30f9323, against 4 min 49 s at d3af936. The 2-core run at af7422e shared the machine with a study that kept five other cores busy, and the runs at 30f9323 had it to themselves, so part of the 2-core gain may be the quieter machine. The spec check alone fell from 1081 to 407 s. Once the block is laid out, the benches run on the extracted netlist in place of the schematic. Those runs will be slower, and the 2-core run stays within 40 minutes only while they take less than about twice as long as the schematic's.
 

@@ -12,7 +12,7 @@ proc runner_on {files pending args} {
     if {$pending ne "none"} {
         tcltest::makeFile $pending pending [file join $copy signoff]
     }
-    return [run_child {TMPDIR /tmp} tclsh [file join $copy tests all.tcl] {*}$args]
+    return [run_child {} tclsh [file join $copy tests all.tcl] {*}$args]
 }
 
 # the exit code and the runner's own lines, without tcltest's reports

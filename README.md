@@ -37,7 +37,7 @@ Then `make` runs the main job (it draws the leaf cells, characterises the device
 | `make char` | `skew characterise -mismatch` for nfet_01v8 and pfet_01v8 at L = 0.15 um at tt, ss_hot and ff_cold, into `build/char/`. A file that the reader refuses (`skew show -mismatch` exits non-zero on it, as `skew size` would refuse it) is made again, however new it is. |
 | `make size` | `skew size -freq 1.25e9 -range 45 -bits 3 -vdd 1.8 -topology miller`: the search, then the three best candidates through `benches/phase.sp` at the three corners and `benches/supply.sp` at ss_hot, into `build/size/miller.json`, `build/netlist/phase_shifter.spice` and `build/netlist/phase_bench.spice` |
 | `make signoff` | `signoff run signoff/phase_shifter.toml`: the leaves, and the block's benches on the netlist of `make size` |
-| `make steady` | `benches/steady.tcl` on the netlist of `make size`: the phase bench for 1600 periods at the three corners, and the state of x1, x2, y and the bank plates at the end of each code's run into `benches/steady.json`, which is committed. Outside CI (about 30 minutes on 3 cores). When the record belongs to the netlist that `make size` writes, the benches start each run there and settle for 8 periods, and otherwise for five Rf (Cde + bank) at ss_hot (`doc/phase_bench.rst`, Settling) |
+| `make steady` | `benches/steady.tcl` on the netlist of `make size`: the phase bench for 1600 periods at the three corners, and the state of x1, x2, y and the bank plates at the end of each code's run into `benches/steady.json`, which is committed. Outside CI (about 30 minutes on 3 cores). When the record belongs to the netlist that `make size` writes, the benches start each run there and settle for 1.2 Rf (Cde + bank) at ss_hot (17 periods for the choice), and otherwise for five Rf (Cde + bank) at ss_hot from the operating point (`doc/phase_bench.rst`, Settling) |
 | `make mc` | `benches/mc.sp` with 200 mismatch seeds at tt and ss_hot, outside CI, into `build/mc/mc.json` and `build/mc/mc.txt` (about 35 minutes on 4 cores) |
 | `make test` | `tclsh tests/all.tcl` |
 | `make lock` | copies the locked specification into `signoff/` and runs `signoff lock` |
