@@ -30,7 +30,6 @@ cload clk_out 0 10f
 * operating point, or from the record's first corner where there is one.
 setplot const
 let settle = settle_periods
-let steady_at = -1
 let steady_from = -1
 if steady_corners > 0
   let steady_from = 0
@@ -38,7 +37,6 @@ if steady_corners > 0
   let corner = 0
   while corner < steady_corners
     if abs(steady_temps[corner] - here) < 0.5 & abs(steady_supplies[corner] - supply) < 1m
-      let steady_at = corner
       let steady_from = corner
       let settle = steady_periods
     end
