@@ -5,6 +5,8 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+# KLayout's Python, which has the klayout module
+PYTHON_EXE ?= python3
 LOCK_DIR ?= ../shared/lock
 LEAF_DIR := build/layout/leaf
 LEAF_SOURCES := layout/leaf/leaf.tcl layout/leaf/render.tcl layout/leaf/draw.tcl
@@ -17,9 +19,9 @@ CHAR_DEVICES := nfet_01v8 pfet_01v8
 CHAR_LENGTH := 0.15
 CHAR_FILES := $(foreach corner,$(CHAR_CORNERS),$(foreach device,$(CHAR_DEVICES),build/char/$(corner)/$(device)_$(CHAR_LENGTH).json))
 
-.PHONY: all lock cells leaves char size signoff mc steady test clean
+.PHONY: all lock cells leaves char size tile retile picture signoff mc steady steady-schematic test clean check-layout
 
-all: cells leaves char size signoff
+all: cells leaves char size tile signoff
 
 # Leaf schematics with their drawn junctions, from cells/src and the leaf
 # geometry; the generated files are committed, and tests hold them to both.
@@ -66,21 +68,58 @@ size: build/size/miller.json
 build/size/miller.json: $(CHAR_FILES) $(SIZE_SOURCES)
 	$(SIZE_COMMAND)
 
-signoff: leaves size
+# The tile plan comes from the sizing file, which make size writes; a new
+# template or tiler only rewrites the plan, and never sizes again.
+TILE_SOURCES := templates/tile.tcl.tpl lib/skew/tile.tcl lib/skew/skew.tcl bin/skew
+
+tile: build/layout/phase_shifter.mag
+
+build/tile.tcl: $(TILE_SOURCES) | build/size/miller.json
+	bin/skew tile
+
+# build/tile.tcl builds in build/layout/tile.new and moves the views into
+# place only when it ends well
+build/layout/phase_shifter.mag: build/tile.tcl $(LEAF_DIR)/.drawn
+	$(MAGIC) build/tile.tcl > build/layout/tile.log 2>&1 || { cat build/layout/tile.log; exit 1; }
+	grep '^tile: ' build/layout/tile.log
+
+# The plan and the block again, whatever make thinks of their dates; the
+# layout faults of signoff run use it on their patched copies
+retile:
+	bin/skew tile
+	$(MAGIC) build/tile.tcl > build/layout/tile.log 2>&1 || { cat build/layout/tile.log; exit 1; }
+	grep '^tile: ' build/layout/tile.log
+
+signoff: leaves size tile
 	signoff run signoff/phase_shifter.toml
+
+# The picture of the block in doc/, from the built GDS
+picture: tile
+	$(PYTHON_EXE) layout/picture.py build/layout/phase_shifter.gds doc/phase_shifter_layout.png
 
 # 200 mismatch seeds at tt and ss_hot, outside CI
 mc: size
 	tclsh benches/mc.tcl -samples 200 tt ss_hot
 
-# The benches' steady state of the sized netlist after 1600 periods, outside
-# CI, into the committed benches/steady.json; make size then starts the
-# benches there
-steady: size
+# The benches' steady state, outside CI, into the committed
+# benches/steady.json, which make size writes into the benches. The record
+# is of the extracted block: 500 periods from the recorded state of the same
+# sized netlist. After a change of the netlist, make steady-schematic first
+# records the schematic after 1600 periods from its operating point.
+steady: size tile
+	signoff extract signoff/phase_shifter.toml phase_shifter
+	tclsh benches/steady.tcl -periods 500 -start benches/steady.json \
+		-extracted build/extracted/phase_shifter.spice -plan build/tile.tcl build/netlist/phase_shifter.spice
+
+steady-schematic: size
 	tclsh benches/steady.tcl build/netlist/phase_shifter.spice
 
 test:
 	tclsh tests/all.tcl
+
+# wells, rings and the VDDA pin of the tiled block
+check-layout:
+	LAYOUT=build/layout/phase_shifter.mag LAYOUT_PATH=$(LEAF_DIR) $(MAGIC) layout/check_layout.tcl
 
 clean:
 	rm -rf build

@@ -23,7 +23,14 @@ cload clk_out 0 10f
 .save v(clk_in) v(clk_out) v(xdut.x1) v(xdut.x2) v(xdut.y) v(xdut.bank0) v(xdut.bank1) v(xdut.bank2)
 .save i(vvdd) i(vvdda)
 
+* The sparse KLU solver, because the resistor networks of the extracted
+* block make the default one about eight times slower for the same figures
+.option klu
+
 .control
+* one thread a run, as every job pool here counts them
+set num_threads=1
+
 * A run at a corner of the recorded steady state (steady_corners > 0)
 * starts from that state of x1, x2, y and the bank plates and settles for
 * steady_periods. Any other run settles for settle_periods, from its

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # make steady: the benches' steady state of a sized netlist, into benches/steady.json
-# usage: tclsh benches/steady.tcl ?-periods N? NETLIST
+# usage: tclsh benches/steady.tcl ?-periods N? ?-start RECORD? ?-extracted NETLIST -plan TILE_PLAN? NETLIST
 
 set repo [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $repo lib]
@@ -47,7 +47,7 @@ proc steady::summary {netlist path} {
     return $summary
 }
 
-proc steady::to_json {generated netlist command periods corners} {
+proc steady::to_json {generated netlist command periods corners extracted start plan} {
     set objects {}
     foreach corner $corners {
         lappend objects [json::write object \
@@ -68,6 +68,9 @@ proc steady::to_json {generated netlist command periods corners} {
         command [json::write string $command] \
         summary [json::write string [summary $netlist netlist]] \
         periods $periods \
+        start [json::write string $start] \
+        simulated [json::write string $extracted] \
+        tile_plan_md5 [json::write string $plan] \
         codes $::skew::bench::codes \
         nodes [json::write array {*}[lmap node $::skew::bench::steady_nodes {json::write string $node}]] \
         corners [json::write array {*}$objects]]\n
@@ -78,25 +81,60 @@ proc steady::main {arguments} {
     variable output
     variable figures
     set words $arguments
-    if {[lindex $arguments 0] eq "-periods"} {
-        set periods [lindex $arguments 1]
+    set usage "usage: steady.tcl ?-periods N? ?-start RECORD? ?-extracted NETLIST -plan TILE_PLAN? NETLIST, with N a whole number of 8 or more"
+    set options [dict create -periods $periods -start "" -extracted "" -plan ""]
+    while {[string match -* [lindex $arguments 0]]} {
+        set option [lindex $arguments 0]
+        if {![dict exists $options $option] || [llength $arguments] < 2} {
+            skew::usage_error $usage
+        }
+        dict set options $option [lindex $arguments 1]
         set arguments [lrange $arguments 2 end]
     }
+    set periods [dict get $options -periods]
     if {[llength $arguments] != 1 || ![string is integer -strict $periods] || $periods < 8} {
-        skew::usage_error "usage: steady.tcl ?-periods N? NETLIST, with N a whole number of 8 or more"
+        skew::usage_error $usage
     }
     set path [lindex $arguments 0]
     set netlist [skew::read_text $path "the netlist"]
     set command [command $netlist $path]
     summary $netlist $path
 
+    # The runs simulate the extracted block where one is given, which the
+    # layout matched to NETLIST, and start from a record of NETLIST where one
+    # is given; the record then stays keyed to NETLIST, as skew size reads it.
+    set simulated $netlist
+    set extracted "the netlist itself"
+    set plan ""
+    if {([dict get $options -extracted] eq "") != ([dict get $options -plan] eq "")} {
+        skew::usage_error "-extracted and -plan go together: the tile plan names the layout that was extracted"
+    }
+    if {[dict get $options -extracted] ne ""} {
+        set plan [skew::bench::netlist_md5 [skew::read_text [dict get $options -plan] "the tile plan"]]
+        set extracted [dict get $options -extracted]
+        set simulated [skew::read_text $extracted "the extracted netlist"]
+        if {![regexp -line {^\.subckt phase_shifter } $simulated]} {
+            skew::run_error "$extracted holds no subcircuit phase_shifter"
+        }
+        set extracted "$extracted (md5 [skew::bench::netlist_md5 $simulated])"
+    }
+    set from {}
+    set start "the operating point"
+    if {[dict get $options -start] ne ""} {
+        set from [skew::bench::steady [dict get $options -start] $netlist]
+        if {$from eq ""} {
+            skew::run_error "[dict get $options -start] is no steady-state record of $path"
+        }
+        set start "the state of [dict get $from source]"
+    }
+
     set library [skew::kit::library sky130A]
     set period [expr {1.0 / $::skew::bench::freq}]
-    set parameters [skew::bench::parameter_text $period $periods $periods "tclsh benches/steady.tcl $words" {}]
+    set parameters [skew::bench::parameter_text $period $periods $periods "tclsh benches/steady.tcl $words" $from]
     set jobs {}
     set names {}
     dict for {name corner} [skew::kit::corners] {
-        lappend jobs [skew::bench::phase_job steady-$name $library $corner [dict get $corner vdd] $netlist $parameters]
+        lappend jobs [skew::bench::phase_job steady-$name $library $corner [dict get $corner vdd] $simulated $parameters]
         lappend names $name
     }
     set results [skew::spice::run_jobs $jobs [skew::spice::cores]]
@@ -117,7 +155,7 @@ proc steady::main {arguments} {
                 dict get $result figures $figure
             }] $shown]
     }
-    skew::write_atomic $output [to_json "tclsh benches/steady.tcl $words" $netlist $command $periods $corners]
+    skew::write_atomic $output [to_json "tclsh benches/steady.tcl $words" $netlist $command $periods $corners $extracted $start $plan]
     puts "steady state after $periods periods -> [string range $output [string length $::repo/] end]"
 }
 

@@ -70,6 +70,56 @@ Ports
      -
      - one ground for both domains
 
+Layout
+------
+
+.. image:: phase_shifter_layout.png
+   :alt: the tiled phase shifter, buffer island on the left, core island in the middle, MIM array on the right
+
+``make tile`` builds the block from the leaves with ``build/tile.tcl``, the tile plan that ``skew size`` writes from ``templates/tile.tcl.tpl`` (``bin/skew tile`` writes it again from ``build/size/miller.json``). The picture is ``make picture`` (``layout/picture.py``) on ``build/layout/phase_shifter.gds`` of commit TILE_COMMIT, with the wells, diffusion, poly and metals up to metal4 shown. The block is 104.12 x 40.80 um, 4244.8 um2 in ``signoff``'s bounding box, against the 12,000 um2 of the area row. From left to right:
+
+.. list-table::
+   :header-rows: 1
+
+   * - region
+     - size (um)
+     - contents
+   * - buffer island
+     - 20.84 x 11.92 (deep n-well)
+     - one row of 6 input and 2 output buffer_inverter units on VDD
+   * - core island
+     - 29.74 x 27.19 (deep n-well)
+     - from the bottom: the two Rf segments, two rows of 7 transmission gates, and one row of 6 gain and 7 sizing units, all on VDDA
+   * - bank array
+     - 6.00 x 32.40
+     - 14 MIM units in 2 columns and 7 rows, one bit a row in the order 2 1 2 0 2 1 2 from the bottom, with a row of dummies below and above
+   * - Cde array
+     - 30.00 x 32.40
+     - 56 MIM units in 8 columns and 7 rows, in a ring of 30 dummies without corners
+
+Each island has a closed n-well ring on its deep n-well edge (0.5 um outside to 1.6 um inside) with an n+ tap and a metal1 band of 1.0 um on the island's supply, and a closed p+ ring on VSS outside it. The islands are 7 um apart, over the 6.3 um deep n-well spacing. The leaf rows start 2.9 um inside the deep n-well, so that no leaf touches the ring's n-well and every n-well of a row reaches the deep n-well below it.
+
+Within a row every pin is brought up on metal2 to a bus of its own net, one track above and one below the pin row, and an outer track above and below for a net whose bus must pass over the other group of the row. The enable pins of the switches run down on metal1 to a bus under the pass gates. Metal3 verticals take each net down to a channel under the block, where each of a, x1, x2, bank0 to bank2 and y has one metal2 track, in that order from the top. The pins clk_in, clk_out and code0 to code2 are the bottom ends of their verticals, and VDDA, VDD and VSS are labelled on the core's n-well ring, the buffers' n-well ring and the core's p+ ring. The nets a, x1, x2, y, bank0 to bank2 and rf1 carry labels in the top cell, so the extracted netlist keeps their names for the benches' probes and initial conditions.
+
+The MIM units of a column share their top-plate strap and the units of a row share their bottom plate, so each array is laid out by the nets of its plates. In the Cde array the columns are x2 and the rows x1. In the bank array every column is y and every row carries one bit, so that the 4x group is centred on the 2x and 1x groups. Each dummy unit has its bottom plate tied to its own top strap through a via3 beyond the plate's far edge, and LVS drops it as shorted. A dummy in the Cde ring's side columns has its strap tied to x1 on the metal3 bars that run along the plate ends. The bank array has dummies only above and below, because a dummy column beside it would share the bottom plates of rows of three different bits. Its left side faces the metal3 bars of the bit lines, and its right side the Cde array's left dummy column, 1.4 um away.
+
+Every row's VDD rail runs on metal1 to the n-well ring at both ends, and every VSS rail to a metal2 spine at each end of the row, with two via1 on the rail and two on the p+ ring, which the spine reaches straight across the n-well ring. SUPPLY_CURRENT
+
+``layout/check_layout.tcl`` (``make check-layout``, run by CI after ``make tile``) flattens the block in Magic and holds it to the floorplan: every NMOS inside deep n-well, a closed n-well ring on the edge of each island, a closed p+ ring outside it, and VDDA a pin of its own. It prints one line an item. DRC, LVS and extraction are ``signoff``'s, on the whole block (``signoff/phase_shifter.toml``). Two faults guard the layout in every ``signoff run``, each a patch of the tile template applied to a copy of the project, which ``make retile`` tiles again:
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - caught by
+   * - guard_ring_deleted
+     - the core island drawn without its p+ ring
+     - ``make check-layout``, which prints ``FAIL island 2 p+ ring: open``
+   * - mim_spacing_cut
+     - the first Cde unit drawn 0.3 um towards its dummy neighbour, 0.7 um between the MIM plates
+     - ``drc`` (capm.2a, 0.84 um)
+
 clk_out is a valid clock only while clk_in runs and after the bias at x2 has settled, which takes about five Rf(Cde + bank) time constants. For the plan's second cut (Cde 40 units, Rf 40 um) one time constant at ss_hot is 21 to 25 ns over the codes, calculated from 52.3 kOhm for Rf and 9.2 fF per unit scaled by 1.115 (the ss_hot values of ``doc/stopped_clock.rst``), so the bias settles in 107 to 126 ns. The sizer must shorten that through Rf and Cde to fit the benches' settling budget. While clk_in is stopped, every stage from x2 to clk_out rests near its trip point, so clk_out sits near mid-rail and follows supply ripple with false edges (``doc/stopped_clock.rst``). A clock gate must therefore be placed after this block, not before it.
 
 Sampling edge

@@ -102,4 +102,4 @@ Checks
 
 ``make test`` holds the geometry of every leaf to the numbers above in plain Tcl (``tests/leaf.test``), including the option limits of each leaf procedure and the separation of the switch's two gate nets, and checks that ``layout/leaf/draw.tcl`` writes a ``.mag`` and a ``.gds`` for every leaf (``tests/magic.test``). DRC, LVS and extraction of each leaf are run by ``signoff run`` on those views.
 
-The tile pitch has not yet been checked in an arrangement, because no tiled block exists yet and DRC is left to signoff, which judges the leaves one at a time until then. A leaf that is clean on its own can still break a spacing or well rule when it abuts a mirrored neighbour or shares a rail with a flipped row. The same holds for the MIM unit's row and column pitch and for resistor segments placed side by side. Abutment in both mirrors and across shared rails is checked when the tiled block goes through ``signoff run``.
+The tiled block (``doc/phase_shifter.rst``, Layout) is the arrangement that ``signoff run`` checks. Its rows abut leaves side by side without mirroring, and the rows stand 0.46 um apart rather than sharing a rail, so a VDD rail never meets a VSS rail. The MIM units abut in rows and columns at their own pitch, and the resistor segments abut in one row, each mirrored so that its B head faces left. DRC and LVS of the whole block pass in ``signoff run``, so these arrangements are clean. Mirrored leaves in a row and rows that share a rail have not been drawn, so they have not been checked.

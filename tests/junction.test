@@ -162,7 +162,7 @@ test junction-extract-1 {every leaf schematic's junctions match signoff extract 
     set here [pwd]
     cd $copy
     try {
-        lassign [run_child {} signoff extract signoff/phase_shifter.toml] code output
+        lassign [run_child {} signoff extract signoff/phase_shifter.toml {*}[leaf::names]] code output
     } finally {
         cd $here
     }

@@ -20,7 +20,8 @@ proc steady_record {} {
         lappend corners [dict create name $name temp [dict get $corner temp] vdd [dict get $corner vdd] \
             run build/run/steady-$name state $state figures {range_deg 70.0}]
     }
-    return [steady::to_json "tclsh benches/steady.tcl test" $::steady_netlist "bin/skew size -test" 1600 $corners]
+    return [steady::to_json "tclsh benches/steady.tcl test" $::steady_netlist "bin/skew size -test" 1600 $corners \
+        "the netlist itself" "the operating point" ""]
 }
 
 # The record with one change made by regsub, written to a file of its own
@@ -109,6 +110,17 @@ test steady-script-1 {steady.tcl refuses bad arguments, and a netlist that skew 
         [run_child {} [info nameofexecutable] $script $plain]
 } -match glob -result {2 2 {1 {steady.tcl: *plain.spice has no command line in its header; it is not a netlist that skew size wrote*}}}
 
+test steady-script-3 {an extracted netlist without its tile plan, an unknown option and a start record of another netlist are refused} -body {
+    set script [file join $::project benches steady.tcl]
+    set netlist [tcltest::makeFile $::steady_netlist sized.spice]
+    set other [string map {"input 1, sizing 1" "input 2, sizing 1"} $::steady_netlist]
+    set record [tcltest::makeFile [steady::to_json "tclsh benches/steady.tcl test" $other "bin/skew size -test" 1600 \
+        [dict get [skew::bench::steady [steady_file] $::steady_netlist] corners] "the netlist itself" "the operating point" ""] other.json]
+    list [lindex [run_child {} [info nameofexecutable] $script -extracted $netlist $netlist] 0] \
+        [lindex [run_child {} [info nameofexecutable] $script -speed 2 $netlist] 0] \
+        [run_child {} [info nameofexecutable] $script -start $record $netlist]
+} -match glob -result {2 2 {1 {steady.tcl: *other.json is no steady-state record of *sized.spice*}}}
+
 test steady-script-2 {a run without one of the state figures fails} -body {
     set figures {}
     for {set code 0} {$code < 8} {incr code} {
@@ -136,6 +148,20 @@ test steady-record-1 {benches/steady.json is the state of the netlist that its c
     list [expr {[skew::bench::netlist_md5 $netlist] eq [dict get $record netlist_md5]}] \
         [llength [dict get [skew::bench::steady [file join $::project benches steady.json] $netlist] corners]]
 } -result {1 3}
+
+# A record of the extracted block names the tile plan of its layout, which
+# skew tile must still write for the record's counts and command; a change of
+# the template makes it stale, and make steady records it again.
+test steady-record-2 {benches/steady.json was run on the extracted block that the tile plan of its counts gives now} -body {
+    lassign [skew::read_json [file join $::project benches steady.json] "the record"] record
+    regexp {^input (\d+), sizing (\d+), gain (\d+), output (\d+) units; Cde (\d+) units; Rf (\d+) segments; bank (\d+), (\d+), (\d+) units, (\d+) switch per unit; neutralising (\d+) units$} \
+        [dict get $record summary] -> input sizing gain output cde rf bit0 bit1 bit2 gates neutral
+    set counts [dict create input $input sizing $sizing gain $gain output $output cde $cde rf_segments $rf \
+        gates $gates neutral $neutral bits [list $bit0 $bit1 $bit2]]
+    set plan [skew::tile::plan $counts "build/size/miller.json, from: [dict get $record command]"]
+    list [expr {[skew::bench::netlist_md5 $plan] eq [dict get $record tile_plan_md5]}] \
+        [string match "build/extracted/phase_shifter.spice (md5 *)" [dict get $record simulated]]
+} -result {1 1}
 
 # 5 Rf (Cde + bank) of 54.22 ns is 67.8 periods of 0.8 ns, and 1.2 of the
 # five time constants 16.3 periods; at 53.33 ns the short count is exactly

@@ -128,10 +128,24 @@ proc skew::size::command {arguments} {
     set json [to_json $request $contexts $search $command $steady]
 
     set suffix [expr {$tag eq "" ? "" : "-$tag"}]
-    skew::write_atomic [skew::build_dir size $topology$suffix.json] $json
+    set size_file [skew::build_dir size $topology$suffix.json]
+    skew::write_atomic $size_file $json
     skew::write_atomic [skew::build_dir netlist phase_shifter$suffix.spice] $netlist
     skew::write_atomic [skew::build_dir netlist phase_bench$suffix.spice] $parameters
     puts $report
+
+    # The tile plan, where the floorplan holds the choice. Otherwise an
+    # earlier plan is removed, so that make tile stops with the reason
+    # instead of tiling another design.
+    set counts [dict get $chosen candidate]
+    set plan_file [skew::build_dir tile$suffix.tcl]
+    if {[catch {skew::tile::fits $counts} reason]} {
+        file delete -force $plan_file
+        puts "tile plan: none, the choice $reason"
+    } else {
+        skew::write_atomic $plan_file [skew::tile::plan $counts "build/size/$topology$suffix.json, from: $command"]
+        puts "tile plan: build/[file tail $plan_file] ([skew::tile::summary $counts])"
+    }
 }
 
 # A command line that a POSIX shell reads back into the same words

@@ -11,6 +11,7 @@ namespace eval skew {
         characterise skew::characterise::command
         show skew::characterise::show_command
         size skew::size::command
+        tile skew::tile::command
     }
 }
 

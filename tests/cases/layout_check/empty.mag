@@ -1,0 +1,4 @@
+magic
+tech sky130A
+timestamp 0
+<< end >>
