@@ -9,11 +9,10 @@ plan's schematic runs with a 10 fF wiring allowance on every node, and V1 to V5
 from the review of the plan as changed after those runs. O1 to O5 come from the
 review of the output-stage change, J1 from the runs that put the drawn
 junctions into the leaf schematics, L1 from the runs on the extracted leaves,
-and P1 to P5 from the review of the plan as changed for the leaves'
-parasitics. The leaf cells and
-the block's benches on the sized schematic exist so far, and the tiled block
-does not, so a row covered on the schematic still waits for extraction, and
-the tests still to come are named with the stage that will carry them.
+P1 to P5 from the review of the plan as changed for the leaves' parasitics,
+and T1 to T3 from the first runs of the tiled block. The block is now tiled
+and signed off on its extracted netlist, and the tests still to come are
+named with the stage that will carry them.
 
 .. list-table::
    :header-rows: 1
@@ -578,6 +577,51 @@ the tests still to come are named with the stage that will carry them.
        each run.
      - Open. It comes with ``skew views``; the model's delays against that
        record under iverilog are its test.
+     - open
+   * - T1
+     - The extracted block started from the schematic's steady state
+     - In the first whole ``signoff run`` of the tiled block (on a layout
+       that differed from the committed one only in its supply straps; later
+       runs have overwritten its folder), the x2 drift check failed in every
+       run of the phase,
+       supply, bias and mc benches, so every row but area, Av and the x2
+       impedance read "not measured". The record in ``benches/steady.json``
+       was of the schematic, whose x2 and bank plates settle elsewhere.
+     - high
+     - ``make steady`` records the extracted block, 500 periods from the
+       schematic's recorded state, keyed to the netlist that the layout
+       matches and naming the tile plan that drew it.
+     - ``steady-record-1`` and ``steady-record-2`` hold the record to the
+       netlist and to the tile plan of its counts; the x2 drift check of
+       every run of ``signoff run`` on the extracted block.
+     - fixed
+   * - T2
+     - The benches on the extracted block outgrew the CI budget
+     - The same run took 32 min on 8 cores and 211 CPU-minutes, about 110
+       minutes on 2 cores for the spec check alone. The extracted block has
+       3,282 resistors and 728 capacitors, and ngspice ran two threads a run.
+     - high
+     - ``clocked.inc`` sets ``.option klu`` and one thread a run. The delays
+       of a two-code phase run agree to 0.001 ps (``doc/phase_bench.rst``,
+       Solver).
+     - The CI times on 8 and 2 cores in ``doc/phase_shifter.rst``.
+     - fixed
+   * - T3
+     - The supply networks of the extracted block slow it
+     - On that first extraction, a copy of the tt phase deck for codes 000
+       and 001 read 276 ps at code 000. With every resistor of VSS, VDDA and
+       VDD merged away in a copy of the netlist it read 240 ps. VSS alone
+       accounts for 16 ps, VDDA for 11 to 15 ps and VDD for 7 to 8 ps (study
+       copies in ``build/scratch_tile/timing``: A as extracted, C with the
+       three supplies merged, E, F and G with one each, H on the layout with
+       the supply straps).
+     - medium
+     - The rails are now fed from both ends, VSS through spines with two via1
+       at every joint, which gained 4 ps. Where the rest lies (leaf rails and
+       taps, contacts, the wells' resistance in the extraction) has not been
+       found.
+     - The extracted block's figures in ``signoff run``; the confirmation on
+       extracted leaves (issue 34) will carry the leaves' share.
      - open
 
 Second reading

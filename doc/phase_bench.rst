@@ -225,10 +225,56 @@ The largest x2 drift of any run in that signoff run is 1.00 mV.
 
 The record belongs to one netlist and is stale after any change of the
 netlist, which ``steady-record-1`` catches for the leaves and the netlist
-writer. When the block is laid out, its extracted netlist will differ from
-the schematic that made the record, so the settling must then be measured
-again on the extracted block before the count is trusted there, and the
-block's top cell must carry the labels x1, x2, y and bank0 to bank2.
+writer. ``signoff run`` simulates the extracted block, whose x2 and bank
+plates settle elsewhere than the schematic's. Started from the schematic's
+record, every run of the first extracted ``signoff run`` failed the x2 drift
+check (design review, T1). So ``make steady`` now records the extracted block
+(``signoff extract``) for 500 periods from the schematic's recorded state,
+and keys the record to the sized netlist that the layout matches, as
+``skew size`` reads it. The record also holds the md5 of the tile plan that
+drew the layout, and ``steady-record-2`` makes it stale when the template or
+the counts change. ``make steady-schematic`` makes the schematic's record
+(1600 periods from the operating point), which a new netlist needs first.
+The block's top cell labels x1, x2, y and bank0 to bank2, so the extracted
+netlist keeps those names for the ``.ic``. The record of the tiled block
+(``build/run/steady-CORNER``, 500 periods) and ``signoff run`` on it, which
+settles 17 periods from the record, agree within 0.093 deg on the ranges (the
+rising range at ss_hot, 78.401 against 78.308 deg) and by 0.02 deg or less
+elsewhere, and the largest x2 drift of any run of that ``signoff run`` is
+1.93 mV, in mismatch sample 15 at ss_hot.
+
+Solver
+------
+
+The clocked decks run ngspice's KLU solver (``.option klu`` in
+``clocked.inc``) and one thread a run (``set num_threads=1`` in its control
+block, because ``signoff`` runs the decks without our ``.spiceinit``, and
+ngspice otherwise takes two threads). The extracted block carries 3,946
+resistors and 723 capacitors, and there the default solver is several
+times slower for the same figures. ``tclsh benches/study/solver.tcl
+build/signoff/phase_shifter/spec/phase/tt`` copies the tt phase deck of a
+``signoff run`` for codes 000 and 001 and runs it with each solver, one run
+at a time, in ``build/study/solver``:
+
+================================  =========  ==========  ===========================================
+solver                            wall       CPU         delays, rise and fall of 000 and 001 (ps)
+================================  =========  ==========  ===========================================
+default, two threads (ngspice's)  178.9 s    355.4 s     271.977, 272.944, 299.499, 308.441
+KLU, two threads                  36.9 s     71.2 s      271.977, 272.944, 299.499, 308.441
+KLU, one thread                   36.8 s     36.6 s      271.977, 272.944, 299.499, 308.441
+================================  =========  ==========  ===========================================
+
+The runs had two cores to themselves (``taskset -c 4,5``) while ``make
+steady`` ran on three others. The source deck was ``signoff sim
+signoff/phase_shifter.toml phase --corner tt`` on the extracted block,
+before its steady state was recorded, so the x2 drift check failed and
+``signoff`` judged nothing of it, but the delays serve to compare the
+solvers. KLU takes a tenth of the CPU time for the same delays, and a second
+thread buys nothing.
+
+KLU refuses a ``.ic`` on a node that a voltage source holds, which the
+default solver accepts. The stand-in netlist of the tests therefore holds x2
+and y behind 1 ohm. The block has no such node.
 
 Time step
 ---------

@@ -76,7 +76,7 @@ Layout
 .. image:: phase_shifter_layout.png
    :alt: the tiled phase shifter, buffer island on the left, core island in the middle, MIM array on the right
 
-``make tile`` builds the block from the leaves with ``build/tile.tcl``, the tile plan that ``skew size`` writes from ``templates/tile.tcl.tpl`` (``bin/skew tile`` writes it again from ``build/size/miller.json``). The picture is ``make picture`` (``layout/picture.py``) on ``build/layout/phase_shifter.gds`` of commit TILE_COMMIT, with the wells, diffusion, poly and metals up to metal4 shown. The block is 104.12 x 40.80 um, 4244.8 um2 in ``signoff``'s bounding box, against the 12,000 um2 of the area row. From left to right:
+``make tile`` builds the block from the leaves with ``build/tile.tcl``, the tile plan that ``skew size`` writes from ``templates/tile.tcl.tpl`` (``bin/skew tile`` writes it again from ``build/size/miller.json``). The picture is ``make picture`` (``layout/picture.py``) on the ``build/layout/phase_shifter.gds`` that this tile plan draws, with the wells, diffusion, poly and metals up to metal4 shown. The block is 104.12 x 40.80 um, 4244.8 um2 in ``signoff``'s bounding box, against the 12,000 um2 of the area row. From left to right:
 
 .. list-table::
    :header-rows: 1
@@ -103,9 +103,9 @@ Within a row every pin is brought up on metal2 to a bus of its own net, one trac
 
 The MIM units of a column share their top-plate strap and the units of a row share their bottom plate, so each array is laid out by the nets of its plates. In the Cde array the columns are x2 and the rows x1. In the bank array every column is y and every row carries one bit, so that the 4x group is centred on the 2x and 1x groups. Each dummy unit has its bottom plate tied to its own top strap through a via3 beyond the plate's far edge, and LVS drops it as shorted. A dummy in the Cde ring's side columns has its strap tied to x1 on the metal3 bars that run along the plate ends. The bank array has dummies only above and below, because a dummy column beside it would share the bottom plates of rows of three different bits. Its left side faces the metal3 bars of the bit lines, and its right side the Cde array's left dummy column, 1.4 um away.
 
-Every row's VDD rail runs on metal1 to the n-well ring at both ends, and every VSS rail to a metal2 spine at each end of the row, with two via1 on the rail and two on the p+ ring, which the spine reaches straight across the n-well ring. SUPPLY_CURRENT
+Every row's VDD rail runs on metal1 to the n-well ring at both ends, and every VSS rail to a metal2 spine at each end of the row, with two via1 on the rail and two on the p+ ring, which the spine reaches straight across the n-well ring. The largest average supply current of the phase bench is 1.36 mA, VDD and VDDA together at ff_cold on the extracted block. The kit's technology LEF allows 2.8 mA per um of metal1 and metal2 and 0.29 mA per via1 (average, at 90 C), so a 1.0 um ring carries 2.8 mA, a 0.48 um rail fed from both ends 2.7 mA, and the four via1 at the two ends of a VSS rail 1.16 mA. The rings and rails therefore hold the whole 1.36 mA. The four via1 of one row hold it only if that row draws less than 1.16 mA; the current of each row has not been measured apart, and the inverter row of the core, which carries the sizing and gain inverters, draws most of it.
 
-``layout/check_layout.tcl`` (``make check-layout``, run by CI after ``make tile``) flattens the block in Magic and holds it to the floorplan: every NMOS inside deep n-well, a closed n-well ring on the edge of each island, a closed p+ ring outside it, and VDDA a pin of its own. It prints one line an item. DRC, LVS and extraction are ``signoff``'s, on the whole block (``signoff/phase_shifter.toml``). Two faults guard the layout in every ``signoff run``, each a patch of the tile template applied to a copy of the project, which ``make retile`` tiles again:
+``layout/check_layout.tcl`` (``make check-layout``, run by CI after ``make tile``) flattens the block in Magic and holds it to the floorplan: every NMOS inside deep n-well, a closed n-well ring on the edge of each island, a closed p+ ring outside it, and VDDA a pin of its own. It prints one line an item. It reads shapes and traces no net: the n+ tap in each n-well ring, the supply that a ring is tied to and a short between VDDA and VDD through another layer than the labelled one are left to LVS, and a p+ ring whose pieces meet only at a corner counts as open. DRC, LVS and extraction are ``signoff``'s, on the whole block (``signoff/phase_shifter.toml``). Two faults guard the layout in every ``signoff run``, each a patch of the tile template applied to a copy of the project, which ``make retile`` tiles again:
 
 .. list-table::
    :header-rows: 1
@@ -254,148 +254,14 @@ With Rf open, x2 has no DC path, so at the operating point it sits wherever the 
 
 The margins of the nominal design are thinnest at ff_cold: 0.014 of VDDA on the stopped bias (27 mV), 0.034 on the running bias, and 0.36 on Av. Bias and Av are DC and low-frequency figures of the gain stage and Rf, which extraction should hardly move, but mismatch is not run on these rows. The x2 impedance limit is twice the largest nominal figure.
 
-Figures on the schematic
-------------------------
+Figures, schematic and extracted
+--------------------------------
 
-``signoff run`` runs the phase, mc, supply, bias and gain benches on the netlist that ``make size`` writes, at tt, ss_hot and ff_cold, with 40 mismatch seeds at tt and at ss_hot for the sigma rows. The block has no layout yet, so every row fails on the extracted netlist and stands on the pending list, and its ``ROW/schematic`` item holds the schematic to the same limit. The table below is that run at 30f9323 on 8 cores (``spec/table.md`` and ``spec/values.csv`` in ``build/signoff/phase_shifter``), where the benches start from the recorded steady state (``doc/phase_bench.rst``, Settling), for the choice of ``make size``: input 6, sizing 7, gain 6, output 2, Cde 56, Rf 2 segments, bank 2/4/8. Unlike the sizer's confirmation, it carries no wiring allowance. The same run at d3af936 settled 68 periods from the operating point and read up to 0.28 deg lower at ss_hot (the mean-edge range, 109.03 against 109.31 deg).
+``signoff run`` runs the phase, mc, supply, bias and gain benches on the extracted block at tt, ss_hot and ff_cold, with 40 mismatch seeds at tt and at ss_hot for the sigma rows, and judges every row there. The extracted column below is the whole ``signoff run signoff/phase_shifter.toml`` on the 8-core machine at the commit that brought the tiled block (``build/signoff/phase_shifter``), which took 8 min 1 s and 61 CPU-minutes. The schematic column is ``signoff run signoff/phase_shifter.toml --only spec`` with the same benches on a copy of the project in ``build/scratch_schem`` whose block has ``layout = ""``, so that every bench runs on the netlist of ``make size``, started from the schematic's record of ``benches/steady.json`` as it stood before ``make steady`` recorded the extracted block. That run gave the same figures as the schematic run at 30f9323 to the digits of this table. Both runs are for the choice of ``make size``: input 6, sizing 7, gain 6, output 2, Cde 56, Rf 2 segments, bank 2/4/8. The values are signoff's ``spec/values.csv`` of each run, kept in ``doc/figures/`` and turned into this table by ``tclsh doc/figures/table.tcl doc/figures/schematic_values.csv doc/figures/extracted_values.csv doc/figures/table.rst``.
 
-.. list-table::
-   :header-rows: 1
+.. include:: figures/table.rst
 
-   * - row
-     - limit
-     - unit
-     - tt
-     - ss_hot
-     - ff_cold
-   * - ``phase_range``
-     - at least 45
-     - deg
-     - 75.11
-     - 109.3
-     - 45.74
-   * - ``step_min``
-     - at least 0.5
-     - LSB
-     - 0.748
-     - 0.640
-     - 0.842
-   * - ``step_max``
-     - at most 1.5
-     - LSB
-     - 1.148
-     - 1.382
-     - 1.138
-   * - ``fft_agreement``
-     - at most 1
-     - deg
-     - 1.226
-     - 2.838
-     - 0.721
-   * - ``mc_sigma``
-     - at most 1.5, 40 seeds
-     - deg
-     - 0.589
-     - 
-     - 
-   * - ``supply_current``
-     - at most 1.5
-     - mA
-     - 1.158
-     - 0.915
-     - 1.184
-   * - ``supply_sensitivity``
-     - at most 0.5
-     - ps/mV
-     - 0.277
-     - 0.440
-     - 0.148
-   * - ``duty_low``
-     - at least 45 (stretch)
-     - %
-     - 50.29
-     - 50.59
-     - 50.29
-   * - ``duty_high``
-     - at most 55 (stretch)
-     - %
-     - 51.37
-     - 51.37
-     - 51.27
-   * - ``range_rise``
-     - at least 45
-     - deg
-     - 75.18
-     - 107.9
-     - 44.59
-   * - ``step_min_rise``
-     - at least 0.5
-     - LSB
-     - 0.778
-     - 0.617
-     - 0.907
-   * - ``step_max_rise``
-     - at most 1.5
-     - LSB
-     - 1.138
-     - 1.416
-     - 1.056
-   * - ``mc_sigma_rise``
-     - at most 1.5, 40 seeds
-     - deg
-     - 0.829
-     - 
-     - 
-   * - ``mc_sigma_ss``
-     - at most 1.5, 40 seeds
-     - deg
-     - 
-     - 0.870
-     - 
-   * - ``mc_sigma_ss_rise``
-     - at most 1.5, 40 seeds
-     - deg
-     - 
-     - 1.144
-     - 
-   * - ``y_over_rail``
-     - at most 0.3
-     - V
-     - 0.175
-     - 0.105
-     - 0.186
-   * - ``y_under_rail``
-     - at most 0.3
-     - V
-     - 0.315
-     - 0.083
-     - 0.329
-   * - ``bias_stopped``
-     - 0.45 to 0.55
-     - of VDDA
-     - 0.485
-     - 0.518
-     - 0.464
-   * - ``bias_running``
-     - 0.42 to 0.55
-     - of VDDA
-     - 0.459
-     - 0.493
-     - 0.454
-   * - ``gain_av``
-     - at least 7.0
-     - 
-     - 7.980
-     - 8.242
-     - 7.359
-   * - ``x2_impedance``
-     - at most 3000
-     - ohm
-     - 1322.5
-     - 1491.5
-     - 1224.1
-
-The schematic misses three rows. The FFT agreement fails at tt and ss_hot, because one output inverter on y's slow ramp bends clk_out's edges at the top codes (design review O1 to O5). The rising-edge range at ff_cold is 44.59 deg, where the mean edge has 45.74 deg and the confirmation with the allowance gave 46.2 deg. y goes 0.329 V below VSS at ff_cold and 0.315 V at tt. Those three items stay on the pending list with their figures, and every other schematic item passes.
+The extracted block meets every row but three. The first step at ss_hot is 1.571 LSB, because the top steps compress where y no longer completes its swing: at code 111, y runs from 0.41 to 1.19 V on the 1.62 V supply. The FFT agreement stays short at tt and ss_hot (1.95 and 2.77 deg), for the reason that fails it on the schematic (one output inverter on y's slow ramp, design review O1 to O5). The supply sensitivity at ss_hot is 0.5024 ps/mV, just past 0.5, because it follows the ss_hot delay, which extraction lengthens (code 111 at 551 ps, mean edge). These three stand on the pending list with their figures. Extraction helps the rows that the schematic missed: the leaves' capacitance softens the Miller kick, so y stays within 0.1 V of the rails, and the ff_cold range is 47.99 / 45.34 deg (mean and rising edge) against 45.74 / 44.59 deg, because the ss_hot to ff_cold ratio falls from 2.4 to 1.65 (design review L1). The margins are thin: 0.34 deg on the rising range at ff_cold, 0.09 deg of sigma on the rising edge at ss_hot and 0.019 of VDDA on the running bias at ff_cold.
 
 Monte Carlo
 -----------

@@ -9,11 +9,13 @@ set out_folder build/layout
 set scratch build/layout/tile.new
 
 namespace eval tile {
-    # leaf pitch and pins in um (doc/tile.rst)
+    # Leaf sizes and pads in um (doc/tile.rst). The pins of the transistor
+    # leaves sit on the 2.72 um pin row, A at 0.46 and Y at 0.92 on an
+    # inverter, B at 0.46, A at 0.92 and EN at 2.76 on a switch.
     variable leaf {
-        inverter {width 1.38 height 6.12 A 0.46 Y 0.92 pin_row 2.72}
-        switch {width 3.22 height 6.12 A 0.92 B 0.46 EN 2.76 pin_row 2.72}
-        mim {width 3.00 height 3.60 strap {0.695 2.305} plate {0.6 3.0} cap {0.5 0.8 2.5 2.8}}
+        inverter {width 1.38 height 6.12}
+        switch {width 3.22}
+        mim {width 3.00 height 3.60 strap {0.695 2.305}}
         resistor {width 10.46 height 1.65 A {0.68 2.785} B {7.675 9.78} pad_y 0.825 VSS {4.98 5.48}}
     }
 
@@ -438,9 +440,7 @@ proc tile::build {plan} {
             pin_to_track [expr {$x + 0.92}] $pin_y $below_outer
         }
     }
-    track $above [expr {$buffer_cx + 0.46}] [dict get $buffer_verticals clk_in]
     track $above [expr {$buffer_cx + 0.46}] [expr {$input_end - 0.92}]
-    track $below [dict get $buffer_verticals a] [expr {$input_end - 0.46}]
     track $below [expr {$buffer_cx + 0.92}] [expr {$input_end - 0.46}]
     track $above_outer [expr {$input_end + 0.46}] [dict get $buffer_verticals y]
     track $below_outer [expr {$input_end + 0.92}] [dict get $buffer_verticals clk_out]
@@ -459,7 +459,6 @@ proc tile::build {plan} {
 
     # ---- core: resistor row, segments mirrored so that each B head faces left
     set x $core_cx
-    set rf_nets {}
     for {set segment [expr {$segments - 1}]} {$segment >= 0} {incr segment -1} {
         place feedback_resistor xrf$segment $x [expr {$core_cy + $rf_y}] h
         set x [expr {$x + $resistor_width}]
@@ -556,16 +555,12 @@ proc tile::build {plan} {
     track $y_run [dict get $core_verticals y] $rf_y_x
     via2 [dict get $core_verticals y] $y_run
     set vss_run [expr {$core_cy + $rf_y + 0.145}]
-    set first_vss ""
     for {set index 0} {$index < $segments} {incr index} {
         set left_x [expr {$core_cx + $index * $resistor_width}]
         lassign [dict get $leaf resistor VSS] vss_left vss_right
         set x [expr {$left_x + $resistor_width - ($vss_left + $vss_right) / 2.0}]
         rect metal1 [expr {$x - 0.25}] [expr {$core_cy + $rf_y}] [expr {$x + 0.25}] [expr {$core_cy + $rf_y + 0.32}]
         via1 $x [expr {$vss_run + 0.015}]
-        if {$first_vss eq ""} {
-            set first_vss $x
-        }
     }
     track [expr {$vss_run + 0.015}] $left_spine $spine
 

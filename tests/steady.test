@@ -114,8 +114,9 @@ test steady-script-3 {an extracted netlist without its tile plan, an unknown opt
     set script [file join $::project benches steady.tcl]
     set netlist [tcltest::makeFile $::steady_netlist sized.spice]
     set other [string map {"input 1, sizing 1" "input 2, sizing 1"} $::steady_netlist]
-    set record [tcltest::makeFile [steady::to_json "tclsh benches/steady.tcl test" $other "bin/skew size -test" 1600 \
-        [dict get [skew::bench::steady [steady_file] $::steady_netlist] corners] "the netlist itself" "the operating point" ""] other.json]
+    set text [steady_record]
+    regsub {"netlist_md5" *: *"[0-9a-f]+"} $text "\"netlist_md5\": \"[skew::bench::netlist_md5 $other]\"" text
+    set record [tcltest::makeFile $text other.json]
     list [lindex [run_child {} [info nameofexecutable] $script -extracted $netlist $netlist] 0] \
         [lindex [run_child {} [info nameofexecutable] $script -speed 2 $netlist] 0] \
         [run_child {} [info nameofexecutable] $script -start $record $netlist]

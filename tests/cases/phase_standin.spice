@@ -71,8 +71,12 @@ cbank1 bank1 VSS 1p
 rbank2 bank2 VSS 1g
 cbank2 bank2 VSS 1p
 
-bx2 x2 VSS v = {0.47*vdd} + {x2_code_step}*v(code) + ({x2_slope} + {outlier_slope}*v(outlier))*time
-by y VSS v = {y_offset} + ({y_swing} + {outlier_swing}*v(outlier))*sin(2*pi*1.25g*time)
+* x2 and y sit behind 1 ohm, because a deck's .ic on a node that a source
+* holds leaves the KLU solver a singular matrix
+bx2 x2_source VSS v = {0.47*vdd} + {x2_code_step}*v(code) + ({x2_slope} + {outlier_slope}*v(outlier))*time
+rx2 x2_source x2 1
+by y_source VSS v = {y_offset} + ({y_swing} + {outlier_swing}*v(outlier))*sin(2*pi*1.25g*time)
+ry y_source y 1
 rvdd VDD VSS 3.6k
 rvdda VDDA VSS 1.8k
 bidd VDDA VSS i = {idd_step}*({idd_order} > 0 ? v(code) : 7 - v(code))
