@@ -23,8 +23,8 @@ cload clk_out 0 10f
 .save v(clk_in) v(clk_out) v(xdut.x1) v(xdut.x2) v(xdut.y) v(xdut.bank0) v(xdut.bank1) v(xdut.bank2)
 .save i(vvdd) i(vvdda)
 
-* The sparse KLU solver, because the resistor networks of the extracted
-* block make the default one about eight times slower for the same figures
+* The sparse KLU solver, because on the resistor networks of the extracted
+* block the default one takes about ten times the CPU for the same figures
 .option klu
 
 .control

@@ -250,8 +250,8 @@ The clocked decks run ngspice's KLU solver (``.option klu`` in
 ``clocked.inc``) and one thread a run (``set num_threads=1`` in its control
 block, because ``signoff`` runs the decks without our ``.spiceinit``, and
 ngspice otherwise takes two threads). The extracted block carries 3,946
-resistors and 723 capacitors, and there the default solver is several
-times slower for the same figures. ``tclsh benches/study/solver.tcl
+resistors and 723 capacitors, and there the default solver takes about ten
+times the CPU for the same figures. ``tclsh benches/study/solver.tcl
 build/signoff/phase_shifter/spec/phase/tt`` copies the tt phase deck of a
 ``signoff run`` for codes 000 and 001 and runs it with each solver, one run
 at a time, in ``build/study/solver``:

@@ -372,5 +372,28 @@ Since 30f9323 the benches start from the steady state recorded in ``benches/stea
      - 11 min 6 s
      - 110 s
 
-On 8 cores most of ``.ci/run`` is now the tests, the characterisation and the sizer's confirmation, which still settles every candidate for 68 periods from its operating point. A whole ``signoff run`` alone took 1 min 42 s on 8 cores at 30f9323, against 4 min 49 s at d3af936. The 2-core run at af7422e shared the machine with a study that kept five other cores busy, and the runs at 30f9323 had it to themselves, so part of the 2-core gain may be the quieter machine. The spec check alone fell from 1081 to 407 s. Once the block is laid out, the benches run on the extracted netlist in place of the schematic. Those runs will be slower, and the 2-core run stays within 40 minutes only while they take less than about twice as long as the schematic's.
+On 8 cores most of ``.ci/run`` was then the tests, the characterisation and the sizer's confirmation, which still settles every candidate for 68 periods from its operating point. A whole ``signoff run`` alone took 1 min 42 s on 8 cores at 30f9323, against 4 min 49 s at d3af936. The 2-core run at af7422e shared the machine with a study that kept five other cores busy, and the runs at 30f9323 had it to themselves, so part of the 2-core gain may be the quieter machine. The spec check alone fell from 1081 to 407 s.
+
+Since the block is tiled, the benches run on its extracted netlist, and ``signoff run`` also draws the block through DRC, LVS and extraction and plants the two layout faults. The first whole run on the extracted block took 32 min on 8 cores and 211 CPU-minutes with ngspice's default solver, two threads a run (design review T2), which would have put the 2-core run near two hours. With KLU and one thread a run (``doc/phase_bench.rst``, Solver) the same 238 transients take:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - cores
+     - ``.ci/run`` on a clean clone
+     - ``make signoff`` within it
+     - spec check
+   * - 582171b
+     - 8
+     - 18 min 36 s, 87 CPU-minutes
+     - 8 min 44 s, 67 CPU-minutes
+     - 515 s
+   * - 582171b
+     - 2 (``taskset -c 6,7 .ci/run``)
+     - 40 min 55 s, 74 CPU-minutes
+     - 28 min 12 s, 56 CPU-minutes
+     - 1682 s
+
+Both ended in ``SIGNOFF OPEN`` with the figures of the table above. The extracted transients cost about 4.5 times the CPU of the schematic's (67 CPU-minutes for the whole run against 15 for the spec check on the schematic in ``build/scratch_schem``), from the block's 3,946 resistors even with KLU.The 2-core run had the machine to itself, and the 8-core run ran before it. The whole extracted ``signoff run`` on 2 cores stays under 45 minutes, so the settling was not shortened, and ``.ci/run`` leaves 19 minutes of the 60 on 2 cores.
 
