@@ -257,7 +257,7 @@ The margins of the nominal design are thinnest at ff_cold: 0.014 of VDDA on the 
 Figures, schematic and extracted
 --------------------------------
 
-``signoff run`` runs the phase, mc, supply, bias and gain benches on the extracted block at tt, ss_hot and ff_cold, with 40 mismatch seeds at tt and at ss_hot for the sigma rows, and judges every row there. The extracted column below is the whole ``signoff run signoff/phase_shifter.toml`` on the 8-core machine at the commit that brought the tiled block (``build/signoff/phase_shifter``), which took 8 min 1 s and 61 CPU-minutes. The schematic column is ``signoff run signoff/phase_shifter.toml --only spec`` with the same benches on a copy of the project in ``build/scratch_schem`` whose block has ``layout = ""``, so that every bench runs on the netlist of ``make size``, started from the schematic's record of ``benches/steady.json`` as it stood before ``make steady`` recorded the extracted block. That run gave the same figures as the schematic run at 30f9323 to the digits of this table. Both runs are for the choice of ``make size``: input 6, sizing 7, gain 6, output 2, Cde 56, Rf 2 segments, bank 2/4/8. The values are signoff's ``spec/values.csv`` of each run, kept in ``doc/figures/`` and turned into this table by ``tclsh doc/figures/table.tcl doc/figures/schematic_values.csv doc/figures/extracted_values.csv doc/figures/table.rst``.
+``signoff run`` runs the phase, mc, supply, bias and gain benches on the extracted block at tt, ss_hot and ff_cold, with 40 mismatch seeds at tt and at ss_hot for the sigma rows, and judges every row there. The extracted column below is the whole ``signoff run signoff/phase_shifter.toml`` on the 8-core machine, on the tree committed as 582171b (``build/signoff/phase_shifter``), which took 8 min 1 s and 61 CPU-minutes; the 2-core CI run of 582171b below gave figures within 0.002 deg, 0.0004 LSB and 0.00001 ps/mV of it. The schematic column is ``signoff run signoff/phase_shifter.toml --only spec`` with the same benches on a copy of the project in ``build/scratch_schem`` whose block has ``layout = ""``, so that every bench runs on the netlist of ``make size``, started from the schematic's record of ``benches/steady.json`` as it stood before ``make steady`` recorded the extracted block. That run gave the same figures as the schematic run at 30f9323 to the digits of this table. Both runs are for the choice of ``make size``: input 6, sizing 7, gain 6, output 2, Cde 56, Rf 2 segments, bank 2/4/8. The values are signoff's ``spec/values.csv`` of each run, kept in ``doc/figures/`` and turned into this table by ``tclsh doc/figures/table.tcl doc/figures/schematic_values.csv doc/figures/extracted_values.csv doc/figures/table.rst``.
 
 .. include:: figures/table.rst
 
