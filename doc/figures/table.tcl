@@ -5,14 +5,8 @@
 package require csv
 
 set repo [file normalize [file join [file dirname [info script]] .. ..]]
-set corners {tt ss_hot ff_cold}
-
-proc read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+lappend auto_path [file join $repo lib]
+package require skew
 
 # Rows of the specification in file order, {name {min max unit stretch}}
 proc rows {} {
@@ -20,7 +14,7 @@ proc rows {} {
     set rows {}
     foreach file {signoff/phase_shifter.limits.toml signoff/phase_shifter.toml} {
         set name ""
-        foreach line [split [read_file [file join $repo $file]] \n] {
+        foreach line [split [skew::read_text [file join $repo $file] "the specification"] \n] {
             if {[regexp {^\[\[(\w+)\]\]} $line -> table]} {
                 set name ""
                 set in_spec [expr {$table eq "spec"}]
@@ -48,7 +42,7 @@ proc rows {} {
 
 # Figures of one run as {row {where value}}, the netlist column checked
 proc figures {path netlist} {
-    set lines [split [string trim [read_file $path]] \n]
+    set lines [split [string trim [skew::read_text $path "the values"]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$path does not start with signoff's values.csv header"
     }
@@ -108,7 +102,8 @@ append text ".. list-table::\n   :header-rows: 1\n\n"
 foreach heading {row limit unit where schematic extracted} {
     append text [expr {$heading eq "row" ? "   * - " : "     - "}]$heading\n
 }
-dict for {name entry} [rows] {
+set rows [rows]
+dict for {name entry} $rows {
     set places {}
     foreach figures [list $schematic $extracted] {
         if {[dict exists $figures $name]} {
@@ -138,4 +133,4 @@ dict for {name entry} [rows] {
 set channel [open $out w]
 puts -nonewline $channel $text
 close $channel
-puts "table.tcl: [dict size [rows]] rows into $out"
+puts "table.tcl: [dict size $rows] rows into $out"
