@@ -10,7 +10,8 @@ from the review of the plan as changed after those runs. O1 to O5 come from the
 review of the output-stage change, J1 from the runs that put the drawn
 junctions into the leaf schematics, L1 from the runs on the extracted leaves,
 P1 to P5 from the review of the plan as changed for the leaves' parasitics,
-and T1 to T3 from the first runs of the tiled block. The block is now tiled
+T1 to T3 from the first runs of the tiled block, and X1 from a report of
+runs on the extracted block (issue 46). The block is now tiled
 and signed off on its extracted netlist, and the tests still to come are
 named with the stage that will carry them.
 
@@ -44,7 +45,7 @@ named with the stage that will carry them.
          (run in ``build/study/swres_junctions``, the same as in
          ``build/study/swres``): 8.75 and 195 kOhm
        * crossing run at ss, 1.62 V, -40 C (planned, stage 7: corner
-         crossings)
+         crossings; see X1)
      - partly covered
    * - R2
      - The first cut is gain-limited, so the first model turned the wrong knob
@@ -622,6 +623,14 @@ named with the stage that will carry them.
        found.
      - The extracted block's figures in ``signoff run``; the confirmation on
        extracted leaves (issue 34) will carry the leaves' share.
+     - open
+   * - X1
+     - Clock source and two crossings
+     - Issue 46, not rerun here: inv_4-driven clk_in fails range_rise at
+       ff_cold; steps fail at ss, 1.62 V, -40 C and ff, 1.98 V, -40 C
+     - high
+     - Documents narrowed; circuit not repaired
+     - O1, todo:study:crossings
      - open
 
 Second reading

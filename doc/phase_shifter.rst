@@ -48,7 +48,11 @@ Ports
    * - clk_in
      - input
      - VDD
-     - rail-to-rail CMOS clock, 1.25 GHz
+     - rail-to-rail CMOS clock, 1.25 GHz. The block's bench figures are for
+       an ideal rail-to-rail clk_in with 30 ps edges whose swing follows VDD
+       (``benches/clocked.inc``). Slower edges shrink the range at ff_cold:
+       with clk_in driven from a sky130_fd_sc_hd__inv_4, the rising-edge
+       range at ff_cold fails its 45 deg row (design review X1).
    * - clk_out
      - output
      - VDD

@@ -83,4 +83,4 @@ The method and the figures are in `doc/characterisation.rst`, `doc/sizing.rst` a
 
 ## Status
 
-All six leaf cells (`sizing_inverter`, `gain_inverter`, `buffer_inverter`, `transmission_gate`, `mim_unit`, `feedback_resistor`) pass DRC, LVS and extraction in `signoff run`, and so does the block that `make tile` tiles from them (`doc/phase_shifter.rst`, Layout). The leaf schematics carry the drain and source junctions of the drawn leaves. `skew characterise` fits the devices, their junction capacitance and their mismatch at the three corners, and `skew size` writes a sized netlist of the block and its tile plan, chosen from the figures of the phase and supply benches (`doc/sizing.rst`). `signoff run` runs every bench on the extracted block at the three corners, with 40 mismatch seeds at tt and ss_hot, and plants the two layout faults. The extracted block misses three rows: the largest step at ss_hot (1.571 LSB), the FFT agreement at tt and ss_hot, and the supply sensitivity at ss_hot (0.5024 ps/mV). Those stand in `signoff/pending`, so the verdict is `SIGNOFF OPEN`. Only `SIGNOFF PASS` is signed off.
+All six leaf cells (`sizing_inverter`, `gain_inverter`, `buffer_inverter`, `transmission_gate`, `mim_unit`, `feedback_resistor`) pass DRC, LVS and extraction in `signoff run`, and so does the block that `make tile` tiles from them (`doc/phase_shifter.rst`, Layout). The leaf schematics carry the drain and source junctions of the drawn leaves. `skew characterise` fits the devices, their junction capacitance and their mismatch at the three corners, and `skew size` writes a sized netlist of the block and its tile plan, chosen from the figures of the phase and supply benches (`doc/sizing.rst`). `signoff run` runs every bench on the extracted block at the three corners, with 40 mismatch seeds at tt and ss_hot, and plants the two layout faults. The extracted block misses three rows: the largest step at ss_hot (1.571 LSB), the FFT agreement at tt and ss_hot, and the supply sensitivity at ss_hot (0.5024 ps/mV; the figure is for an ideal clk_in with 30 ps edges whose swing follows VDD, and it grows when the clock driver shares VDD). Those stand in `signoff/pending`, so the verdict is `SIGNOFF OPEN`. The block also already fails at two corner crossings: the step rows at ss, 1.62 V, -40 C (smallest step below 0.5 LSB, largest above 1.5 LSB), and the largest step at ff, 1.98 V, -40 C with res and cap high, where the supply current also reaches its limit. The rest of the crossing study is not built (`doc/design_review.rst`, X1). Only `SIGNOFF PASS` is signed off.
